@@ -1,0 +1,58 @@
+# iricol build, simulation and test
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/iricol.toml
+CORNER ?= typical
+BLOCK ?= senseamp
+
+corner_typical := tt
+corner_slow := ss
+corner_fast := ff
+corner_sf := sf
+corner_fs := fs
+SIM_CORNER = $(or $(corner_$(CORNER)),$(error CORNER must be typical, slow, fast, sf or fs))
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all ctrl generate check-generated sim size test pytest signoff clean
+
+all: ctrl
+
+# Controller netlist for ngspice
+ctrl: build/ctrl/iricol_ctrl.spice
+
+build/ctrl/iricol_ctrl.spice: rtl/iricol_ctrl.sv scripts/synth_ctrl.tcl scripts/ctrl_spice.py
+	mkdir -p build/ctrl
+	CTRL_OUT=build/ctrl TMPDIR=/tmp yosys -q -l build/ctrl/synth.log -c scripts/synth_ctrl.tcl
+	$(PYTHON) scripts/ctrl_spice.py build/ctrl/iricol_ctrl.json $@
+
+# Generated netlists and bench files
+generate:
+	$(PYTHON) scripts/gen_array.py
+	$(PYTHON) scripts/gen_benches.py
+
+check-generated: generate
+	git diff --exit-code -- cells/array.spice benches/
+
+# Write and read pattern at one corner
+sim: ctrl
+	$(SIGNOFF) sim $(CONFIG) sram --corner $(SIM_CORNER)
+
+# Structure-aware sizing of the column periphery
+size:
+	$(PYTHON) -m sizer --block $(BLOCK) --run-dir runs/size-$(BLOCK)
+
+pytest:
+	$(PYTHON) -m pytest tests -q
+
+signoff: ctrl
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  $(SIGNOFF) run $$config || exit 1; \
+	done
+
+test: check-generated pytest signoff
+
+clean:
+	rm -rf build
