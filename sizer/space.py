@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .graph import CircuitGraph, find_ties
+from .graph import CircuitGraph, find_halves, find_ties
 from .netlist import MIN_WIDTH_UM, snap_width
 
 LOW_FACTOR = 0.4
@@ -38,18 +38,19 @@ class DesignSpace:
         self.subckts = {subckt.name: subckt for subckt in subckts}
         devices = [device for subckt in subckts for device in subckt.devices]
         self.graph = CircuitGraph(devices)
-        self.ties = find_ties(self.graph)
+        patterns = find_ties(self.graph)
+        self.ties = patterns + find_halves(self.graph, patterns)
         self.variables = []
 
         # Tied pairs first, then the free devices, cell by cell
-        tied = {name for tie in self.ties for name in tie.devices}
+        tied = {(tie.cell, name) for tie in self.ties for name in tie.devices}
         for subckt in subckts:
             for tie in self.ties:
                 if tie.cell == subckt.name:
-                    members = [self.graph.devices[name] for name in tie.devices]
+                    members = [self.graph.devices[tie.cell, name] for name in tie.devices]
                     self._add(subckt.name, members, f"{'/'.join(tie.devices)}")
             for device in subckt.devices:
-                if device.name not in tied:
+                if (subckt.name, device.name) not in tied:
                     self._add(subckt.name, [device], device.name)
 
         self.groups = [subckt.name for subckt in subckts]

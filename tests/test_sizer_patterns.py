@@ -3,7 +3,7 @@
 import numpy as np
 
 from sizer.evaluate import write_cells
-from sizer.graph import CircuitGraph, find_ties
+from sizer.graph import CircuitGraph, find_halves, find_ties
 from sizer.netlist import read_subckt
 from test_sizer_common import CASES, case_space
 
@@ -73,3 +73,39 @@ def test_widths_on_grid():
         for variable, width in zip(space.variables, space.widths(unit)):
             assert abs(width * 100 - round(width * 100)) < 1e-6
             assert width >= 0.15
+
+
+def _halves(paths):
+    subckts = [read_subckt(path) for path in paths]
+    graph = CircuitGraph([device for subckt in subckts for device in subckt.devices])
+    patterns = find_ties(graph)
+    return {(tie.cell, tie.devices) for tie in find_halves(graph, patterns)}
+
+
+def test_mirror_halves_tied():
+    print("checking: reset devices, SR latch halves and the bitline precharge pair are tied as mirror images")
+    halves = _halves([CASES / f"{name}.spice" for name in ("precharge", "senseamp", "writedrv")])
+    print("found:", sorted(halves))
+    for pair in (("XM7", "XM8"), ("XM9", "XM10"), ("XM11", "XM15"), ("XM13", "XM17"), ("XM14", "XM18")):
+        assert ("senseamp", pair) in halves
+    assert ("precharge", ("XP1", "XP2")) in halves
+    assert ("writedrv", ("XN1", "XN3")) in halves and ("writedrv", ("XN2", "XN4")) in halves
+
+
+def test_mirror_halves_leave_single_devices_free():
+    print("checking: the tail, the output inverter and the equalizer have no mirror image")
+    halves = _halves([CASES / f"{name}.spice" for name in ("precharge", "senseamp", "writedrv")])
+    names = {(cell, name) for cell, pair in halves for name in pair}
+    for single in (("senseamp", "XM0"), ("senseamp", "XM19"), ("senseamp", "XM20"), ("precharge", "XP3")):
+        assert single not in names
+    # a reset device on OUTN must not pair with the one on the other side's internal node
+    assert ("senseamp", ("XM7", "XM10")) not in halves
+
+
+def test_mirror_halves_need_an_anchor(tmp_path):
+    print("checking: two unrelated inverters with no mapped net are not tied")
+    path = tmp_path / "two.spice"
+    path.write_text(".subckt two A B Y Z VDD VSS\n"
+                    "XN1 Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u\n"
+                    "XN2 Z B VSS VSS sg13_lv_nmos w=0.5u l=0.13u\n.ends\n")
+    assert _halves([path]) == set()
