@@ -48,8 +48,11 @@ class Constraint:
 
 
 # The offset limit is 6 mV against the 8 mV row because an 8-sample sigma has about 27 % standard error.
+# The decision limit is the sa_decision row's 400 ps less 20 ps, because this deck's amplifier drives a
+# bare 5 fF load and read 445 ps where the row's bench, with slice4's output loads, read 468 ps
+# (first-cut senseamp at ss; see the senseamp offset note in doc/notes).
 CONSTRAINTS = (
-    Constraint("t_decide_ps", 300.0, "ps"),
+    Constraint("t_decide_ps", 380.0, "ps"),
     Constraint("offset_sigma_ss_mv", 6.0, "mV"),
     Constraint("offset_sigma_ff_mv", 6.0, "mV"),
     Constraint("restore_mv", 20.0, "mV"),

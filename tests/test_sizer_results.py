@@ -59,10 +59,10 @@ def _fake_decks(times, offsets=None, restore=None):
 def test_decision_takes_worst_corner(monkeypatch, tmp_path, slow, pdk_root):
     print(f"checking: the decision time is judged at the slowest corner ({slow})")
     times = {name: 200.0 for name in CORNERS}
-    times[slow] = 350.0
+    times[slow] = 420.0
     monkeypatch.setattr(evaluate, "run_deck", _fake_decks(times))
     figures, corners = evaluate.simulate(tmp_path, tmp_path)
-    assert figures["t_decide_ps"] == 350.0
+    assert figures["t_decide_ps"] == 420.0
     assert judge(figures) == ["t_decide_ps"]
 
 

@@ -10,7 +10,8 @@ Vblb blb 0 {@VCM@-vdiff/2}
 Xsa bl blb sae q vdd 0 senseamp
 Cq q 0 5f
 
-* The SR latch state shifts the offset by tens of mV, so every step starts from SR high.
+* Every step starts from SR high, a defined state. Since the isolation buffers went in, the
+* latch's state no longer moves the offset (equal figures from SR high and SR low at tt).
 .ic v(xsa.sr)=@VDD@
 
 .control
