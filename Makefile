@@ -1,7 +1,11 @@
 # iricol build, simulation and test
 
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
+
+# The measurement scripts that signoff runs after a deck import numpy from the venv
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIG := signoff/iricol.toml
 CORNER ?= typical
 BLOCK ?= senseamp
@@ -19,16 +23,22 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: ctrl
 
+# Python packages the project imports
+$(PYTHON):
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --upgrade pip
+	$(PYTHON) -m pip install -q numpy scipy pytest
+
 # Controller netlist for ngspice
 ctrl: build/ctrl/iricol_ctrl.spice
 
-build/ctrl/iricol_ctrl.spice: rtl/iricol_ctrl.sv scripts/synth_ctrl.tcl scripts/ctrl_spice.py
+build/ctrl/iricol_ctrl.spice: rtl/iricol_ctrl.sv scripts/synth_ctrl.tcl scripts/ctrl_spice.py | $(PYTHON)
 	mkdir -p build/ctrl
 	CTRL_OUT=build/ctrl TMPDIR=/tmp yosys -q -l build/ctrl/synth.log -c scripts/synth_ctrl.tcl
 	$(PYTHON) scripts/ctrl_spice.py build/ctrl/iricol_ctrl.json $@
 
 # Generated netlists and bench files
-generate:
+generate: | $(PYTHON)
 	$(PYTHON) scripts/gen_array.py
 	$(PYTHON) scripts/gen_benches.py
 
@@ -40,10 +50,10 @@ sim: ctrl
 	$(SIGNOFF) sim $(CONFIG) sram --corner $(SIM_CORNER)
 
 # Structure-aware sizing of the column periphery
-size:
+size: | $(PYTHON)
 	$(PYTHON) -m sizer --block $(BLOCK) --run-dir runs/size-$(BLOCK)
 
-pytest:
+pytest: | $(PYTHON)
 	$(PYTHON) -m pytest tests -q
 
 signoff: ctrl

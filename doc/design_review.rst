@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who saw only the requirements and
-the plan, and a second reading of the plan added two cases on the controller. Each finding
+The plan was reviewed before design work, and a second reading of the plan added two cases
+on the controller. Each finding
 below was worked through as a concrete failing case. The table gives the fix adopted and the
 test or run in this project that covers it. Where that test is not built yet, the finding is
 listed in ``signoff/pending`` and the table says so.
@@ -74,7 +74,7 @@ listed in ``signoff/pending`` and the table says so.
      - Risk to CI
      - ``minutes = 60`` on the sram and standby benches, clock gating in place of 21 muxes,
        and only measured nodes saved.
-     - The timed sram runs at tt and ss are recorded in ``doc/notes/sram-run-time.md``.
+     - The timed sram runs at tt and ss are recorded in the sram run-time note in ``doc/notes``.
    * - 7
      - In the slow Liberty, E1 to SAE is about 0.55 ns and E0 to WL about 0.74 ns, longer than
        first budgeted, and the precharge was sized only at ss although its PMOS are slowest at

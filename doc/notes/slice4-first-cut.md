@@ -1,6 +1,6 @@
 # Slice4 first cut
 
-The slice holds four columns, each with a bitline precharge, a StrongARM sense amplifier with a NAND SR latch and an output inverter, and a write driver. The sizes below are hand sizes and the starting point for the sense-amplifier sizer.
+The slice holds four columns, each with a bitline precharge, a StrongARM sense amplifier with a NAND SR latch and an output inverter, and a write driver. The figures below belong to the first hand sizes. The senseamp has since been rebuilt for offset, as the senseamp offset note describes.
 
 ## Results on the schematic
 
@@ -25,7 +25,7 @@ The resized amplifier has an offset sigma of 9.9 mV at ss over 8 samples. The in
 
 ### Hysteresis from the SR latch
 
-Every ff sample has a positive offset (3.6 to 50 mV, mean 25 mV). Without mismatch at ff, the offset is +29 mV when the measured decision follows a negative one and -26 mV when it follows a positive one, so most of the ff figure is hysteresis rather than mismatch. The NAND devices gated by the amplifier outputs present a gate capacitance that depends on the latch state (the NMOS whose source and drain are grounded is inverted, the other is not), which unbalances the two outputs while they fall together. This is not fixed yet. Buffering both amplifier outputs with equal inverters ahead of the latch, or making the latch inputs minimum size, should remove most of it.
+Every ff sample has a positive offset (3.6 to 50 mV, mean 25 mV). Without mismatch at ff, the offset is +29 mV when the measured decision follows a negative one and -26 mV when it follows a positive one, so most of the ff figure is hysteresis rather than mismatch. The NAND devices gated by the amplifier outputs present a gate capacitance that depends on the latch state (the NMOS whose source and drain are grounded is inverted, the other is not), which unbalances the two outputs while they fall together. Equal buffer inverters now sit between the amplifier outputs and the latch, which removed it (see the note on the senseamp latch hysteresis).
 
 ### SR latch metastable at the operating point
 
