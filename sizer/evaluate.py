@@ -48,11 +48,9 @@ class Constraint:
 
 
 # The offset limit is 6 mV against the 8 mV row because an 8-sample sigma has about 27 % standard error.
-# The decision limit is the sa_decision row's 400 ps less 20 ps, because this deck's amplifier drives a
-# bare 5 fF load and read 445 ps where the row's bench, with slice4's output loads, read 468 ps
-# (first-cut senseamp at ss; see the senseamp offset note in doc/notes).
+# The decision deck is the sa_decision row's bench, so it takes the row's limit.
 CONSTRAINTS = (
-    Constraint("t_decide_ps", 380.0, "ps"),
+    Constraint("t_decide_ps", 400.0, "ps"),
     Constraint("offset_sigma_ss_mv", 6.0, "mV"),
     Constraint("offset_sigma_ff_mv", 6.0, "mV"),
     Constraint("restore_mv", 20.0, "mV"),
@@ -114,6 +112,7 @@ def render(template, corner, cells_dir, seed=None):
         "@COLUMN@": column,
         "@HEADER@": header(corner, seed),
         "@CELLS@": str(cells_dir),
+        "@STDCELLS@": str(model_root().parent.parent / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"),
         "@VDD@": f"{corner.vdd:.4f}",
         "@HALF@": f"{corner.vdd / 2:.4f}",
         "@VCM@": f"{corner.vdd - COMMON_MODE_DROP:.4f}",
@@ -224,7 +223,7 @@ class Outcome:
 
 
 def write_cells(folder, space, unit, source_dir):
-    """Copies of the three cells with this candidate's sizes, plus a bitcell."""
+    """Copies of the three cells with this candidate's sizes, plus a bitcell and the slice."""
     cells = folder / "cells"
     cells.mkdir(parents=True, exist_ok=True)
     sizes = space.sizes(unit)
@@ -232,6 +231,9 @@ def write_cells(folder, space, unit, source_dir):
         (cells / subckt.path.name).write_text(rewrite(subckt, sizes[name]))
     bitcell = Path(source_dir) / "bitcell.spice"
     shutil.copy(bitcell if bitcell.exists() else DECKS / "bitcell.spice", cells / "bitcell.spice")
+
+    # The decision deck drives a whole slice, as the row's bench does
+    shutil.copy(Path(source_dir) / "slice4.spice", cells / "slice4.spice")
     return cells
 
 
