@@ -21,8 +21,9 @@ XLNBLB OUT_BLB OUT_BL MID_BLB VSS sg13_lv_nmos w=7.93u l=0.30u
 XLPBL OUT_BL OUT_BLB VDD VDD sg13_lv_pmos w=2.00u l=0.13u
 XLPBLB OUT_BLB OUT_BL VDD VDD sg13_lv_pmos w=2.00u l=0.13u
 
-* reset while SAE is low, wide so the output and middle nodes are back at VDD
-* within the 0.4 ns low phase at ss
+* reset while SAE is low; wide because their drain capacitance lengthens the
+* integration before the cross-coupled NMOS engage (at 1.0 um the 8-seed offset
+* sigma rose from 4.6 to 8.2 mV at ss and from 5.9 to 12.6 mV at ff)
 XRSOBL OUT_BL SAE VDD VDD sg13_lv_pmos w=6.25u l=0.13u
 XRSOBLB OUT_BLB SAE VDD VDD sg13_lv_pmos w=6.25u l=0.13u
 XRSMBL MID_BL SAE VDD VDD sg13_lv_pmos w=5.51u l=0.13u

@@ -66,7 +66,8 @@ def write_summary(path, space, outcomes, chosen, wall_seconds, command):
         "after MOSTAR (Multi-Stage Hierarchical Bayesian Optimization for Substructure-Aware "
         "High-Dimensional Analog Circuit Sizing). Each candidate is simulated at the five corners and "
         "every constraint is judged at its worst corner. Every candidate is listed in `sizing.csv`, "
-        "where the chosen one is marked in the column `chosen`.",
+        "where the chosen one is marked in the column `chosen`. The sizer writes this page and the "
+        "table at the end of every run.",
         "",
         f"This run was started with `{command}` and took {wall_seconds / 60:.1f} minutes. "
         f"Of {len(outcomes)} candidates, {feasible} were feasible, {len(outcomes) - feasible - failed} "

@@ -1,8 +1,8 @@
 # Column periphery sizing
 
-The sizer varies the transistor widths of the precharge, sense amplifier and write driver cells with an additive Gaussian process, one kernel per cell, and a constrained acquisition, after MOSTAR (Multi-Stage Hierarchical Bayesian Optimization for Substructure-Aware High-Dimensional Analog Circuit Sizing). Each candidate is simulated at the five corners and every constraint is judged at its worst corner. Every candidate is listed in `sizing.csv`, where the chosen one is marked in the column `chosen`.
+The sizer varies the transistor widths of the precharge, sense amplifier and write driver cells with an additive Gaussian process, one kernel per cell, and a constrained acquisition, after MOSTAR (Multi-Stage Hierarchical Bayesian Optimization for Substructure-Aware High-Dimensional Analog Circuit Sizing). Each candidate is simulated at the five corners and every constraint is judged at its worst corner. Every candidate is listed in `sizing.csv`, where the chosen one is marked in the column `chosen`. The sizer writes this page and the table at the end of every run.
 
-This run was started with `python3 -m sizer --block senseamp --run-dir /work/runs/sizer/size-senseamp` and took 16.8 minutes. Of 60 candidates, 0 were feasible, 60 broke a constraint and 0 failed to simulate.
+This run was started with `python3 -m sizer --block senseamp --run-dir runs/size-senseamp` and took 23.5 minutes. Of 60 candidates, 0 were feasible, 60 broke a constraint and 0 failed to simulate.
 
 ## Symmetry ties
 
@@ -13,6 +13,18 @@ This run was started with `python3 -m sizer --block senseamp --run-dir /work/run
 | senseamp | cross-coupled | XSRP2, XSRBP2 |
 | writedrv | cross-coupled | XKPBL, XKPBLB |
 | senseamp | differential | XINBL, XINBLB |
+| precharge | mirror-image | XPBL, XPBLB |
+| senseamp | mirror-image | XRSOBL, XRSOBLB |
+| senseamp | mirror-image | XRSMBL, XRSMBLB |
+| senseamp | mirror-image | XB1N, XB1BN |
+| senseamp | mirror-image | XB1P, XB1BP |
+| senseamp | mirror-image | XB2N, XB2BN |
+| senseamp | mirror-image | XB2P, XB2BP |
+| senseamp | mirror-image | XSRN1, XSRBN1 |
+| senseamp | mirror-image | XSRN2, XSRBN2 |
+| senseamp | mirror-image | XSRP1, XSRBP1 |
+| writedrv | mirror-image | XENBL, XENBLB |
+| writedrv | mirror-image | XDABL, XDABLB |
 
 ## Chosen candidate
 
@@ -20,60 +32,55 @@ Candidate 56 (guided) is not feasible; it is the candidate closest to feasible.
 
 | figure | worst corner value | limit |
 | --- | --- | --- |
-| t_decide_ps | 1000 | 300 ps |
-| offset_sigma_ss_mv | 13.69 | 6 mV |
-| offset_sigma_ff_mv | 14.17 | 6 mV |
-| restore_mv | 0.025 | 20 mV |
-| equalize_mv | 0.008 | 2 mV |
-| t_flip_ps | 430 | 600 ps |
-| e_read_fj (objective, tt) | 110.4 | |
+| t_decide_ps | 403.6 | 400 ps |
+| offset_sigma_ss_mv | 4.204 | 6 mV |
+| offset_sigma_ff_mv | 6.326 | 6 mV |
+| restore_mv | 10.27 | 20 mV |
+| equalize_mv | 1.334 | 2 mV |
+| t_flip_ps | 268 | 600 ps |
+| e_read_fj (objective, tt) | 389.5 | |
 
 | corner figure | value |
 | --- | --- |
-| t_decide_ps@tt | 244.8 |
-| t_decide_ps@ss | 1000 |
-| t_decide_ps@ff | 197.6 |
-| t_decide_ps@sf | 301.6 |
-| t_decide_ps@fs | 1000 |
-| offset_sigma_mv@ss | 13.69 |
-| offset_sigma_mv@ff | 14.17 |
-| restore_mv@ss | 0 |
-| restore_mv@fs | 0.025 |
-| equalize_mv@ss | 0 |
-| equalize_mv@fs | 0.008 |
-| t_flip_ps@sf | 430 |
-| e_read_fj@tt | 110.4 |
-| wrong_decision | ss fs |
+| t_decide_ps@tt | 268.2 |
+| t_decide_ps@ss | 403.6 |
+| t_decide_ps@ff | 209.3 |
+| t_decide_ps@sf | 334.8 |
+| t_decide_ps@fs | 348.9 |
+| offset_sigma_mv@ss | 4.204 |
+| offset_sigma_mv@ff | 6.326 |
+| restore_mv@ss | 10.27 |
+| restore_mv@fs | 9.773 |
+| equalize_mv@ss | 1.334 |
+| equalize_mv@fs | 1.069 |
+| t_flip_ps@sf | 268 |
+| e_read_fj@tt | 389.5 |
 
 | variable | devices | length (um) | nominal width (um) | chosen width (um) |
 | --- | --- | --- | --- | --- |
-| precharge.XPBL | XPBL | 0.13 | 1.00 | 0.40 |
-| precharge.XPBLB | XPBLB | 0.13 | 1.00 | 2.36 |
-| precharge.XPEQ | XPEQ | 0.13 | 0.60 | 1.02 |
-| senseamp.XLNBL/XLNBLB | XLNBL, XLNBLB | 0.20 | 1.50 | 3.35 |
-| senseamp.XLPBL/XLPBLB | XLPBL, XLPBLB | 0.13 | 1.60 | 1.88 |
-| senseamp.XSRP2/XSRBP2 | XSRP2, XSRBP2 | 0.13 | 0.30 | 0.21 |
-| senseamp.XINBL/XINBLB | XINBL, XINBLB | 0.20 | 3.00 | 4.43 |
-| senseamp.XTAIL | XTAIL | 0.13 | 4.00 | 1.71 |
-| senseamp.XRSOBL | XRSOBL | 0.13 | 0.40 | 0.56 |
-| senseamp.XRSOBLB | XRSOBLB | 0.13 | 0.40 | 0.84 |
-| senseamp.XRSMBL | XRSMBL | 0.13 | 0.30 | 0.38 |
-| senseamp.XRSMBLB | XRSMBLB | 0.13 | 0.30 | 0.22 |
-| senseamp.XSRN1 | XSRN1 | 0.13 | 0.40 | 0.39 |
-| senseamp.XSRN2 | XSRN2 | 0.13 | 1.00 | 1.04 |
-| senseamp.XSRP1 | XSRP1 | 0.13 | 0.80 | 1.21 |
-| senseamp.XSRBN1 | XSRBN1 | 0.13 | 0.40 | 0.35 |
-| senseamp.XSRBN2 | XSRBN2 | 0.13 | 1.00 | 1.27 |
-| senseamp.XSRBP1 | XSRBP1 | 0.13 | 0.80 | 1.74 |
-| senseamp.XQN | XQN | 0.13 | 0.60 | 0.34 |
-| senseamp.XQP | XQP | 0.13 | 1.20 | 0.83 |
-| writedrv.XKPBL/XKPBLB | XKPBL, XKPBLB | 0.13 | 0.30 | 0.25 |
-| writedrv.XDBN | XDBN | 0.13 | 0.30 | 0.27 |
-| writedrv.XDBP | XDBP | 0.13 | 0.60 | 0.47 |
-| writedrv.XENBL | XENBL | 0.13 | 1.20 | 1.44 |
-| writedrv.XDABL | XDABL | 0.13 | 1.20 | 0.89 |
-| writedrv.XENBLB | XENBLB | 0.13 | 1.20 | 0.86 |
-| writedrv.XDABLB | XDABLB | 0.13 | 1.20 | 1.74 |
+| precharge.XPBL/XPBLB | XPBL, XPBLB | 0.13 | 0.40 | 0.49 |
+| precharge.XPEQ | XPEQ | 0.13 | 0.62 | 0.26 |
+| senseamp.XLNBL/XLNBLB | XLNBL, XLNBLB | 0.30 | 7.93 | 5.10 |
+| senseamp.XLPBL/XLPBLB | XLPBL, XLPBLB | 0.13 | 2.00 | 1.76 |
+| senseamp.XSRP2/XSRBP2 | XSRP2, XSRBP2 | 0.13 | 0.17 | 0.25 |
+| senseamp.XINBL/XINBLB | XINBL, XINBLB | 0.30 | 16.43 | 22.57 |
+| senseamp.XRSOBL/XRSOBLB | XRSOBL, XRSOBLB | 0.13 | 6.25 | 7.64 |
+| senseamp.XRSMBL/XRSMBLB | XRSMBL, XRSMBLB | 0.13 | 5.51 | 12.02 |
+| senseamp.XB1N/XB1BN | XB1N, XB1BN | 0.13 | 0.45 | 0.20 |
+| senseamp.XB1P/XB1BP | XB1P, XB1BP | 0.13 | 1.22 | 1.41 |
+| senseamp.XB2N/XB2BN | XB2N, XB2BN | 0.13 | 0.95 | 1.36 |
+| senseamp.XB2P/XB2BP | XB2P, XB2BP | 0.13 | 0.48 | 0.73 |
+| senseamp.XSRN1/XSRBN1 | XSRN1, XSRBN1 | 0.13 | 0.93 | 0.82 |
+| senseamp.XSRN2/XSRBN2 | XSRN2, XSRBN2 | 0.13 | 1.39 | 0.82 |
+| senseamp.XSRP1/XSRBP1 | XSRP1, XSRBP1 | 0.13 | 1.36 | 2.39 |
+| senseamp.XTAIL | XTAIL | 0.13 | 4.00 | 6.31 |
+| senseamp.XQN | XQN | 0.13 | 0.33 | 0.82 |
+| senseamp.XQP | XQP | 0.13 | 1.20 | 0.60 |
+| writedrv.XKPBL/XKPBLB | XKPBL, XKPBLB | 0.13 | 0.15 | 0.17 |
+| writedrv.XENBL/XENBLB | XENBL, XENBLB | 0.13 | 1.70 | 3.88 |
+| writedrv.XDABL/XDABLB | XDABL, XDABLB | 0.13 | 3.00 | 5.63 |
+| writedrv.XDBN | XDBN | 0.13 | 0.74 | 0.64 |
+| writedrv.XDBP | XDBP | 0.13 | 1.47 | 3.40 |
 
 ## Applying the sizes
 
