@@ -24,7 +24,19 @@ Widths and lengths in um. f3 was taken over d4 for a third less gate area on the
 
 The slow direction is SR falling, which needs SRB to rise first through the second NAND. Three other latch changes were tried at ss and dropped: larger NAND devices (slower, from their own load), a low-threshold first buffer inverter (slower, no offset gain) and a NOR latch behind one inverter a side (314 ps and 403 ps, no better at its worst and not the NAND latch of the plan).
 
-The sa_decision row stays open with its figure in the pending list; the sizer trades the pairs' area against it.
+f3 was judged at ss only. The sizer later ran it at ff too, where 8 seeds gave 20.96 mV, so f3 never held the row.
+
+## Sizes now in the cell
+The sizer's first run chose a narrower tail (4 um), a larger input pair (16.4/0.3), a smaller cross NMOS (7.9/0.3) and wide reset PMOS (6.3 and 5.5 um). The wide resets are part of the offset fix: their drain capacitance slows the outputs, so the input pair integrates longer before the cross NMOS engage. With the resets cut to 1.0 um, 8 seeds gave 8.2 mV at ss and 12.6 mV at ff instead of 4.6 and 5.9 mV.
+
+On the row's own bench, 30 seeds at each corner (`signoff sim signoff/iricol.toml sa_offset`, 2026-12-25):
+
+| Corner | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| offset sigma (mV) | 3.10 | 2.83 | 6.29 | 2.73 | 3.66 |
+| decision (ps) | 274 | 420 | 216 | 344 | 352 |
+
+The offset row holds at every corner, and the 5 mV stretch goal is missed at ff. The decision row is missed at ss and stays open in the pending list, and so does read energy, which the input pair's size drives (see the read energy note).
 
 ## Runs
 8-seed runs of the sizer's offset and decision decks, rendered by `sizer.evaluate.render` for seeds 1 to 8, one ngspice a seed, in a working run folder that was not kept.
