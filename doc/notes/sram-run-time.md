@@ -17,4 +17,4 @@ An earlier tt run of the same bench, with the first senseamp, took 37.6 minutes.
 The deck runs 123 periods (252 ns) with gear integration at reltol 1e-4 over about 3,000 PSP devices, which the plan estimated at 27 minutes. At -40 C the solver takes more points through the same edges, so the cold corners, ss and sf, are about 40 % slower than the warm ones. Short probes of the first 10 ns at tt gave 91 s with a 20 ps step, 88 s with 100 ps and 60 s at reltol 1e-3, so the time is set by the solver's own steps, not by the printed step, and a looser tolerance would save about a third.
 
 ## Fix
-The sram bench's time-out is 90 minutes. The tolerance stays at 1e-4, because MOS transients on this machine have stopped with 'timestep too small' at looser settings (Tool notes, IHP SG13G2). A looser tolerance was not tried on the whole run. A whole sign-off run therefore takes over an hour on 8 cores, twice the 30 minutes that CI aims at. The ss figures in the README come from a run of ss alone after the time-out was raised.
+The sram bench's time-out is 120 minutes, twice the slowest run that finished. The tolerance stays at 1e-4, because MOS transients on this machine have stopped with 'timestep too small' at looser settings (Tool notes, IHP SG13G2). A looser tolerance was not tried on the whole run. A whole sign-off run therefore takes over an hour on 8 cores, twice the 30 minutes that CI aims at. The ss figures in the README come from a run of ss alone after the time-out was raised.
