@@ -16,5 +16,7 @@ An earlier tt run of the same bench, with the first senseamp, took 37.6 minutes.
 ## Cause
 The deck runs 123 periods (252 ns) with gear integration at reltol 1e-4 over about 3,000 PSP devices, which the plan estimated at 27 minutes. At -40 C the solver takes more points through the same edges, so the cold corners, ss and sf, are about 40 % slower than the warm ones. Short probes of the first 10 ns at tt gave 91 s with a 20 ps step, 88 s with 100 ps and 60 s at reltol 1e-3, so the time is set by the solver's own steps, not by the printed step, and a looser tolerance would save about a third.
 
+A run of ss alone, with the time-out at 90 minutes, did not finish either. Short runs of the first 4 ns with `rusage everything` showed why: ss took fewer time points and iterations than tt (311 against 378), but the Sparse solver spent 46 s factoring the matrix at ss against 5.8 s at tt, and the whole analysis took 110 s against 34 s. Adding gmin did not change it; KLU factored the same 4 ns at ss in 1.1 s, and the whole analysis took 34 s.
+
 ## Fix
-The sram bench's time-out is 120 minutes, twice the slowest run that finished. The tolerance stays at 1e-4, because MOS transients on this machine have stopped with 'timestep too small' at looser settings (Tool notes, IHP SG13G2). A looser tolerance was not tried on the whole run. A whole sign-off run therefore takes over an hour on 8 cores, twice the 30 minutes that CI aims at. The ss figures in the README come from a run of ss alone after the time-out was raised.
+Every simulation now uses KLU (`klu` in the sign-off options), and the sram and standby benches come first in the configuration so that their long runs start before the 150 offset samples. The sram bench keeps a 120-minute time-out. The tolerance stays at 1e-4, because MOS transients on this machine have stopped with 'timestep too small' at looser settings (Tool notes, IHP SG13G2). A whole run of ss with KLU has not been timed outside CI yet, so the ss figures of the sram bench come from the CI run.
