@@ -55,9 +55,9 @@ Every figure below is from the schematic (hand-written transistors with estimate
 | Row | Limit | Figure | Worst corner | Status |
 |---|---|---|---|---|
 | readback_typical | at least 320 bits | 320 bits | tt | met |
-| readback | at least 320 bits at every corner | 320 bits at tt, ff, sf and fs | ss not finished yet | open at ss |
-| read_access | at most 5 ns | 3.16 ns | fs (ss not finished yet) | met at four corners |
-| write_flip | at most 2 ns | 0.37 ns | fs (ss not finished yet) | met at four corners |
+| readback | at least 320 bits at every corner | 320 bits at every corner | all | met |
+| read_access | at most 5 ns | 3.44 ns | ss | met |
+| write_flip | at most 2 ns | 0.37 ns | fs | met |
 | read_energy | at most 2 pJ at tt | 6.76 pJ | tt | open |
 | sa_offset_sigma | at most 8 mV, 30 samples | 6.29 mV | ff | met |
 | sa_decision | at most 400 ps | 420.3 ps | ss | open |
@@ -65,10 +65,10 @@ Every figure below is from the schematic (hand-written transistors with estimate
 | sa_offset_sigma_stretch (stretch) | at most 5 mV | 6.29 mV | ff | missed |
 | model_agreement | at most 10 % | no model yet | | open |
 | ctrl_bench, ctrl_slack_slow, ctrl_slack_fast, ctrl_route | see the limits file | no bench or flow yet | | open |
-| wordline_unselected (own row) | at most 0.3 V | 0.012 V | ff (ss not finished yet) | met at four corners |
+| wordline_unselected (own row) | at most 0.3 V | 0.012 V | ff | met |
 
 Runs:
-- sram, tt, ff, sf and fs: `signoff sim signoff/iricol.toml sram`, with the Sparse solver that the configuration used before KLU. The ss run timed out with that solver, so the ss figures are not in this table yet; `make test` runs ss with KLU (see the sram run-time note in `doc/notes`).
+- sram, tt, ff, sf and fs: `signoff sim signoff/iricol.toml sram`, with the Sparse solver that the configuration used before KLU. The ss run timed out with that solver and was made again with KLU: `signoff sim signoff/iricol.toml sram --corner ss`, 31.5 minutes (see the sram run-time note in `doc/notes`).
 - sa_offset: `signoff sim signoff/iricol.toml sa_offset`, 30 fixed seeds at each corner (tt 3.10, ss 2.83, ff 6.29, sf 2.73, fs 3.66 mV).
 - sa_decide: `signoff sim signoff/iricol.toml sa_decide` (tt 274, ss 420, ff 216, sf 344, fs 352 ps).
 - standby: `signoff sim signoff/iricol.toml standby --corner ff`.
@@ -78,7 +78,7 @@ Per-corner figures of the sram bench:
 | Corner | Bits | Access (ns) | Flip (ns) | Read energy (pJ) | E0 to WL (ns) | E1 to SAE (ns) | Highest unselected WL (V) |
 |---|---|---|---|---|---|---|---|
 | tt | 320 | 2.89 | 0.27 | 6.76 | 0.74 | 0.54 | 0.007 |
-| ss | not finished with the Sparse solver | | | | | | |
+| ss | 320 | 3.44 | 0.32 | 4.84 | 1.18 | 0.84 | 0.005 |
 | ff | 320 | 2.65 | 0.29 | 9.58 | 0.53 | 0.39 | 0.012 |
 | sf | 320 | 3.11 | 0.26 | 5.26 | 0.94 | 0.65 | 0.006 |
 | fs | 320 | 3.16 | 0.37 | 5.50 | 0.95 | 0.70 | 0.008 |
