@@ -72,10 +72,11 @@ listed in ``signoff/pending`` and the table says so.
      - A whole-circuit run of about 3,400 PSP devices takes about 27 minutes, close to the
        default 30-minute time-out, and on 2 cores CI comes near its 120-minute limit.
      - Risk to CI
-     - ``minutes = 60`` on the standby bench and 120 on the sram bench, whose cold corners ran
-       past 60 minutes on 8 busy cores, clock gating in place of 21 muxes, and only measured
-       nodes saved.
-     - The timed sram runs at tt and ss are recorded in the sram run-time note in ``doc/notes``.
+     - ``minutes = 60`` on the sram and standby benches, the KLU solver (the cold corners ran
+       past 60 minutes with the default one), clock gating in place of 21 muxes, and only
+       measured nodes saved.
+     - The timed sram runs at every corner, before and after KLU, are recorded in the sram
+       run-time note in ``doc/notes``.
    * - 7
      - In the slow Liberty, E1 to SAE is about 0.55 ns and E0 to WL about 0.74 ns, longer than
        first budgeted, and the precharge was sized only at ss although its PMOS are slowest at

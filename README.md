@@ -72,6 +72,7 @@ Runs:
 - sa_offset: `signoff sim signoff/iricol.toml sa_offset`, 30 fixed seeds at each corner (tt 3.10, ss 2.83, ff 6.29, sf 2.73, fs 3.66 mV).
 - sa_decide: `signoff sim signoff/iricol.toml sa_decide` (tt 274, ss 420, ff 216, sf 344, fs 352 ps).
 - standby: `signoff sim signoff/iricol.toml standby --corner ff`.
+- The clean-clone CI run of commit 984177f (`.ci/run`, with KLU) ended SIGNOFF OPEN in 61 minutes and printed the same read energy (6.76 pJ), decision time (420.3 ps), offset sigma (6.29 mV) and standby current (11.4 uA) as the runs above.
 
 Per-corner figures of the sram bench:
 
@@ -104,7 +105,7 @@ make sim              # write and read pattern at typical (make sim CORNER=slow 
 make test             # generated files, pytest, then signoff run on every configuration in signoff/
 ```
 
-`make sim` accepts `CORNER=typical`, `slow`, `fast`, `sf` or `fs`. `make test` is what CI runs (`.ci/run`). It fails on SIGNOFF FAIL or SIGNOFF ERROR. A SIGNOFF OPEN verdict means that everything that failed is listed in `signoff/pending`, which CI prints first, so read that list together with the verdict. A whole run holds five whole-circuit transients of 40 minutes or more each and 150 offset samples, and takes over an hour on 8 cores.
+`make sim` accepts `CORNER=typical`, `slow`, `fast`, `sf` or `fs`. `make test` is what CI runs (`.ci/run`). It fails on SIGNOFF FAIL or SIGNOFF ERROR. A SIGNOFF OPEN verdict means that everything that failed is listed in `signoff/pending`, which CI prints first, so read that list together with the verdict. A whole run holds five whole-circuit transients of about 30 minutes each and 150 offset samples, and took 61 minutes on 8 cores.
 
 Other targets:
 

@@ -24,12 +24,12 @@ Widths and lengths in um. f3 was taken over d4 for a third less gate area on the
 
 The slow direction is SR falling, which needs SRB to rise first through the second NAND. Three other latch changes were tried at ss and dropped: larger NAND devices (slower, from their own load), a low-threshold first buffer inverter (slower, no offset gain) and a NOR latch behind one inverter a side (314 ps and 403 ps, no better at its worst and not the NAND latch of the plan).
 
-f3 was judged at ss only. The sizer later ran it at ff too, where 8 seeds gave 20.96 mV, so f3 never held the row.
+f3 was judged at ss only. A later run of the sizer's decks on it at every corner gave 20.96 mV at ff from 8 seeds, so f3 never held the row.
 
 ## Sizes now in the cell
 The sizer's first run chose a narrower tail (4 um), a larger input pair (16.4/0.3), a smaller cross NMOS (7.9/0.3) and wide reset PMOS (6.3 and 5.5 um). The wide resets are part of the offset fix: their drain capacitance slows the outputs, so the input pair integrates longer before the cross NMOS engage. With the resets cut to 1.0 um, 8 seeds gave 8.2 mV at ss and 12.6 mV at ff instead of 4.6 and 5.9 mV.
 
-On the row's own bench, 30 seeds at each corner (`signoff sim signoff/iricol.toml sa_offset`, 2026-12-25):
+On the rows' own benches, 30 seeds at each corner for the offset (`signoff sim signoff/iricol.toml sa_offset`) and one run a corner for the decision (`signoff sim signoff/iricol.toml sa_decide`), both 2026-12-25:
 
 | Corner | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
