@@ -41,6 +41,7 @@ build/ctrl/iricol_ctrl.spice: rtl/iricol_ctrl.sv scripts/synth_ctrl.tcl scripts/
 generate: | $(PYTHON)
 	$(PYTHON) scripts/gen_array.py
 	$(PYTHON) scripts/gen_benches.py
+	$(PYTHON) scripts/gen_column_load.py
 
 check-generated: generate
 	git diff --exit-code -- cells/array.spice benches/
@@ -54,7 +55,7 @@ size: | $(PYTHON)
 	$(PYTHON) -m sizer --block $(BLOCK) --run-dir runs/size-$(BLOCK)
 
 pytest: | $(PYTHON)
-	$(PYTHON) -m pytest tests -q
+	$(PYTHON) -m pytest tests -v
 
 signoff: ctrl
 	@for config in $(CONFIGS); do \

@@ -1,102 +1,130 @@
 * Sense amplifier decision time
 .include ../cells/slice4.spice
+.include ../cells/bitcell.spice
+.include column.inc
+.include column_load.inc
 
-.param vin=0.05 vcm={vdd-0.15}
-.param vhigh={vcm+vin/2} vlow={vcm-vin/2}
+* write, untimed read of the other sign, timed read of this sign; 2 ns period, E0 at 0.5 ns
+.param vin=0.05 sign=1
+.param vlow1={vdd - 0.5*vin*(1+sign)} vlowb1={vdd - 0.5*vin*(1-sign)}
+.param vlow2={vdd - 0.5*vin*(1-sign)} vlowb2={vdd - 0.5*vin*(1+sign)}
 
-* supplies
-Vbench vbench 0 {vdd}
-Vpre vpre 0 {vdd}
-Vsa vsa 0 {vdd}
-Vwd vwd 0 {vdd}
+* clock edges E0 to E9
+Vclk clk_src 0 pulse(0 {vdd} 0.5n 20p 20p 0.98n 2n)
+Vreset reset_src 0 pwl(0 0 0.05n 0 0.07n {vdd})
+Vdata data_src 0 {vdd}
 
-* control drivers, released at 0.3 ns and every 2 ns after
-Vpresrc pre_src 0 pwl(0 0 0.3n 0 0.35n {vdd} 1.55n {vdd} 1.6n 0 2.3n 0 2.35n {vdd} 3.55n {vdd} 3.6n 0 4.3n 0 4.35n {vdd} 5.55n {vdd} 5.6n 0)
-Vsaesrc sae_src 0 pwl(0 0 0.9n 0 0.95n {vdd} 1.5n {vdd} 1.55n 0 2.9n 0 2.95n {vdd} 3.5n {vdd} 3.55n 0 4.9n 0 4.95n {vdd} 5.5n {vdd} 5.55n 0)
-Rpre pre_src pre_in 200
-Rsae sae_src sae_in 200
-Rwden 0 wden_in 200
-Rdata 0 data_in 200
-Xprebuf pre_n pre_in vbench 0 sg13g2_buf_16
-Xsaebuf sae sae_in vbench 0 sg13g2_buf_16
-Xwdenbuf wden wden_in vbench 0 sg13g2_buf_4
-Xdata0 d0 data_in vbench 0 sg13g2_buf_2
-Xdata1 d1 data_in vbench 0 sg13g2_buf_2
-Xdata2 d2 data_in vbench 0 sg13g2_buf_2
-Xdata3 d3 data_in vbench 0 sg13g2_buf_2
+* flop inputs, changed a half period ahead of the edge that takes them
+Vpred pre_d_src 0 pwl(0 {vdd} 3.5n {vdd} 3.52n 0 5.5n 0 5.52n {vdd} 9.5n {vdd} 9.52n 0 11.5n 0 11.52n {vdd} 15.5n {vdd} 15.52n 0)
+Vsaed sae_d_src 0 pwl(0 0 7.5n 0 7.52n {vdd} 9.5n {vdd} 9.52n 0 13.5n 0 13.52n {vdd} 15.5n {vdd} 15.52n 0)
+Vwdend wden_d_src 0 pwl(0 {vdd} 1.5n {vdd} 1.52n 0)
 
-* bitline inputs: -vin untimed, then +vin and -vin timed
-Vblsrc bl_src 0 pwl(0 {vdd} 0.35n {vdd} 0.4n {vlow} 1.6n {vlow} 1.65n {vdd} 2.35n {vdd} 2.4n {vhigh} 3.6n {vhigh} 3.65n {vdd} 4.35n {vdd} 4.4n {vlow} 5.6n {vlow} 5.65n {vdd})
-Vblbsrc blb_src 0 pwl(0 {vdd} 0.35n {vdd} 0.4n {vhigh} 1.6n {vhigh} 1.65n {vdd} 2.35n {vdd} 2.4n {vlow} 3.6n {vlow} 3.65n {vdd} 4.35n {vdd} 4.4n {vhigh} 5.6n {vhigh} 5.65n {vdd})
-Rbl0 bl_src bl0 2k
-Rbl1 bl_src bl1 2k
-Rbl2 bl_src bl2 2k
-Rbl3 bl_src bl3 2k
-Rblb0 blb_src blb0 2k
-Rblb1 blb_src blb1 2k
-Rblb2 blb_src blb2 2k
-Rblb3 blb_src blb3 2k
-Xcbl0 bl0 0 cparasitic c=25f
-Xcbl1 bl1 0 cparasitic c=25f
-Xcbl2 bl2 0 cparasitic c=25f
-Xcbl3 bl3 0 cparasitic c=25f
-Xcblb0 blb0 0 cparasitic c=25f
-Xcblb1 blb1 0 cparasitic c=25f
-Xcblb2 blb2 0 cparasitic c=25f
-Xcblb3 blb3 0 cparasitic c=25f
+* wordline of the real cell during the write, E0 + 0.3 ns to E1
+Vwl wl_src 0 pwl(0 0 0.8n 0 0.82n {vdd} 2.5n {vdd} 2.52n 0)
 
-* slice under test
-Xdut bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 d0 d1 d2 d3 q0 q1 q2 q3 pre_n sae wden vpre vsa vwd 0 slice4
+* bitline levels during each read, E0 + 0.1 ns to E1
+Vlevel level_src 0 pwl(0 {vdd} 6.6n {vdd} 6.62n 0 8.5n 0 8.52n {vdd} 12.6n {vdd} 12.62n 0 14.5n 0 14.52n {vdd})
+Vdummy dummy_src 0 pwl(0 0 6.6n 0 6.62n {vdd} 8.5n {vdd} 8.52n 0 12.6n 0 12.62n {vdd} 14.5n {vdd} 14.52n 0)
+Vrefbl ref_bl 0 pwl(0 {vlow1} 11n {vlow1} 11.02n {vlow2})
+Vrefblb ref_blb 0 pwl(0 {vlowb1} 11n {vlowb1} 11.02n {vlowb2})
 
-* output loads
-Xqbuf0 qout0 q0 vbench 0 sg13g2_buf_2
-Xqbuf1 qout1 q1 vbench 0 sg13g2_buf_2
-Xqbuf2 qout2 q2 vbench 0 sg13g2_buf_2
-Xqbuf3 qout3 q3 vbench 0 sg13g2_buf_2
-Xcq0 q0 0 cparasitic c=5f
-Xcq1 q1 0 cparasitic c=5f
-Xcq2 q2 0 cparasitic c=5f
-Xcq3 q3 0 cparasitic c=5f
+* cell holds 0 and SR latches hold BL above BLB at the start
+.ic v(xcell.q)=0 v(xdut.xsa0.sr)=0 v(xdut.xsa1.sr)=0 v(xdut.xsa2.sr)=0 v(xdut.xsa3.sr)=0
 
 .control
-save v(vbench) v(sae) v(q1) v(xdut.xsa1.sr)
-tran 1p 6.3n
+save v(vbench) v(sae) v(pre_n) v(wl) v(q1) v(xdut.xsa1.sr) v(xcell.q) v(xcell.qb)
+save v(bl0) v(bl1) v(bl2) v(bl3) v(blb0) v(blb1) v(blb2) v(blb3)
+save vpre#branch vsa#branch vwd#branch vdrv#branch
 
-* refuse a transient that stopped early
-let tend = time[length(time)-1]
-if tend < 6.29e-9
-  echo "error: transient stopped at $&tend s"
-  quit 1
-end
+let t_decide_pos_ps = 9999
+let t_decide_neg_ps = 9999
+let t_flip_ps = 0
+let restore_mv = 0
+let equalize_mv = 0
+let v_bl_min_v = 99
+let v_bl_max_v = 0
+let e_sum_fj = 0
 
-* outcome of each timed decision
-let vhalf = 0.5*v(vbench)[0]
-meas tran sr_pos find v(xdut.xsa1.sr) at=4.5n
-meas tran q_pos find v(q1) at=4.5n
-meas tran sr_neg find v(xdut.xsa1.sr) at=6.2n
-meas tran q_neg find v(q1) at=6.2n
-meas tran t_sae_pos when v(sae)=$&vhalf rise=2
-meas tran t_sae_neg when v(sae)=$&vhalf rise=3
+foreach sign 1 -1
+  alterparam sign = $sign
+  reset
+  destroy all
+  tran 20p 18.6n
+  let tend = time[length(time)-1]
+  if tend < 18.59e-9
+    echo "error: transient stopped at $&tend s"
+    quit 1
+  end
+  let vfull = v(vbench)[0]
+  let vhalf = 0.5*vfull
 
-* timing only where the decision was right
-let t_decide_pos_ps = 1e6
-let t_decide_neg_ps = 1e6
-if sr_pos < vhalf & q_pos > vhalf
-  meas tran t_sr_pos when v(xdut.xsa1.sr)=$&vhalf fall=1 td=$&t_sae_pos
-  let t_decide_pos_ps = (t_sr_pos - t_sae_pos)*1e12
-else
-  echo "wrong decision at +vin"
-end
-if sr_neg > vhalf & q_neg < vhalf
-  meas tran t_sr_neg when v(xdut.xsa1.sr)=$&vhalf rise=1 td=$&t_sae_neg
-  let t_decide_neg_ps = (t_sr_neg - t_sae_neg)*1e12
-else
-  echo "wrong decision at -vin"
+  * write flip, wordline rise to the cell's nodes crossing
+  meas tran t_wl when v(wl)=$&vhalf rise=1
+  let cell_diff = v(xcell.q) - v(xcell.qb)
+  meas tran t_cross when cell_diff=0 rise=1 td=0.5n
+  if t_cross > 0 & t_cross < 2.5e-9
+    let flip = (t_cross - t_wl)*1e12
+  else
+    let flip = 9999
+  end
+  let t_flip_ps = max(t_flip_ps, flip)
+
+  * restore and equalize 1.5 ns after PRE_N falls behind the write
+  meas tran t_pre when v(pre_n)=$&vhalf fall=1
+  let t_check = t_pre + 1.5e-9
+  foreach column 0 1 2 3
+    meas tran vbl find v(bl$column) at=$&t_check
+    meas tran vblb find v(blb$column) at=$&t_check
+    let restore_mv = max(restore_mv, 1e3*(vfull - min(vbl, vblb)))
+    let equalize_mv = max(equalize_mv, 1e3*abs(vbl - vblb))
+    meas tran vmax max v(bl$column)
+    meas tran vbmax max v(blb$column)
+    let v_bl_max_v = max(v_bl_max_v, max(vmax, vbmax))
+  end
+
+  * timed read from E6: decision at the rails before SAE falls at E8
+  meas tran t_sae when v(sae)=$&vhalf rise=2
+  meas tran sr_end find v(xdut.xsa1.sr) at=16.45n
+  meas tran q_end find v(q1) at=16.45n
+  let decided = 0
+  if $sign > 0
+    if sr_end < 0.1*vfull & q_end > 0.9*vfull
+      let decided = 1
+      meas tran t_sr when v(xdut.xsa1.sr)=$&vhalf fall=1 td=$&t_sae
+    end
+  else
+    if sr_end > 0.9*vfull & q_end < 0.1*vfull
+      let decided = 1
+      meas tran t_sr when v(xdut.xsa1.sr)=$&vhalf rise=1 td=$&t_sae
+    end
+  end
+  if decided = 1
+    let decide = (t_sr - t_sae)*1e12
+  else
+    echo "wrong or unfinished decision at sign $sign: SR $&sr_end V, Q $&q_end V"
+    let decide = 9999
+  end
+  if $sign > 0
+    let t_decide_pos_ps = decide
+  else
+    let t_decide_neg_ps = decide
+  end
+  meas tran blmin min v(bl1) from=12.5n to=18.5n
+  meas tran blbmin min v(blb1) from=12.5n to=18.5n
+  let v_bl_min_v = min(v_bl_min_v, min(blmin, blbmin))
+
+  * column share of the timed read's supply charge, E6 to E9
+  meas tran qpre integ vpre#branch from=12.5n to=18.5n
+  meas tran qsa integ vsa#branch from=12.5n to=18.5n
+  meas tran qwd integ vwd#branch from=12.5n to=18.5n
+  meas tran qdrv integ vdrv#branch from=12.5n to=18.5n
+  let e_sum_fj = e_sum_fj - 1e15*vfull*((qpre + qsa + qwd)/4 + qdrv/16)
 end
 
 * report
 let t_decide_ps = max(t_decide_pos_ps, t_decide_neg_ps)
-print t_decide_pos_ps t_decide_neg_ps t_decide_ps
+let e_column_fj = e_sum_fj/2
+print t_decide_ps t_decide_pos_ps t_decide_neg_ps v_bl_min_v v_bl_max_v e_column_fj restore_mv equalize_mv t_flip_ps
 .endc
 
 .end

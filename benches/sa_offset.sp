@@ -1,83 +1,76 @@
 * Sense amplifier input offset
 .include ../cells/slice4.spice
+.include ../cells/bitcell.spice
+.include column.inc
+.include column_load.inc
 
-.param vin=0 vreset=-0.1 vcm={vdd-0.15}
-.param vhigh={vcm+vin/2} vlow={vcm-vin/2}
-.param vrhigh={vcm+vreset/2} vrlow={vcm-vreset/2}
+* input on column 1, the low side pulled below VDD
+.param vin=0
+Vrefbl ref_bl 0 {vdd - 0.5*(abs(vin) - vin)}
+Vrefblb ref_blb 0 {vdd - 0.5*(abs(vin) + vin)}
 
-* supplies
-Vbench vbench 0 {vdd}
-Vpre vpre 0 {vdd}
-Vsa vsa 0 {vdd}
-Vwd vwd 0 {vdd}
+* one read: PRE_N released at E0 (0.5 ns), levels set until E1 (1.5 ns), SAE fired at E1
+Vclk clk_src 0 pwl(0 0 0.5n 0 0.52n {vdd} 1n {vdd} 1.02n 0 1.5n 0 1.52n {vdd} 2n {vdd} 2.02n 0)
+Vreset reset_src 0 pwl(0 0 0.05n 0 0.07n {vdd})
+Vpred pre_d_src 0 {vdd}
+Vsaed sae_d_src 0 pwl(0 0 0.8n 0 0.82n {vdd})
+Vwdend wden_d_src 0 0
+Vdata data_src 0 0
+Vwl wl_src 0 0
+Vlevel level_src 0 pwl(0 {vdd} 0.6n {vdd} 0.62n 0 1.5n 0 1.52n {vdd})
+Vdummy dummy_src 0 pwl(0 0 0.6n 0 0.62n {vdd} 1.5n {vdd} 1.52n 0)
 
-* control drivers, released at 0.3 ns and 2.3 ns
-Vpresrc pre_src 0 pwl(0 0 0.3n 0 0.35n {vdd} 1.55n {vdd} 1.6n 0 2.3n 0 2.35n {vdd})
-Vsaesrc sae_src 0 pwl(0 0 0.9n 0 0.95n {vdd} 1.5n {vdd} 1.55n 0 2.9n 0 2.95n {vdd})
-Rpre pre_src pre_in 200
-Rsae sae_src sae_in 200
-Rwden 0 wden_in 200
-Rdata 0 data_in 200
-Xprebuf pre_n pre_in vbench 0 sg13g2_buf_16
-Xsaebuf sae sae_in vbench 0 sg13g2_buf_16
-Xwdenbuf wden wden_in vbench 0 sg13g2_buf_4
-Xdata0 d0 data_in vbench 0 sg13g2_buf_2
-Xdata1 d1 data_in vbench 0 sg13g2_buf_2
-Xdata2 d2 data_in vbench 0 sg13g2_buf_2
-Xdata3 d3 data_in vbench 0 sg13g2_buf_2
-
-* bitline inputs: a large negative decision sets the SR latch, then vin is sensed
-Vblsrc bl_src 0 pwl(0 {vdd} 0.35n {vdd} 0.4n {vrhigh} 1.6n {vrhigh} 1.65n {vdd} 2.35n {vdd} 2.4n {vhigh})
-Vblbsrc blb_src 0 pwl(0 {vdd} 0.35n {vdd} 0.4n {vrlow} 1.6n {vrlow} 1.65n {vdd} 2.35n {vdd} 2.4n {vlow})
-Rbl0 bl_src bl0 2k
-Rbl1 bl_src bl1 2k
-Rbl2 bl_src bl2 2k
-Rbl3 bl_src bl3 2k
-Rblb0 blb_src blb0 2k
-Rblb1 blb_src blb1 2k
-Rblb2 blb_src blb2 2k
-Rblb3 blb_src blb3 2k
-Xcbl0 bl0 0 cparasitic c=25f
-Xcbl1 bl1 0 cparasitic c=25f
-Xcbl2 bl2 0 cparasitic c=25f
-Xcbl3 bl3 0 cparasitic c=25f
-Xcblb0 blb0 0 cparasitic c=25f
-Xcblb1 blb1 0 cparasitic c=25f
-Xcblb2 blb2 0 cparasitic c=25f
-Xcblb3 blb3 0 cparasitic c=25f
-
-* slice under test
-Xdut bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 d0 d1 d2 d3 q0 q1 q2 q3 pre_n sae wden vpre vsa vwd 0 slice4
-
-* output loads
-Xqbuf0 qout0 q0 vbench 0 sg13g2_buf_2
-Xqbuf1 qout1 q1 vbench 0 sg13g2_buf_2
-Xqbuf2 qout2 q2 vbench 0 sg13g2_buf_2
-Xqbuf3 qout3 q3 vbench 0 sg13g2_buf_2
-Xcq0 q0 0 cparasitic c=5f
-Xcq1 q1 0 cparasitic c=5f
-Xcq2 q2 0 cparasitic c=5f
-Xcq3 q3 0 cparasitic c=5f
+* SR latches start in the state that BL above BLB leaves
+.ic v(xdut.xsa0.sr)=0 v(xdut.xsa1.sr)=0 v(xdut.xsa2.sr)=0 v(xdut.xsa3.sr)=0
 
 .control
-save v(vbench) v(xdut.xsa1.sr)
+save v(vbench) v(xdut.xsa1.sr) v(q1)
+set tstop = 3.1n
+
+* check both ends of the bracket before the search
+let ends_ok = 1
+foreach end -0.06 0.06
+  alterparam vin = $end
+  reset
+  destroy all
+  tran 10p $tstop
+  let tend = time[length(time)-1]
+  if tend < 3.09e-9
+    echo "error: transient stopped at $&tend s"
+    quit 1
+  end
+  let vfull = v(vbench)[0]
+  let srend = v(xdut.xsa1.sr)[length(time)-1]
+  let qend = v(q1)[length(time)-1]
+  if $end > 0
+    if srend > 0.1*vfull | qend < 0.9*vfull
+      echo "bracket end +60 mV: no decision for BL at the rails (SR $&srend V, Q $&qend V)"
+      let ends_ok = 0
+    end
+  else
+    if srend < 0.9*vfull | qend > 0.1*vfull
+      echo "bracket end -60 mV: no decision for BLB at the rails (SR $&srend V, Q $&qend V)"
+      let ends_ok = 0
+    end
+  end
+end
+
+* bisect on vin, keeping the bracket in shell variables because every run opens a new plot
 set low = -0.06
 set high = 0.06
 let step = 0
-
-* bisect on vin, keeping the bracket in shell variables because every run opens a new plot
-while step < 10
+while step < 7
+  if ends_ok = 0
+    break
+  end
   let middle = ($low + $high)/2
   set middle = "$&middle"
-  echo "step $&step: vin = $middle V"
   alterparam vin = $middle
   reset
   destroy all
-  tran 1p 3.85n
-
-  * refuse a transient that stopped early
+  tran 10p $tstop
   let tend = time[length(time)-1]
-  if tend < 3.84e-9
+  if tend < 3.09e-9
     echo "error: transient stopped at $&tend s"
     quit 1
   end
@@ -90,12 +83,18 @@ while step < 10
   else
     set low = $middle
   end
-  let step = $&step + 1
+  echo "step $&step: vin = $middle V, SR $&srend V"
+  let step = step + 1
 end
 
-* report
-let offset_mv = 500*($low + $high)
-print offset_mv
+* report a failing offset when the bracket does not hold
+let bracket_ok = ends_ok
+if ends_ok = 1
+  let offset_mv = 500*($low + $high)
+else
+  let offset_mv = 999
+end
+print offset_mv bracket_ok
 .endc
 
 .end
