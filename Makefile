@@ -54,7 +54,7 @@ sim: ctrl
 size: | $(PYTHON)
 	$(PYTHON) -m sizer --block $(BLOCK) --run-dir runs/size-$(BLOCK)
 
-pytest: | $(PYTHON)
+pytest: ctrl | $(PYTHON)
 	$(PYTHON) -m pytest tests -v
 
 signoff: ctrl

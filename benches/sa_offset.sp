@@ -4,10 +4,9 @@
 .include column.inc
 .include column_load.inc
 
-* input on column 1, the low side pulled below VDD
-.param vin=0
-Vrefbl ref_bl 0 {vdd - 0.5*(abs(vin) - vin)}
-Vrefblb ref_blb 0 {vdd - 0.5*(abs(vin) + vin)}
+* input on column 1, the low side pulled below VDD by the control block
+Vrefbl ref_bl 0 {vdd}
+Vrefblb ref_blb 0 {vdd}
 
 * one read: PRE_N released at E0 (0.5 ns), levels set until E1 (1.5 ns), SAE fired at E1
 Vclk clk_src 0 pwl(0 0 0.5n 0 0.52n {vdd} 1n {vdd} 1.02n 0 1.5n 0 1.52n {vdd} 2n {vdd} 2.02n 0)
@@ -26,13 +25,19 @@ Vdummy dummy_src 0 pwl(0 0 0.6n 0 0.62n {vdd} 1.5n {vdd} 1.52n 0)
 .control
 save v(vbench) v(xdut.xsa1.sr) v(q1)
 set tstop = 3.1n
+let vdd_value = @vrefbl[dc]
+
+* set the reference sources for an input $vin without reparsing the circuit
+define ref_bl(x) (vdd_value - 0.5*(abs(x) - x))
+define ref_blb(x) (vdd_value - 0.5*(abs(x) + x))
 
 * check both ends of the bracket before the search
-let ends_ok = 1
+set ends_ok = 1
 foreach end -0.06 0.06
-  alterparam vin = $end
-  reset
-  destroy all
+  let value = ref_bl($end)
+  alter vrefbl dc = value
+  let value = ref_blb($end)
+  alter vrefblb dc = value
   tran 10p $tstop
   let tend = time[length(time)-1]
   if tend < 3.09e-9
@@ -45,12 +50,12 @@ foreach end -0.06 0.06
   if $end > 0
     if srend > 0.1*vfull | qend < 0.9*vfull
       echo "bracket end +60 mV: no decision for BL at the rails (SR $&srend V, Q $&qend V)"
-      let ends_ok = 0
+      set ends_ok = 0
     end
   else
     if srend < 0.9*vfull | qend > 0.1*vfull
       echo "bracket end -60 mV: no decision for BLB at the rails (SR $&srend V, Q $&qend V)"
-      let ends_ok = 0
+      set ends_ok = 0
     end
   end
 end
@@ -58,38 +63,36 @@ end
 * bisect on vin, keeping the bracket in shell variables because every run opens a new plot
 set low = -0.06
 set high = 0.06
-let step = 0
-while step < 7
-  if ends_ok = 0
-    break
-  end
-  let middle = ($low + $high)/2
-  set middle = "$&middle"
-  alterparam vin = $middle
-  reset
-  destroy all
-  tran 10p $tstop
-  let tend = time[length(time)-1]
-  if tend < 3.09e-9
-    echo "error: transient stopped at $&tend s"
-    quit 1
-  end
+if $ends_ok = 1
+  repeat 7
+    let middle = ($low + $high)/2
+    set middle = "$&middle"
+    let value = ref_bl($middle)
+    alter vrefbl dc = value
+    let value = ref_blb($middle)
+    alter vrefblb dc = value
+    tran 10p $tstop
+    let tend = time[length(time)-1]
+    if tend < 3.09e-9
+      echo "error: transient stopped at $&tend s"
+      quit 1
+    end
 
-  * SR low means the amplifier read BL above BLB
-  let vhalf = 0.5*v(vbench)[0]
-  let srend = v(xdut.xsa1.sr)[length(time)-1]
-  if srend < vhalf
-    set high = $middle
-  else
-    set low = $middle
+    * SR low means the amplifier read BL above BLB
+    let vhalf = 0.5*v(vbench)[0]
+    let srend = v(xdut.xsa1.sr)[length(time)-1]
+    if srend < vhalf
+      set high = $middle
+    else
+      set low = $middle
+    end
+    echo "bisection: vin = $middle V, SR $&srend V"
   end
-  echo "step $&step: vin = $middle V, SR $&srend V"
-  let step = step + 1
 end
 
 * report a failing offset when the bracket does not hold
-let bracket_ok = ends_ok
-if ends_ok = 1
+let bracket_ok = $ends_ok
+if bracket_ok = 1
   let offset_mv = 500*($low + $high)
 else
   let offset_mv = 999
