@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was reviewed before design work, and a second reading of the plan added two cases
-on the controller. Each finding
-below was worked through as a concrete failing case. The table gives the fix adopted and the
+on the controller. After the first cut, the revised plan was read against the first cut's
+cells, benches and sizer, which were exercised on copies, and that added cases 11 to 19. Each
+finding below was worked through as a concrete failing case. The table gives the fix adopted and the
 test or run in this project that covers it. Where that test is not built yet, the finding is
 listed in ``signoff/pending`` and the table says so.
 
@@ -115,3 +116,103 @@ listed in ``signoff/pending`` and the table says so.
        wire capacitance, and used in the sram and standby benches.
      - Not built yet: the controller's flow is pending, and so is this case
        (``ctrl_routed_netlist`` in ``signoff/pending``).
+   * - 11
+     - At ss with a 50 mV input, a PMOS isolation pair gated by SAE cuts the input gates off
+       the bitlines while the tail is still off. The gates then follow TAIL down by about
+       0.5 V, the pair's current drops more than tenfold, and the cross-coupled NMOS mismatch
+       is no longer divided by the pair's gain.
+     - Blocks sa_decision
+     - The input gates stay on the bitlines while the pair integrates, and no isolation opens
+       before the column has decided. The common-mode kickback that remains is paid within the
+       bitline line of the energy table, and neither SAE edge may lift a bitline above VDD.
+     - The sa_decide and sa_offset decks on floating bitlines with 16 columns of SAE load, at
+       every corner, and ``v_bl_max_v`` of sa_decide and ``v_bl_over_vdd_mv`` of the sram
+       bench, printed unlocked.
+   * - 12
+     - At tt, SAE at 12 fF a column with wire is 0.31 pJ a read before PRE_N, a buf_16 costs
+       about 80 fJ of internal energy an edge, the controller's flops and clock gates come to
+       at least 0.6 pJ, and the first cut's output chain and a 1 um2 cross-coupled NMOS gate
+       add about 0.7 pJ, so the energy lines summed to more than 2 pJ.
+     - Blocks read_energy
+     - Every line of the energy table is priced from its devices and the kit's Liberty: at most
+       8 fF a column on SAE and 3 fF on PRE_N, buffers sized for their edges, a minimum output
+       chain, a cross-coupled NMOS pair near 0.3 um2, and at most 18 fC a column from the
+       bitline node. The table has almost no margin.
+     - The sram bench's charge of each block per read at tt, recorded against each line in the
+       read-energy note in ``doc/notes``.
+   * - 13
+     - With drain and source unordered, the tail and an input device share TAIL and match the
+       differential-pair rule, and so do the input device and the cross-coupled NMOS at MID,
+       the write driver's enable and data devices, the SR latch stacks, and precharge and
+       keeper at BL. Taken in line order, the tail claims an input device and the real input
+       pair is never tied.
+     - Blocks the sizer
+     - Each channel is oriented from the rails (the nets on bulk terminals) by the shorter path
+       of same-type channels, a device with both terminals equally far is no pair candidate,
+       and series stacks are never pairs.
+     - ``tests/test_sizer_patterns.py``: the stacks stay untied, beside renamed, reordered and
+       drain-source-swapped copies of each cell.
+   * - 14
+     - The first cut's CI run took 61 minutes on 8 cores and about 420 core-minutes (256 for
+       the 150 offset samples, 155 for the five sram runs), over 3 hours on a 2-core machine
+       against CI's 120 minutes.
+     - Risk to every landing
+     - 180 core-minutes for a whole ``signoff run``: the sram bench at most 20 minutes a corner,
+       the offset samples 60 core-minutes, the rest 20. The offset deck forces no 1 ps step,
+       runs seven bisection steps after its end checks and sets its input without parsing the
+       circuit again.
+     - The README's table of each bench's time per run and in all, from the last CI run.
+   * - 15
+     - With SAE tied low, the offset deck's bisection printed 59.94 mV for every seed, so the
+       30-sample sigma was 0 and passed both the row and its stretch goal.
+     - Hides sa_offset_sigma
+     - Before the search, the deck simulates both ends of its bracket and prints
+       ``offset_mv = 999`` and ``bracket_ok = 0`` unless the decisions are opposite and at
+       the rails.
+     - ``tests/test_benches.py`` applies ``tests/cases/patches/sae_low.patch`` to a copy and
+       runs the deck at ss, which must print the failing figure; the same test failed with
+       the end check removed.
+   * - 16
+     - The decision deck's buf_16 drove one slice4 (about 220 fF) where the controller drives
+       16 columns (about 0.86 pF). With the other twelve columns added, the decision at ss
+       went from 421 to 552 ps.
+     - Hides sa_decision
+     - PRE_N, SAE and WDEN in both sense-amplifier decks come from dfrbpq_1 flops and the
+       controller's own buffer cells, loaded by the other twelve columns' gates as the same
+       kit devices, typed out from the cells by ``scripts/gen_column_load.py``. The sizer
+       simulates the same decks.
+     - sa_decide at every corner in CI, and ``tests/test_benches.py``, which fails when the
+       bench's buffer cells differ from the controller's.
+   * - 17
+     - Both decks drove each bitline from an ideal source through 2 kohm, so kickback
+       recovered within about 50 ps, while in the array the bitline floats on about 30 fF.
+     - Hides kickback
+     - The bitlines are precharged by the slice's own precharge and then float on the array's
+       wire and fifteen cells' junctions. Level switches with charge-cancelling dummies set
+       the input while they float and release before SAE.
+     - sa_decide prints the lowest bitline of the timed read (``v_bl_min_v``) and the highest
+       over the run (``v_bl_max_v``), unlocked. The first cut on these decks is recorded in the
+       column-bench note in ``doc/notes``.
+   * - 18
+     - Renaming the senseamp's nets lost 8 true ties and invented 7 false pairs, renaming
+       precharge's ports dropped its pair, writing the BLB side's drains and sources the other
+       way round lost the input and cross-coupled pairs, a 2:1 mirror became 1:1, a cascode
+       mirror was missed, and a saturated offset search at ss also marked ff.
+     - Blocks the sizer
+     - The structural rules above, cells joined through slice4's instance lines, mirrors that
+       keep their ratio, cascodes found, and saturation kept per corner.
+     - The renamed, reordered and drain-source-swapped copies in ``tests/test_sizer_patterns.py``,
+       and the sizing record in ``doc/sizing``.
+   * - 19
+     - Dropping the feasibility factor or taking the best of all points left the loop tests
+       passing, tied lengths were never unequal, the offset rule was tested at ss only, and in
+       the measurement tests a best-of in place of a worst-of, one summed supply, a dropped
+       complement condition, an energy window shifted by a period and a 12.5 ns standby record
+       all passed.
+     - Hides faults
+     - A binding constraint in the loop test, unequal lengths in a tied pair, the offset rule
+       at ss and ff (6.0 mV accepted, 7.9 mV rejected), records whose reads and writes differ
+       in either order, supply currents that differ from pin to pin, and a standby record
+       shorter than its averaging window, which must fail.
+     - ``tests/test_sizer_*.py`` and ``tests/test_measure.py``; the mutations applied to copies
+       and the test that caught each are listed in the measurement-test note in ``doc/notes``.
