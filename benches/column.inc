@@ -20,23 +20,17 @@ Rpred pre_d_src pre_d_in 200
 Xpredbuf pre_d pre_d_in vbench 0 sg13g2_buf_2
 Rsaed sae_d_src sae_d_in 200
 Xsaedbuf sae_d sae_d_in vbench 0 sg13g2_buf_2
-Rwdend wden_d_src wden_d_in 200
-Xwdendbuf wden_d wden_d_in vbench 0 sg13g2_buf_2
 
 * control flops and column buffers, the controller's own cells
 Xpreflop pre_q clk pre_d reset_n vctl 0 sg13g2_dfrbpq_1
 Xsaeflop sae_q clk sae_d reset_n vctl 0 sg13g2_dfrbpq_1
-Xwdenflop wden_q clk wden_d reset_n vctl 0 sg13g2_dfrbpq_1
 Xprebuf pre_n pre_q vdrv 0 sg13g2_buf_16
 Xsaebuf sae sae_q vdrv 0 sg13g2_buf_16
 Xwdenbuf wden wden_q vdrv 0 sg13g2_buf_8
 
-* write data
+* write data, one line for the four columns
 Rdata data_src data_in 200
-Xdata0 d0 data_in vbench 0 sg13g2_buf_2
-Xdata1 d1 data_in vbench 0 sg13g2_buf_2
-Xdata2 d2 data_in vbench 0 sg13g2_buf_2
-Xdata3 d3 data_in vbench 0 sg13g2_buf_2
+Xdatabuf data data_in vbench 0 sg13g2_buf_2
 
 * wordline of the real cell
 Rwl wl_src wl_in 200
@@ -68,7 +62,7 @@ Xlevelblb3 blb3 level_n ref_lo vbench sg13_lv_pmos w=2u l=0.13u
 Xdummyblb3 blb3 dummy_n blb3 vbench sg13_lv_pmos w=1u l=0.13u
 
 * slice under test
-Xdut bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 d0 d1 d2 d3 q0 q1 q2 q3 pre_n sae wden vpre vsa vwd 0 slice4
+Xdut bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 data data data data q0 q1 q2 q3 pre_n sae wden vpre vsa vwd 0 slice4
 
 * output loads
 Xqbuf0 qout0 q0 vbench 0 sg13g2_buf_2

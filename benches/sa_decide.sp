@@ -18,6 +18,9 @@ Vdata data_src 0 {vdd}
 Vpred pre_d_src 0 pwl(0 {vdd} 3.5n {vdd} 3.52n 0 5.5n 0 5.52n {vdd} 9.5n {vdd} 9.52n 0 11.5n 0 11.52n {vdd} 15.5n {vdd} 15.52n 0)
 Vsaed sae_d_src 0 pwl(0 0 7.5n 0 7.52n {vdd} 9.5n {vdd} 9.52n 0 13.5n 0 13.52n {vdd} 15.5n {vdd} 15.52n 0)
 Vwdend wden_d_src 0 pwl(0 {vdd} 1.5n {vdd} 1.52n 0)
+Rwdend wden_d_src wden_d_in 200
+Xwdendbuf wden_d wden_d_in vbench 0 sg13g2_buf_2
+Xwdenflop wden_q clk wden_d reset_n vctl 0 sg13g2_dfrbpq_1
 
 * wordline of the real cell during the write, E0 + 0.3 ns to E1
 Vwl wl_src 0 pwl(0 0 0.8n 0 0.82n {vdd} 2.5n {vdd} 2.52n 0)

@@ -13,7 +13,8 @@ Vclk clk_src 0 pwl(0 0 0.5n 0 0.52n {vdd} 1n {vdd} 1.02n 0 1.5n 0 1.52n {vdd} 2n
 Vreset reset_src 0 pwl(0 0 0.05n 0 0.07n {vdd})
 Vpred pre_d_src 0 {vdd}
 Vsaed sae_d_src 0 pwl(0 0 0.8n 0 0.82n {vdd})
-Vwdend wden_d_src 0 0
+* write enable held low, so its flop is left out
+Rwdenq wden_q 0 200
 Vdata data_src 0 0
 Vwl wl_src 0 0
 Vlevel level_src 0 pwl(0 {vdd} 0.6n {vdd} 0.62n 0 1.5n 0 1.52n {vdd})
