@@ -10,7 +10,7 @@ SWEEPS = 2
 
 
 def probability_feasible(constraints, x):
-    """Product over constraints of P(value <= limit); constraints are (model, limit) pairs."""
+    """Product over the (model, limit) pairs of P(value <= limit)."""
     product = np.ones(len(np.atleast_2d(x)))
     for model, limit in constraints:
         mean, sd = model.predict(x)

@@ -1,46 +1,19 @@
-"""Device and net graph with symmetry patterns."""
+"""Device and net graph with symmetry ties."""
 
+from collections import Counter, defaultdict, deque
 from dataclasses import dataclass
 from itertools import combinations
 
-RAILS = {"vdd", "vss", "0", "gnd", "vpre", "vsa", "vwd"}
 
-
-class CircuitGraph:
-    """Bipartite graph: device nodes on one side, net nodes on the other.
-
-    Each edge carries the terminal (d, g, s or b) that joins a device to a net,
-    after MOSTAR, Section II.C.
-    """
-
-    def __init__(self, devices):
-        # Devices are keyed by cell and name, and nets by name: the cells share their
-        # port names (BL, BLB) as slice4 joins them, and internal nets are kept apart
-        # by the cell prefix that net_key adds.
-        self.devices = {(device.cell, device.name): device for device in devices}
-        self.nets = {}
-        for device in devices:
-            for terminal, net in device.terminals().items():
-                self.nets.setdefault(net_key(device, net), []).append((device.name, terminal))
-
-    def net_of(self, cell, name, terminal):
-        return net_key(self.devices[cell, name], self.devices[cell, name].terminals()[terminal])
-
-    def on_net(self, net, terminal=None):
-        return [name for name, pin in self.nets.get(net, []) if terminal in (None, pin)]
-
-    def degree(self, net):
-        return len(self.nets.get(net, []))
-
-
-PORT_NETS = {"bl", "blb"}
-
-
-def net_key(device, net):
-    """Shared column nets and rails by name, every other net inside its own cell."""
-    if net.lower() in RAILS or net.lower() in PORT_NETS:
-        return net.lower()
-    return f"{device.cell}:{net}"
+@dataclass(frozen=True)
+class Channel:
+    instance: str
+    cell: str
+    name: str
+    model: str
+    ends: tuple
+    gate: tuple
+    bulk: tuple
 
 
 @dataclass(frozen=True)
@@ -50,125 +23,319 @@ class Tie:
     devices: tuple
 
 
-def _same_kind(first, second):
-    return first.model == second.model and first.cell == second.cell
+class CircuitGraph:
+    """Bipartite graph of MOS devices and nets, flattened through the instance lines.
 
+    A net is told apart by its place in the hierarchy, and a name identifies it only
+    inside its own subcircuit. The rails are the nets on bulk terminals, and each
+    channel is oriented from them.
+    """
 
-def is_cross_coupled(first, second):
-    return (_same_kind(first, second) and first.drain != second.drain
-            and first.gate == second.drain and second.gate == first.drain)
+    def __init__(self, top, library=None):
+        self.channels = []
+        self._flatten(top, library or {}, "", None)
+        self.rails = {channel.bulk for channel in self.channels}
+        self.source, self.drain = {}, {}
+        self._orient()
 
+    def _flatten(self, subckt, library, path, port_nets):
+        def net(name):
+            if port_nets is not None and name in port_nets:
+                return port_nets[name]
+            return (path, name)
 
-def is_differential(first, second):
-    return (_same_kind(first, second) and first.source == second.source
-            and first.source.lower() not in RAILS
-            and first.gate != second.gate and first.drain != second.drain)
+        # Devices of this level
+        for device in subckt.devices:
+            self.channels.append(Channel(
+                path, subckt.name, device.name, device.model,
+                (net(device.drain), net(device.source)), net(device.gate), net(device.bulk)))
 
-
-def is_mirror(first, second):
-    diode = (first.drain == first.gate) != (second.drain == second.gate)
-    return (_same_kind(first, second) and first.gate == second.gate
-            and first.source == second.source and diode)
-
-
-PATTERNS = (
-    ("cross-coupled", is_cross_coupled),
-    ("differential", is_differential),
-    ("mirror", is_mirror),
-)
-
-
-def find_ties(graph):
-    """Symmetry ties, MOSTAR Section III.B.3; a device joins one tie at most."""
-    taken = set()
-    ties = []
-
-    # Search by pattern in a fixed order
-    for kind, matches in PATTERNS:
-        for first, second in combinations(sorted(graph.devices.values(), key=_order), 2):
-            if (first.cell, first.name) in taken or (second.cell, second.name) in taken:
+        # Join the cells below by port position (kit cells and wire loads are skipped)
+        for instance in subckt.instances:
+            cell = library.get(instance.cell)
+            if cell is None:
                 continue
-            if matches(first, second):
-                ties.append(Tie(kind, first.cell, (first.name, second.name)))
-                taken.update({(first.cell, first.name), (second.cell, second.name)})
-    return ties
+            if len(cell.ports) != len(instance.nets):
+                raise ValueError(f"{instance.name}: {len(instance.nets)} nets for the "
+                                 f"{len(cell.ports)} ports of {cell.name}")
+            inner = {port: net(name) for port, name in zip(cell.ports, instance.nets)}
+            self._flatten(cell, library, f"{path}/{instance.name}", inner)
+
+    def _orient(self):
+        # Build same-type channel adjacency
+        adjacency = defaultdict(lambda: defaultdict(set))
+        for channel in self.channels:
+            first, second = channel.ends
+            adjacency[channel.model][first].add(second)
+            adjacency[channel.model][second].add(first)
+
+        # Orient each channel by the distance of its ends from its own bulk net
+        distances = {}
+        for index, channel in enumerate(self.channels):
+            key = (channel.model, channel.bulk)
+            if key not in distances:
+                distances[key] = _breadth_first(adjacency[channel.model], channel.bulk)
+            distance = distances[key]
+            first, second = (distance.get(end, float("inf")) for end in channel.ends)
+            if first == second:
+                continue
+            source, drain = channel.ends if first < second else channel.ends[::-1]
+            self.source[index], self.drain[index] = source, drain
+
+    def oriented(self):
+        return sorted(self.source)
+
+    def terminals(self, index):
+        channel = self.channels[index]
+        return (self.drain[index], channel.gate, self.source[index], channel.bulk)
+
+    def is_diode(self, index):
+        """Gate on its own drain, or on the drain of a cascode that sits on its drain."""
+        drain, gate = self.drain[index], self.channels[index].gate
+        if gate == drain:
+            return True
+        model = self.channels[index].model
+        return any(self.source.get(other) == drain and self.drain[other] == gate
+                   and self.channels[other].model == model
+                   for other in self.source if other != index)
+
+    def signature(self, net):
+        """Device types and terminal roles on a net, to tell alike nets from unlike ones."""
+        if not hasattr(self, "_signatures"):
+            self._signatures = self._roles()
+        return self._signatures.get(net, ())
+
+    def _roles(self):
+        roles = defaultdict(list)
+        for index, channel in enumerate(self.channels):
+            roles[channel.gate].append((channel.model, "g"))
+            roles[channel.bulk].append((channel.model, "b"))
+            if index in self.source:
+                roles[self.drain[index]].append((channel.model, "d"))
+                roles[self.source[index]].append((channel.model, "s"))
+            else:
+                for end in channel.ends:
+                    roles[end].append((channel.model, "c"))
+        return {net: tuple(sorted(found)) for net, found in roles.items()}
 
 
-def _order(device):
-    return (device.cell, device.line)
+def _breadth_first(adjacency, start):
+    distance = {start: 0}
+    queue = deque([start])
+    while queue:
+        net = queue.popleft()
+        for other in adjacency.get(net, ()):
+            if other not in distance:
+                distance[other] = distance[net] + 1
+                queue.append(other)
+    return distance
 
 
-TERMINALS = ("d", "g", "s", "b")
+def _unambiguous(groups):
+    """The groups none of whose devices is claimed by another group."""
+    groups = list(dict.fromkeys(frozenset(group) for group in groups))
+    claims = Counter(index for group in groups for index in group)
+    return [group for group in groups if all(claims[index] == 1 for index in group)]
 
 
-def _seed_map(graph, ties):
-    """Net pairs given by the differential and cross-coupled ties (drain with drain, gate with gate)."""
-    mapping = {}
-    for tie in ties:
-        if tie.kind not in ("differential", "cross-coupled"):
+def _pairs(graph, taken):
+    """Candidate pairs: oriented, untaken, same instance and device type."""
+    by_kind = defaultdict(list)
+    for index in graph.oriented():
+        if index not in taken:
+            channel = graph.channels[index]
+            by_kind[channel.instance, channel.model].append(index)
+    for members in by_kind.values():
+        yield from combinations(members, 2)
+
+
+def _cross_coupled(graph, taken):
+    found = []
+    for first, second in _pairs(graph, taken):
+        one, two = graph.terminals(first), graph.terminals(second)
+        if one[0] != two[0] and one[1] == two[0] and two[1] == one[0]:
+            found.append((first, second))
+    return _unambiguous(found)
+
+
+def _differential(graph, taken):
+    found = []
+    for first, second in _pairs(graph, taken):
+        one, two = graph.terminals(first), graph.terminals(second)
+        if (one[2] == two[2] and one[2] not in graph.rails
+                and one[1] != two[1] and one[0] != two[0]):
+            found.append((first, second))
+    return _unambiguous(found)
+
+
+def _mirrors(graph, taken):
+    """Every device on a common gate and source with at least one diode among them."""
+    banks = defaultdict(list)
+    for index in graph.oriented():
+        if index not in taken:
+            channel = graph.channels[index]
+            banks[channel.instance, channel.model, channel.gate, graph.source[index]].append(index)
+    found = [members for members in banks.values()
+             if len(members) > 1 and any(graph.is_diode(index) for index in members)]
+    return _unambiguous(found)
+
+
+def _cascodes(graph, taken, mirrors):
+    """Devices stacked one on each drain of a mirror, on a common gate."""
+    found = []
+    for mirror in mirrors:
+        stacked = []
+        for member in mirror:
+            channel = graph.channels[member]
+            above = [index for index in graph.oriented() if index not in taken
+                     and graph.source[index] == graph.drain[member]
+                     and graph.channels[index].model == channel.model
+                     and graph.channels[index].instance == channel.instance]
+            if len(above) != 1:
+                break
+            stacked.append(above[0])
+        else:
+            if len({graph.channels[index].gate for index in stacked}) == 1:
+                found.append(stacked)
+    return _unambiguous([group for group in found if len(set(group)) == len(group)])
+
+
+def _seed_map(graph, pairs):
+    """Net pairs given by the differential and cross-coupled ties, drain with drain and gate with gate."""
+    proposed = []
+    for first, second in pairs:
+        one, two = graph.terminals(first), graph.terminals(second)
+        proposed += [(one[0], two[0]), (one[1], two[1])]
+    return _consistent(proposed, {}, graph.rails)
+
+
+def _consistent(proposed, mapping, rails):
+    """The map with every proposed net pair added that conflicts with nothing."""
+    partners = defaultdict(set)
+    for one, two in proposed:
+        if one != two:
+            partners[one].add(two)
+            partners[two].add(one)
+    mapping = dict(mapping)
+    for net, others in partners.items():
+        if len(others) != 1 or net in rails or net in mapping:
             continue
-        first, second = (graph.devices[tie.cell, name] for name in tie.devices)
-        for terminal in ("d", "g"):
-            _pair(mapping, net_key(first, first.terminals()[terminal]),
-                  net_key(second, second.terminals()[terminal]))
+        other = next(iter(others))
+        if len(partners[other]) == 1 and other not in rails and other not in mapping:
+            mapping[net], mapping[other] = other, net
     return mapping
 
 
-def _pair(mapping, first, second):
-    if first == second or first in mapping or second in mapping:
-        return False
-    mapping[first] = second
-    mapping[second] = first
-    return True
-
-
-def _mirror_match(mapping, first, second):
+def _image_match(graph, mapping, first, second):
     """New net pairs if second is the mirror image of first, or None.
 
     Each terminal's net must map onto the other's, a net outside the map onto
-    itself; a pair of nets that are both outside the map joins it, provided the
-    pair already has a terminal anchored on a mapped pair of different nets.
+    itself. A pair of nets that are both outside the map can join it, provided the
+    devices already have a terminal on a mapped pair of different nets.
     """
     anchored = False
     new = []
-    for terminal in TERMINALS:
-        one = net_key(first, first.terminals()[terminal])
-        two = net_key(second, second.terminals()[terminal])
+    for one, two in zip(graph.terminals(first), graph.terminals(second)):
         if one in mapping or two in mapping:
             if mapping.get(one, one) != two:
                 return None
             anchored = anchored or one != two
         elif one != two:
+            if one in graph.rails or two in graph.rails:
+                return None
             new.append((one, two))
     return new if anchored else None
 
 
-def find_halves(graph, ties):
-    """Mirror-image devices of a differential circuit, tied to one width and length.
+def _halves(graph, taken, mapping):
+    """Mirror-image devices of a differential circuit, grown from the pattern ties' nets.
 
-    Starting from the net pairs of the pattern ties, a device and its mirror image
-    (each terminal on the mirrored net) are tied, and the nets that only they pair
-    (a reset drain, a buffer output, a stack node) extend the map until nothing changes.
+    Every round takes the matches that no other match contests. Matches whose new nets
+    look alike go first, so a stack node is not paired with an output while the
+    stack's true image is still open.
     """
-    mapping = _seed_map(graph, ties)
-    taken = {(tie.cell, name) for tie in ties for name in tie.devices}
-    halves = []
-    changed = True
-    while changed:
-        changed = False
-        for first, second in combinations(sorted(graph.devices.values(), key=_order), 2):
-            if (first.cell, first.name) in taken or (second.cell, second.name) in taken:
-                continue
-            if not _same_kind(first, second):
-                continue
-            new = _mirror_match(mapping, first, second)
-            if new is None:
-                continue
-            if any(one in mapping or two in mapping for one, two in new):
-                continue
-            for one, two in new:
-                _pair(mapping, one, two)
-            halves.append(Tie("mirror-image", first.cell, (first.name, second.name)))
-            taken.update({(first.cell, first.name), (second.cell, second.name)})
-            changed = True
-    return halves
+    taken = set(taken)
+    found = []
+    while True:
+        candidates = []
+        for first, second in _pairs(graph, taken):
+            new = _image_match(graph, mapping, first, second)
+            if new is not None:
+                alike = all(graph.signature(one) == graph.signature(two) for one, two in new)
+                candidates.append(((first, second), new, alike))
+
+        accepted = []
+        for strong in (True, False):
+            pool = [candidate for candidate in candidates if candidate[2] or not strong]
+            accepted = _uncontested(pool, mapping, graph.rails)
+            if accepted:
+                break
+        if not accepted:
+            return found
+
+        # Extend the map and take the devices
+        for pair, new, _ in accepted:
+            mapping = _consistent(new, mapping, graph.rails)
+            taken.update(pair)
+            found.append(pair)
+
+
+def _uncontested(pool, mapping, rails):
+    claims = Counter(index for pair, _, _ in pool for index in pair)
+    partners = defaultdict(set)
+    for _, new, _ in pool:
+        for one, two in new:
+            partners[one].add(two)
+            partners[two].add(one)
+    return [(pair, new, alike) for pair, new, alike in pool
+            if all(claims[index] == 1 for index in pair)
+            and all(len(partners[one]) == 1 and len(partners[two]) == 1 for one, two in new)]
+
+
+def find_instance_ties(graph):
+    """Ties found on the flat graph, each a kind and a set of channel indices."""
+    taken = set()
+    ties = []
+
+    # Patterns, in a fixed order of precedence
+    for kind, finder in (("cross-coupled", _cross_coupled), ("differential", _differential)):
+        for group in finder(graph, taken):
+            ties.append((kind, group))
+            taken.update(group)
+    mirrors = _mirrors(graph, taken)
+    for group in mirrors:
+        ties.append(("mirror", group))
+        taken.update(group)
+    ordered = [sorted(group, key=lambda index: not graph.is_diode(index)) for group in mirrors]
+    for group in _cascodes(graph, taken, ordered):
+        ties.append(("cascode", group))
+        taken.update(group)
+
+    # Mirror-image halves
+    seeds = [tuple(group) for kind, group in ties if kind in ("cross-coupled", "differential")]
+    for pair in _halves(graph, taken, _seed_map(graph, seeds)):
+        ties.append(("mirror-image", frozenset(pair)))
+    return ties
+
+
+def find_ties(graph):
+    """Ties by cell: those found alike in every instance of the cell."""
+    per_instance = defaultdict(set)
+    cells = {}
+    for channel in graph.channels:
+        cells[channel.instance] = channel.cell
+        per_instance.setdefault(channel.instance, set())
+    for kind, group in find_instance_ties(graph):
+        instance = graph.channels[next(iter(group))].instance
+        names = tuple(sorted(graph.channels[index].name for index in group))
+        per_instance[instance].add(Tie(kind, cells[instance], names))
+
+    by_cell = {}
+    for instance, ties in per_instance.items():
+        cell = cells[instance]
+        by_cell[cell] = ties if cell not in by_cell else by_cell[cell] & ties
+    return sorted((tie for ties in by_cell.values() for tie in ties),
+                  key=lambda tie: (tie.cell, KINDS.index(tie.kind), tie.devices))
+
+
+KINDS = ("cross-coupled", "differential", "mirror", "cascode", "mirror-image")

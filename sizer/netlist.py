@@ -7,6 +7,7 @@ from pathlib import Path
 MODELS = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
 GRID_UM = 0.01
 MIN_WIDTH_UM = 0.15
+MIN_LENGTH_UM = 0.13
 
 _SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 _VALUE = re.compile(r"^([-+]?\d*\.?\d+(?:[eE][-+]?\d+)?)([fpnum]?)$", re.IGNORECASE)
@@ -23,8 +24,8 @@ def parse_value(text):
     return float(match.group(1)) * _SCALE[match.group(2).lower()]
 
 
-def format_um(width_um):
-    return f"{width_um:.2f}u"
+def format_um(size_um):
+    return f"{size_um:.2f}u"
 
 
 def snap_width(width_um, fingers=1):
@@ -32,6 +33,10 @@ def snap_width(width_um, fingers=1):
     finger = max(MIN_WIDTH_UM, width_um / fingers)
     finger = round(finger / GRID_UM) * GRID_UM
     return round(finger * fingers, 6)
+
+
+def snap_length(length_um):
+    return round(max(MIN_LENGTH_UM, round(length_um / GRID_UM) * GRID_UM), 6)
 
 
 @dataclass
@@ -52,8 +57,13 @@ class Device:
     def polarity(self):
         return MODELS[self.model]
 
-    def terminals(self):
-        return {"d": self.drain, "g": self.gate, "s": self.source, "b": self.bulk}
+
+@dataclass
+class Instance:
+    name: str
+    nets: list
+    cell: str
+    line: int
 
 
 @dataclass
@@ -63,6 +73,8 @@ class Subckt:
     path: Path
     lines: list
     devices: list = field(default_factory=list)
+    instances: list = field(default_factory=list)
+    includes: list = field(default_factory=list)
 
 
 def _strip_comment(line):
@@ -77,6 +89,7 @@ def read_subckt(path):
     path = Path(path)
     lines = path.read_text().splitlines()
     subckt = None
+    includes = []
 
     for number, raw in enumerate(lines):
         text = _strip_comment(raw).strip()
@@ -84,20 +97,31 @@ def read_subckt(path):
             continue
         words = text.split()
         keyword = words[0].lower()
-        if keyword == ".subckt":
+        if keyword == "+":
+            raise NetlistError(f"{path}:{number + 1}: continuation lines are not read")
+        if keyword == ".include":
+            includes.append(words[1].strip("\"'"))
+        elif keyword == ".subckt":
             if subckt is not None:
                 raise NetlistError(f"{path}: nested or second .subckt at line {number + 1}")
-            subckt = Subckt(words[1], words[2:], path, lines)
+            subckt = Subckt(words[1], words[2:], path, lines, includes=includes)
         elif keyword == ".ends":
             break
         elif words[0][0] in "xX" and subckt is not None:
             device = _read_device(words, subckt.name, number, path)
             if device is not None:
                 subckt.devices.append(device)
+            else:
+                subckt.instances.append(_read_instance(words, number))
 
     if subckt is None:
         raise NetlistError(f"{path}: no .subckt found")
     return subckt
+
+
+def _read_instance(words, number):
+    plain = [word for word in words[1:] if "=" not in word]
+    return Instance(words[0], plain[:-1], plain[-1], number)
 
 
 def _read_device(words, cell, number, path):
@@ -125,8 +149,18 @@ def _read_device(words, cell, number, path):
     )
 
 
+def read_column(slice_path):
+    """The slice and the cells its .include lines name, keyed by subcircuit name."""
+    top = read_subckt(slice_path)
+    library = {}
+    for name in top.includes:
+        cell = read_subckt(Path(slice_path).parent / name)
+        library[cell.name] = cell
+    return top, library
+
+
 def rewrite(subckt, sizes):
-    """Return the file text with new w (and l) for the devices named in sizes."""
+    """Return the file text with new w and l for the devices named in sizes."""
     lines = list(subckt.lines)
     by_name = {device.name: device for device in subckt.devices}
     for name, (width_um, length_um) in sizes.items():

@@ -10,45 +10,62 @@ from .evaluate import CONSTRAINTS, OBJECTIVE, Outcome
 from .gp import AdditiveGP
 
 
-def _transform(value, limit):
-    return math.log(max(value, 0.01 * limit))
+def _transform(constraint, value):
+    if constraint.scale == "linear":
+        return value
+    return math.log(max(value, 0.01 * constraint.limit))
+
+
+def _limit(constraint):
+    return constraint.limit if constraint.scale == "linear" else math.log(constraint.limit)
 
 
 def violation(outcome):
-    """How far a candidate is from feasible, in summed log ratios; a failed one is infinitely far."""
+    """How far a candidate is from feasible, in limits. A failed one is infinitely far."""
     if outcome.failed:
         return math.inf
-    return sum(max(0.0, math.log(max(outcome.figures[c.name], 1e-12) / c.limit)) for c in CONSTRAINTS)
+    total = 0.0
+    for constraint in CONSTRAINTS:
+        value = outcome.figures.get(constraint.name)
+        if value is None:
+            total += 1.0
+        else:
+            total += max(0.0, (value - constraint.limit) / abs(constraint.limit))
+    return total
 
 
 def incumbent(outcomes):
-    feasible = [o for o in outcomes if o.feasible]
+    """The feasible candidate of least energy, or else the one closest to feasible."""
+    feasible = [outcome for outcome in outcomes if outcome.feasible]
     if feasible:
-        return min(feasible, key=lambda o: o.figures[OBJECTIVE])
+        return min(feasible, key=lambda outcome: outcome.figures[OBJECTIVE])
     return min(outcomes, key=violation)
 
 
 def fit_models(space, outcomes, seed):
-    """One additive GP per constraint and one for the objective."""
-    x = np.array([o.unit for o in outcomes])
-    succeeded = [o for o in outcomes if not o.failed]
+    """One additive model per constraint and one for the objective."""
+    x = np.array([outcome.unit for outcome in outcomes])
+    succeeded = [outcome for outcome in outcomes if not outcome.failed]
     constraints = []
 
-    # Constraints, with failed candidates set to the worst value seen
+    # A candidate without the figure is modelled as infeasible and worse than any seen.
     for constraint in CONSTRAINTS:
-        values = [_transform(o.figures[constraint.name], constraint.limit) for o in succeeded]
-        worst = max(values) if values else math.log(10 * constraint.limit)
-        y = [worst if o.failed else _transform(o.figures[constraint.name], constraint.limit)
-             for o in outcomes]
+        seen = [_transform(constraint, outcome.figures[constraint.name]) for outcome in succeeded
+                if constraint.name in outcome.figures]
+        span = max(seen) - min(seen) if len(seen) > 1 else 0.0
+        worst = max(seen + [_limit(constraint)]) + max(span, 1.0) * 0.1
+        y = [_transform(constraint, outcome.figures[constraint.name])
+             if constraint.name in outcome.figures else worst for outcome in outcomes]
         model = AdditiveGP(space.group_index, seed=seed).fit(x, y)
-        constraints.append((model, math.log(constraint.limit)))
+        constraints.append((model, _limit(constraint)))
 
     # Objective, from the candidates that simulated
     objective, best = None, None
     if len(succeeded) >= 3:
         objective = AdditiveGP(space.group_index, seed=seed).fit(
-            np.array([o.unit for o in succeeded]), [o.figures[OBJECTIVE] for o in succeeded])
-        feasible = [o.figures[OBJECTIVE] for o in outcomes if o.feasible]
+            np.array([outcome.unit for outcome in succeeded]),
+            [outcome.figures[OBJECTIVE] for outcome in succeeded])
+        feasible = [outcome.figures[OBJECTIVE] for outcome in outcomes if outcome.feasible]
         best = min(feasible) if feasible else None
     return objective, constraints, best
 
@@ -57,11 +74,11 @@ def propose(space, outcomes, count, rng, seed):
     """A batch of points, each next one chosen against the model's own prediction of the last."""
     objective, constraints, best = fit_models(space, outcomes, seed)
     start = incumbent(outcomes).unit
-    seen = [o.unit for o in outcomes]
+    seen = [outcome.unit for outcome in outcomes]
     batch = []
 
     for _ in range(count):
-        acquisition = Acquisition(objective, constraints, best if objective else None)
+        acquisition = Acquisition(objective, constraints, best)
         point, _ = optimise(acquisition, space.group_index, start, rng)
         point = space.snap(point)
         while any(np.allclose(point, other) for other in seen + batch):
@@ -83,7 +100,7 @@ def run(space, evaluator, initial=20, guided=40, workers=3, seed=1, report=print
 
     def launch(points, phase):
         start = len(outcomes)
-        jobs = [Outcome(start + offset, phase, point, space.widths(point))
+        jobs = [Outcome(start + offset, phase, point, space.values(point))
                 for offset, point in enumerate(points)]
         with ThreadPoolExecutor(max_workers=workers) as pool:
             for outcome in pool.map(evaluator, jobs):

@@ -4,13 +4,14 @@ import csv
 import math
 from pathlib import Path
 
-from .evaluate import CONSTRAINTS, CORNERS, OBJECTIVE
+from .evaluate import ALL_CORNERS, CONSTRAINTS, DECIDE_FIGURES, OBJECTIVE, OFFSET_CORNERS, OFFSET_SEEDS
 from .optimise import incumbent
 
+FULL_INITIAL = 20
+FULL_GUIDED = 40
 CORNER_FIGURES = (
-    [f"t_decide_ps@{name}" for name in CORNERS]
-    + ["offset_sigma_mv@ss", "offset_sigma_mv@ff", "restore_mv@ss", "restore_mv@fs",
-       "equalize_mv@ss", "equalize_mv@fs", "t_flip_ps@sf", "e_read_fj@tt", "wrong_decision", "offset_out_of_range"]
+    [f"{figure}@{corner}" for figure in DECIDE_FIGURES + ("v_bl_over_v",) for corner in ALL_CORNERS]
+    + [f"offset_sigma_mv@{corner}" for corner in OFFSET_CORNERS]
 )
 
 
@@ -23,55 +24,80 @@ def status(outcome):
 def reason(outcome):
     if outcome.failed:
         return outcome.error
-    return " ".join(outcome.broken)
+    corners = {constraint.name: constraint.corners[0] for constraint in CONSTRAINTS}
+    words = [f"{name}@{outcome.worst.get(name, corners[name])}" for name in outcome.broken]
+    words += [f"unbracketed@{corner}:{'/'.join(map(str, seeds))}"
+              for corner, seeds in outcome.unbracketed.items()]
+    return " ".join(words)
+
+
+def _number(value):
+    if value is None:
+        return ""
+    return f"{value:.4g}" if math.isfinite(value) else str(value)
 
 
 def write_table(path, space, outcomes):
     chosen = incumbent(outcomes)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    names = [variable.name for variable in space.variables]
-    figures = [c.name for c in CONSTRAINTS] + [OBJECTIVE]
+    figures = [constraint.name for constraint in CONSTRAINTS] + [OBJECTIVE]
 
     with open(path, "w", newline="") as stream:
         writer = csv.writer(stream)
-        writer.writerow(["candidate", "phase", "status", "chosen", "reason"] + figures
-                        + CORNER_FIGURES + [f"w_um:{name}" for name in names])
+        writer.writerow(["candidate", "phase", "status", "chosen", "reason"] + figures + CORNER_FIGURES
+                        + [f"{variable.kind}_um:{variable.name}" for variable in space.variables])
         for outcome in outcomes:
             writer.writerow(
                 [outcome.index, outcome.phase, status(outcome), "yes" if outcome is chosen else "",
                  reason(outcome)]
                 + [_number(outcome.figures.get(name)) for name in figures]
                 + [_number(outcome.corners.get(name)) for name in CORNER_FIGURES]
-                + [f"{width:.2f}" for width in outcome.widths])
+                + [f"{value:.2f}" for value in outcome.values])
     return chosen
 
 
-def _number(value):
-    if value is None:
-        return ""
-    if isinstance(value, str):
-        return value
-    return f"{value:.4g}" if math.isfinite(value) else str(value)
+def budget_sentence(initial, guided):
+    if (initial, guided) == (FULL_INITIAL, FULL_GUIDED):
+        return f"It ran the full budget of {initial} initial and {guided} guided candidates."
+    return (f"This was a reduced run of {initial} initial and {guided} guided candidates, against the "
+            f"full budget of {FULL_INITIAL} and {FULL_GUIDED}, so its choice is not a sizing result.")
 
 
-def write_summary(path, space, outcomes, chosen, wall_seconds, command):
-    feasible = sum(1 for o in outcomes if o.feasible)
-    failed = sum(1 for o in outcomes if o.failed)
+def write_summary(path, space, outcomes, chosen, wall_seconds, command, initial, guided):
+    feasible = sum(1 for outcome in outcomes if outcome.feasible)
+    failed = sum(1 for outcome in outcomes if outcome.failed)
+    each = wall_seconds / 60 / max(1, len(outcomes))
     lines = [
         "# Column periphery sizing",
         "",
-        "The sizer varies the transistor widths of the precharge, sense amplifier and write driver "
-        "cells with an additive Gaussian process, one kernel per cell, and a constrained acquisition, "
-        "after MOSTAR (Multi-Stage Hierarchical Bayesian Optimization for Substructure-Aware "
-        "High-Dimensional Analog Circuit Sizing). Each candidate is simulated at the five corners and "
-        "every constraint is judged at its worst corner. Every candidate is listed in `sizing.csv`, "
-        "where the chosen one is marked in the column `chosen`. The sizer writes this page and the "
-        "table at the end of every run.",
+        "The sizer varies the transistors of the precharge, sense amplifier and write driver cells "
+        "with an additive Gaussian process, one kernel per cell, and a constrained acquisition, after "
+        "MOSTAR (Multi-Stage Hierarchical Bayesian Optimization for Substructure-Aware High-Dimensional "
+        "Analog Circuit Sizing). Devices tied by symmetry share one width and one length, both searched, "
+        "and a mirror keeps its width ratio. Every other device has its own width at its drawn length. "
+        "Each candidate is simulated with the sa_decide deck at the five corners and with the sa_offset "
+        f"deck on seeds {OFFSET_SEEDS[0]} to {OFFSET_SEEDS[-1]} at ss and ff, and every constraint is "
+        "judged at its worst corner. The sizer writes this page and `sizing.csv`, which lists every "
+        "candidate and marks the chosen one in the column `chosen`.",
         "",
-        f"This run was started with `{command}` and took {wall_seconds / 60:.1f} minutes. "
-        f"Of {len(outcomes)} candidates, {feasible} were feasible, {len(outcomes) - feasible - failed} "
-        f"broke a constraint and {failed} failed to simulate.",
+        f"This run was started with `{command}` and took {wall_seconds / 60:.1f} minutes, "
+        f"{each:.1f} minutes a candidate. {budget_sentence(initial, guided)} Of {len(outcomes)} "
+        f"candidates, {feasible} were feasible, {len(outcomes) - feasible - failed} broke a constraint "
+        f"and {failed} failed to simulate.",
+        "",
+        "## Constraints",
+        "",
+        "| constraint | limit | corners |",
+        "| --- | --- | --- |",
+    ]
+    lines += [f"| {constraint.name} | {constraint.limit:g} {constraint.unit} | {', '.join(constraint.corners)} |"
+              for constraint in CONSTRAINTS]
+    lines += [
+        "",
+        f"The objective is the column's read energy `{OBJECTIVE}` at tt. An offset seed whose bisection "
+        "bracket gives the same decision at both ends has no offset, so its corner breaks the offset "
+        "constraint.",
         "",
         "## Symmetry ties",
         "",
@@ -80,40 +106,34 @@ def write_summary(path, space, outcomes, chosen, wall_seconds, command):
     ]
     lines += [f"| {tie.cell} | {tie.kind} | {', '.join(tie.devices)} |" for tie in space.ties]
 
-    verdict = "feasible" if chosen.feasible else "not feasible; it is the candidate closest to feasible"
+    verdict = "feasible" if chosen.feasible else "not feasible, and it is the candidate closest to feasible"
     lines += [
         "",
         "## Chosen candidate",
         "",
         f"Candidate {chosen.index} ({chosen.phase}) is {verdict}.",
         "",
-        "| figure | worst corner value | limit |",
-        "| --- | --- | --- |",
+        "| figure | worst value | worst corner | limit |",
+        "| --- | --- | --- | --- |",
     ]
     for constraint in CONSTRAINTS:
-        value = chosen.figures.get(constraint.name)
-        lines.append(f"| {constraint.name} | {_number(value)} | {constraint.limit:g} {constraint.unit} |")
-    lines.append(f"| {OBJECTIVE} (objective, tt) | {_number(chosen.figures.get(OBJECTIVE))} | |")
+        lines.append(f"| {constraint.name} | {_number(chosen.figures.get(constraint.name))} "
+                     f"| {chosen.worst.get(constraint.name, '')} | {constraint.limit:g} {constraint.unit} |")
+    lines.append(f"| {OBJECTIVE} (objective) | {_number(chosen.figures.get(OBJECTIVE))} | tt | |")
 
-    lines += ["", "| corner figure | value |", "| --- | --- |"]
-    lines += [f"| {name} | {_number(chosen.corners.get(name))} |" for name in CORNER_FIGURES
-              if name in chosen.corners]
-
-    lines += ["", "| variable | devices | length (um) | nominal width (um) | chosen width (um) |",
-              "| --- | --- | --- | --- | --- |"]
-    for variable, width in zip(space.variables, chosen.widths):
-        lines.append(f"| {variable.name} | {', '.join(variable.devices)} | {variable.length_um:.2f} "
-                     f"| {variable.nominal_um:.2f} | {width:.2f} |")
+    lines += ["", "| variable | devices | nominal (um) | chosen (um) |", "| --- | --- | --- | --- |"]
+    for variable, value in zip(space.variables, chosen.values):
+        lines.append(f"| {variable.name} | {', '.join(variable.devices)} | {variable.nominal_um:.2f} "
+                     f"| {value:.2f} |")
 
     lines += [
         "",
         "## Applying the sizes",
         "",
-        "The sizer never edits `cells/`. To apply the chosen sizes, set `w=` of each listed device in "
-        "`cells/precharge.spice`, `cells/senseamp.spice` and `cells/writedrv.spice` by hand, or copy "
-        f"the files from the candidate's folder (`cand_{chosen.index:03d}/cells/` under the run folder). "
-        "Then confirm the offset with the 30 seeds at every corner with "
-        "`signoff sim signoff/iricol.toml sa_offset --corner tt,ss,ff,sf,fs`.",
+        "The sizer never edits `cells/`. To apply the chosen sizes, copy the sized cells from the "
+        f"candidate's folder (`cand_{chosen.index:03d}/cells/` under the run folder), where the rendered "
+        "decks and logs are kept as well. Then confirm the offset with the row's 30 seeds at every "
+        "corner with `signoff sim signoff/iricol.toml sa_offset --corner tt,ss,ff,sf,fs`.",
         "",
     ]
     Path(path).write_text("\n".join(lines))

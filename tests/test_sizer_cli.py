@@ -1,27 +1,28 @@
-"""Command line, table and summary on the stand-in cells."""
+"""Command line, table and summary on the stand-in project."""
 
 import csv
 
 import sizer.__main__ as cli
 from sizer.evaluate import judge
-from test_sizer_common import CASES, passing_figures
+from test_sizer_common import PROJECT, passing_figures
 
 
 def test_run_writes_table(monkeypatch, tmp_path):
-    print("checking: a short run on the stand-in cells writes the table with one chosen row")
+    print("checking: a short run on the stand-in project writes every candidate, one chosen, and its budget")
 
-    def fake_evaluate(outcome, space, run_dir, source_dir):
+    def fake_evaluate(outcome, space, run_dir, root):
         energy = 50.0 + 10.0 * float(outcome.unit.mean())
-        decide = 250.0 if outcome.index % 2 else 350.0
-        outcome.figures = passing_figures(e_read_fj=energy, t_decide_ps=decide)
+        decide = 250.0 if outcome.index % 2 else 450.0
+        outcome.figures = passing_figures(e_column_fj=energy, t_decide_ps=decide)
         outcome.broken = judge(outcome.figures)
+        outcome.worst = {"t_decide_ps": "ss"}
         if outcome.index == 1:
-            outcome.error, outcome.figures, outcome.broken = "decide_ss: missing t_pos_ps", {}, []
+            outcome.error, outcome.figures, outcome.broken = "sa_decide_ss: missing t_flip_ps", {}, []
         return outcome
 
     monkeypatch.setattr(cli, "evaluate", fake_evaluate)
     table = tmp_path / "sizing"
-    code = cli.main(["--block", "senseamp", "--run-dir", str(tmp_path / "run"), "--cells-dir", str(CASES),
+    code = cli.main(["--block", "senseamp", "--run-dir", str(tmp_path / "run"), "--root", str(PROJECT),
                      "--table-dir", str(table), "--initial", "6", "--guided", "3"])
     assert code == 0
 
@@ -31,5 +32,10 @@ def test_run_writes_table(monkeypatch, tmp_path):
     chosen = next(row for row in rows if row["chosen"] == "yes")
     assert chosen["status"] == "feasible"
     assert rows[1]["status"] == "failed" and "missing" in rows[1]["reason"]
+    assert rows[0]["status"] == "infeasible" and rows[0]["reason"] == "t_decide_ps@ss"
+    assert "l_um:senseamp.XINBL/XINBLB.l" in rows[0]
+
     summary = (table / "README.md").read_text()
-    assert "Chosen candidate" in summary and "XM1, XM2" in summary
+    print(summary.split("## Symmetry ties")[0])
+    assert "Chosen candidate" in summary and "| senseamp | differential | XINBL, XINBLB |" in summary
+    assert "reduced run of 6 initial and 3 guided candidates" in summary

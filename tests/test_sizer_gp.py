@@ -3,9 +3,9 @@
 import numpy as np
 
 from sizer.acquire import Acquisition, probability_feasible
-from sizer.evaluate import judge
+from sizer.evaluate import Outcome, judge
 from sizer.gp import AdditiveGP
-from sizer.optimise import run
+from sizer.optimise import fit_models, incumbent, run
 from test_sizer_common import UnitSpace, passing_figures
 
 GROUPS = [[0, 1], [2, 3], [4, 5]]
@@ -54,22 +54,66 @@ def test_feasibility_product():
     assert np.allclose(probability_feasible([(model, 0.5)], inside), acquisition(inside))
 
 
-def test_loop_finds_known_optimum():
-    print("checking: 20 initial and 15 guided points get within 0.05 of the known minimum 0")
+# The energy's own minimum has x0 = 0.3, and the decision limit needs x0 >= 0.85, so the
+# constrained minimum is 0.3025 and the initial design holds infeasible points below it.
+EDGE = 0.85
+CONSTRAINED_BEST = WEIGHTS[0] * (EDGE - CENTRES[0]) ** 2
+
+
+def _binding_evaluator(outcome):
+    value = float(known(outcome.unit)[0])
+    decide = 400.0 * (1.0 + EDGE - outcome.unit[0])
+    outcome.figures = passing_figures(e_column_fj=value, t_decide_ps=decide)
+    outcome.broken = judge(outcome.figures)
+    return outcome
+
+
+def test_loop_respects_binding_constraint():
+    print(f"checking: with the energy's minimum infeasible, the loop ends near the constrained minimum "
+          f"{CONSTRAINED_BEST:.4f} on a feasible point")
     space = UnitSpace(GROUPS)
-
-    def evaluator(outcome):
-        # Energy is the known function, with one constraint that holds around the optimum
-        value = float(known(outcome.unit)[0])
-        decide = 200.0 + 200.0 * abs(outcome.unit[4] - 0.5)
-        outcome.figures = passing_figures(e_read_fj=value, t_decide_ps=decide)
-        outcome.broken = judge(outcome.figures)
-        return outcome
-
-    outcomes = run(space, evaluator, initial=20, guided=15, workers=3, seed=1, report=lambda o: None)
+    outcomes = run(space, _binding_evaluator, initial=20, guided=15, workers=3, seed=1,
+                   report=lambda outcome: None)
     assert len(outcomes) == 35
-    initial = min(o.figures["e_read_fj"] for o in outcomes[:20] if o.feasible)
-    best = min(o.figures["e_read_fj"] for o in outcomes if o.feasible)
-    print(f"best of the initial design {initial:.3f}, best found {best:.3f}")
-    assert best < 0.05
-    assert best < initial
+    guided = outcomes[20:]
+    feasible_guided = sum(outcome.feasible for outcome in guided)
+    initial = min(o.figures["e_column_fj"] for o in outcomes[:20] if o.feasible)
+    overall = min(o.figures["e_column_fj"] for o in outcomes)
+    chosen = incumbent(outcomes)
+    print(f"best feasible of the initial design {initial:.4f}, chosen {chosen.figures['e_column_fj']:.4f} "
+          f"({'feasible' if chosen.feasible else 'infeasible'}), best of all points {overall:.4f}, "
+          f"{feasible_guided} of {len(guided)} guided points feasible")
+
+    optimum = _binding_evaluator(Outcome(-1, "check", CENTRES.copy(), list(CENTRES)))
+    assert optimum.figures["e_column_fj"] == 0.0 and not optimum.feasible, "the constraint must bind"
+    assert overall < CONSTRAINED_BEST, "infeasible points of lower energy must be among the candidates"
+    assert chosen.feasible
+    assert chosen.figures["e_column_fj"] < CONSTRAINED_BEST + 0.03
+    assert chosen.figures["e_column_fj"] < initial
+    assert feasible_guided >= 10
+
+
+def test_acquisition_keeps_feasibility_factor():
+    print("checking: with a feasible point known, an infeasible point of lower predicted energy scores lower")
+    rng = np.random.default_rng(8)
+    x = rng.random((60, 6))
+    objective = AdditiveGP(GROUPS, seed=2).fit(x, known(x))
+    decide = AdditiveGP(GROUPS, seed=2).fit(x, np.log(400.0 * (1.0 + EDGE - x[:, 0])))
+    best = float(known(x[x[:, 0] >= EDGE]).min())
+    acquisition = Acquisition(objective, [(decide, np.log(400.0))], best=best)
+    infeasible, feasible = CENTRES.copy()[None, :], CENTRES.copy()[None, :]
+    feasible[0, 0] = 0.95
+    print(f"  infeasible {acquisition(infeasible)[0]:.3g}, feasible {acquisition(feasible)[0]:.3g}")
+    assert acquisition(feasible)[0] > acquisition(infeasible)[0]
+
+
+def test_improvement_measured_from_best_feasible():
+    print("checking: the improvement is measured from the best feasible energy, not the best of all points")
+    space = UnitSpace(GROUPS)
+    outcomes = [_binding_evaluator(Outcome(index, "initial", point, list(point)))
+                for index, point in enumerate(space.latin_hypercube(20, seed=1))]
+    feasible = min(o.figures["e_column_fj"] for o in outcomes if o.feasible)
+    overall = min(o.figures["e_column_fj"] for o in outcomes)
+    _, _, best = fit_models(space, outcomes, seed=1)
+    print(f"  reference {best:.4f}, best feasible {feasible:.4f}, best of all {overall:.4f}")
+    assert overall < feasible and best == feasible

@@ -1,111 +1,260 @@
 """Pattern finder and symmetry ties."""
 
+import shutil
+
 import numpy as np
+import pytest
 
 from sizer.evaluate import write_cells
-from sizer.graph import CircuitGraph, find_halves, find_ties
-from sizer.netlist import read_subckt
-from test_sizer_common import CASES, case_space
+from sizer.graph import CircuitGraph, find_ties
+from sizer.netlist import read_column, read_subckt
+from sizer.space import DesignSpace
+from test_sizer_common import CASES, CELLS, COLUMN, PROJECT, Scramble, case_space, tie_set
+
+LIVE_SLICE = CASES.parents[2] / "cells" / "slice4.spice"
+
+COLUMN_TIES = {
+    ("precharge", "mirror-image", ("XPBL", "XPBLB")),
+    ("senseamp", "differential", ("XINBL", "XINBLB")),
+    ("senseamp", "cross-coupled", ("XLNBL", "XLNBLB")),
+    ("senseamp", "cross-coupled", ("XLPBL", "XLPBLB")),
+    ("senseamp", "cross-coupled", ("XSRBP2", "XSRP2")),
+    ("senseamp", "mirror-image", ("XRSOBL", "XRSOBLB")),
+    ("senseamp", "mirror-image", ("XRSMBL", "XRSMBLB")),
+    ("senseamp", "mirror-image", ("XB1BN", "XB1N")),
+    ("senseamp", "mirror-image", ("XB1BP", "XB1P")),
+    ("senseamp", "mirror-image", ("XB2BN", "XB2N")),
+    ("senseamp", "mirror-image", ("XB2BP", "XB2P")),
+    ("senseamp", "mirror-image", ("XSRBN1", "XSRN1")),
+    ("senseamp", "mirror-image", ("XSRBN2", "XSRN2")),
+    ("senseamp", "mirror-image", ("XSRBP1", "XSRP1")),
+    ("writedrv", "cross-coupled", ("XKPBL", "XKPBLB")),
+    ("writedrv", "mirror-image", ("XENBL", "XENBLB")),
+    ("writedrv", "mirror-image", ("XDABL", "XDABLB")),
+}
+
+# Series stacks and the net each pair shares
+STACKS = (
+    ("senseamp", "XTAIL", "XINBL", "TAIL"),
+    ("senseamp", "XINBL", "XLNBL", "MID_BL"),
+    ("senseamp", "XINBLB", "XLNBLB", "MID_BLB"),
+    ("writedrv", "XENBL", "XDABL", "FOOT_BL"),
+    ("writedrv", "XENBLB", "XDABLB", "FOOT_BLB"),
+    ("senseamp", "XSRN1", "XSRN2", "SRSTACK"),
+    ("senseamp", "XSRBN1", "XSRBN2", "SRBSTACK"),
+)
 
 
-def _ties(path):
-    subckt = read_subckt(path)
-    return {tie.devices: tie.kind for tie in find_ties(CircuitGraph(subckt.devices))}
+def _column_ties(slice_path=COLUMN):
+    top, library = read_column(slice_path)
+    return find_ties(CircuitGraph(top, library))
 
 
-def test_strongarm_pairs_found():
-    print("checking: StrongARM input pair and both cross-coupled pairs are found")
-    ties = _ties(CASES / "senseamp.spice")
-    print("found:", ties)
-    assert ties[("XM1", "XM2")] == "differential"
-    assert ties[("XM3", "XM4")] == "cross-coupled"
-    assert ties[("XM5", "XM6")] == "cross-coupled"
+def _as_expected(ties):
+    return {(tie.cell, tie.kind, tie.devices) for tie in ties}
+
+
+def test_column_ties():
+    print("checking: the column's ties are found through slice4, precharge pair included")
+    found = _as_expected(_column_ties())
+    for tie in sorted(found):
+        print("  found", tie)
+    assert found == COLUMN_TIES
 
 
 def test_device_in_one_tie_only():
     print("checking: no device belongs to two ties")
-    names = [name for pair in _ties(CASES / "senseamp.spice") for name in pair]
+    names = [(tie.cell, name) for tie in _column_ties() for name in tie.devices]
     assert len(names) == len(set(names))
 
 
-def test_reset_and_rail_devices_not_tied():
-    print("checking: reset devices on a common gate and rail sources are left free")
-    names = {name for pair in _ties(CASES / "senseamp.spice") for name in pair}
-    assert not names & {"XM0", "XM7", "XM8", "XM9", "XM10", "XM19", "XM20"}
+# Renamed, reordered and drain-source-swapped copies
+@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("swap", ["all", 0.5])
+def test_scrambled_cell_in_column(tmp_path, cell, swap):
+    print(f"checking: a scrambled {cell} (swap {swap}) gives the same ties in the column")
+    scramble = Scramble(seed=7, swap=swap)
+    slice_path = scramble.column(COLUMN.parent, tmp_path, cells=(cell,))
+    found = tie_set(_column_ties(slice_path))
+    expected = tie_set(_column_ties(), scramble.devices)
+    print(f"  {len(found)} ties, {len(expected)} expected")
+    assert found == expected
 
 
-def test_mirror_and_pair_in_ota():
-    print("checking: a diode-connected mirror and a differential pair are found")
-    ties = _ties(CASES / "mirror.spice")
-    print("found:", ties)
+@pytest.mark.parametrize("cell", CELLS)
+def test_scrambled_cell_alone(tmp_path, cell):
+    print(f"checking: {cell} on its own gives the same ties after scrambling")
+    original = read_subckt(COLUMN.parent / f"{cell}.spice")
+    scramble = Scramble(seed=3, swap=0.5)
+    path = tmp_path / f"{cell}.spice"
+    path.write_text(scramble.text(original.path.read_text(), cell))
+    found = tie_set(find_ties(CircuitGraph(read_subckt(path))))
+    expected = tie_set(find_ties(CircuitGraph(original)), scramble.devices)
+    print(f"  {len(found)} ties")
+    assert found == expected
+
+
+@pytest.mark.parametrize("seed", [1, 2, 3])
+def test_scrambled_column(tmp_path, seed):
+    print(f"checking: slice4 and its three cells scrambled together (seed {seed}) give the same ties")
+    scramble = Scramble(seed=seed, swap=0.5)
+    slice_path = scramble.column(COLUMN.parent, tmp_path)
+    found = tie_set(_column_ties(slice_path))
+    assert found == tie_set(_column_ties(), scramble.devices)
+    assert len(found) == len(COLUMN_TIES)
+
+
+def test_scrambled_standin_column(tmp_path):
+    print("checking: the older stand-in column, scrambled, gives its own ties again")
+    scramble = Scramble(seed=5, swap="all")
+    slice_path = scramble.column(CASES / "standin", tmp_path)
+    original = _column_ties(CASES / "standin" / "slice4.spice")
+    assert len(original) == 13
+    assert tie_set(_column_ties(slice_path)) == tie_set(original, scramble.devices)
+
+
+def test_scrambled_live_column(tmp_path):
+    print("checking: a scrambled copy of the live cells gives the same ties as the live cells")
+    source = tmp_path / "live"
+    source.mkdir()
+    for name in CELLS + ("slice4",):
+        shutil.copy(LIVE_SLICE.parent / f"{name}.spice", source)
+    scramble = Scramble(seed=11, swap=0.5)
+    slice_path = scramble.column(source, tmp_path / "scrambled")
+    original = _column_ties(source / "slice4.spice")
+    print(f"  {len(original)} ties on the live cells")
+    assert tie_set(_column_ties(slice_path)) == tie_set(original, scramble.devices)
+
+
+# Series stacks
+@pytest.mark.parametrize("cell,first,second,shared", STACKS)
+def test_series_stack_untied(tmp_path, cell, first, second, shared):
+    print(f"checking: {first} and {second} in series at {shared} stay apart, with {shared} written as both sources")
+    scramble = Scramble(seed=0, swap="none", source_first={first: shared, second: shared})
+    slice_path = scramble.column(COLUMN.parent, tmp_path, cells=(cell,))
+    ties = _column_ties(slice_path)
+    renamed = {scramble.devices[cell, first], scramble.devices[cell, second]}
+    assert not any(renamed <= set(tie.devices) for tie in ties)
+    assert tie_set(ties) == tie_set(_column_ties(), scramble.devices)
+
+
+def test_precharge_and_keeper_untied(tmp_path):
+    print("checking: precharge and keeper on BL stay apart, with BL written as both sources")
+    source = CASES / "bitline.spice"
+    for shared in ("BL", "BLB"):
+        first, second = ("XPBL", "XKPBL") if shared == "BL" else ("XPBLB", "XKPBLB")
+        scramble = Scramble(seed=0, swap="none", source_first={first: shared, second: shared})
+        path = tmp_path / f"bitline_{shared}.spice"
+        path.write_text(scramble.text(source.read_text(), "bitline", rename=False))
+        found = {tie.devices for tie in find_ties(CircuitGraph(read_subckt(path)))}
+        print(f"  {shared}: {sorted(found)}")
+        assert found == {("XPBL", "XPBLB"), ("XKPBL", "XKPBLB")}
+
+
+@pytest.mark.parametrize("scrambled", [False, True])
+def test_common_rail_is_no_differential_pair(tmp_path, scrambled):
+    print(f"checking: two inverters on common rails are in no tie ({'renamed and swapped' if scrambled else 'as written'})")
+    path = CASES / "inverters.spice"
+    if scrambled:
+        copy = tmp_path / "inverters.spice"
+        copy.write_text(Scramble(seed=9, swap="all").text(path.read_text(), "inverters"))
+        path = copy
+    assert find_ties(CircuitGraph(read_subckt(path))) == []
+
+
+def test_equally_far_device_is_no_candidate():
+    print("checking: the equalizer, both ends one step from its bulk, is in no tie and has no source")
+    top, library = read_column(COLUMN)
+    graph = CircuitGraph(top, library)
+    equalizers = [index for index, channel in enumerate(graph.channels) if channel.name == "XPEQ"]
+    assert len(equalizers) == 4
+    assert not any(index in graph.source for index in equalizers)
+    assert not any("XPEQ" in tie.devices for tie in _column_ties())
+
+
+def test_rails_from_bulk_terminals():
+    print("checking: the rails are exactly the slice's four supply ports, found from the bulk terminals")
+    top, library = read_column(COLUMN)
+    graph = CircuitGraph(top, library)
+    assert {net for path, net in graph.rails} == {"VPRE", "VSA", "VWD", "VSS"}
+    assert all(path == "" for path, _ in graph.rails)
+
+
+# Mirrors
+def test_mirror_keeps_ratio(tmp_path):
+    print("checking: a 2:1 mirror is one tie and stays 2:1 in every written candidate")
+    subckt = read_subckt(CASES / "mirror.spice")
+    ties = {tie.devices: tie.kind for tie in find_ties(CircuitGraph(subckt))}
+    print("  found", ties)
+    assert ties == {("XIN1", "XIN2"): "differential", ("XBIAS", "XTAIL"): "mirror",
+                    ("XLD1", "XLD2"): "mirror"}
+
+    space = DesignSpace(subckt, {}, cells=("ota",))
+    for unit in space.latin_hypercube(12, seed=4):
+        sizes = space.sizes(space.snap(unit))["ota"]
+        assert np.isclose(sizes["XTAIL"][0], 2 * sizes["XBIAS"][0]), sizes
+        assert sizes["XTAIL"][1] == sizes["XBIAS"][1]
+        assert sizes["XLD1"] == sizes["XLD2"]
+
+
+def test_cascode_mirror_found():
+    print("checking: a wide-swing cascode mirror is found with its cascodes, both 1:2")
+    subckt = read_subckt(CASES / "cascode.spice")
+    ties = {tie.devices: tie.kind for tie in find_ties(CircuitGraph(subckt))}
+    print("  found", ties)
+    assert ties[("XBOUT", "XBREF")] == "mirror"
+    assert ties[("XCOUT", "XCREF")] == "cascode"
     assert ties[("XIN1", "XIN2")] == "differential"
-    assert ties[("XLD1", "XLD2")] == "mirror"
-    assert ties[("XTAIL", "XBIAS")] == "mirror"
+
+    space = DesignSpace(subckt, {}, cells=("cascode",))
+    for unit in space.latin_hypercube(6, seed=2):
+        sizes = space.sizes(space.snap(unit))["cascode"]
+        assert np.isclose(sizes["XCOUT"][0], 2 * sizes["XCREF"][0])
+        assert np.isclose(sizes["XBOUT"][0], 2 * sizes["XBREF"][0])
+
+
+# Written sizes
+@pytest.mark.parametrize("case", ["project", "unequal"])
+def test_tied_sizes_equal_in_written_cells(tmp_path, case):
+    print(f"checking: tied devices get one width and one length in every written candidate ({case})")
+    slice_path = COLUMN if case == "project" else CASES / "unequal" / "slice4.spice"
+    space = case_space(slice_path)
+    root = tmp_path / "root"
+    shutil.copytree(PROJECT, root)
+    for name in CELLS:
+        shutil.copy(slice_path.parent / f"{name}.spice", root / "cells")
+    original = {device.name: device for device in space.subckts["senseamp"].devices}
+    if case == "unequal":
+        assert original["XINBL"].length_um != original["XINBLB"].length_um
+
+    lengths = set()
+    for index, unit in enumerate(space.latin_hypercube(8, seed=3)):
+        cells = write_cells(tmp_path / f"cand_{index}", space, space.snap(unit), root)
+        written = {}
+        for name in CELLS:
+            for device in read_subckt(cells / f"{name}.spice").devices:
+                written[device.cell, device.name] = device
+        for tie in space.ties:
+            first, *others = (written[tie.cell, name] for name in tie.devices)
+            for other in others:
+                assert np.isclose(first.width_um, other.width_um), tie
+                assert np.isclose(first.length_um, other.length_um), tie
+        lengths.add(written["senseamp", "XINBL"].length_um)
+    print(f"  {len(space.ties)} ties equal in 8 candidates, input pair lengths {sorted(lengths)}")
+    assert len(lengths) > 1
+
+
+def test_widths_and_lengths_on_grid():
+    print("checking: every width and length is on the 10 nm grid and within the kit minimum")
+    space = case_space()
+    for unit in space.latin_hypercube(10, seed=5):
+        for cell in space.sizes(unit).values():
+            for width, length in cell.values():
+                assert abs(width * 100 - round(width * 100)) < 1e-6 and width >= 0.15
+                assert abs(length * 100 - round(length * 100)) < 1e-6 and length >= 0.13
 
 
 def test_comments_are_ignored():
     print("checking: trailing ; and $ comments do not reach the device values")
-    devices = {device.name: device for device in read_subckt(CASES / "senseamp.spice").devices}
+    devices = {device.name: device for device in read_subckt(CASES / "standin" / "senseamp.spice").devices}
     assert devices["XM4"].width_um == 0.5 and devices["XM6"].length_um == 0.13
-
-
-def test_tied_sizes_equal_in_written_cells(tmp_path):
-    print("checking: tied devices get one width and length in every written candidate")
-    space = case_space()
-    assert len(space.ties) >= 4
-    for index, unit in enumerate(space.latin_hypercube(8, seed=3)):
-        cells = write_cells(tmp_path / f"cand_{index}", space, space.snap(unit), CASES)
-        written = {}
-        for name in ("precharge", "senseamp", "writedrv"):
-            for device in read_subckt(cells / f"{name}.spice").devices:
-                written[device.name, device.cell] = device
-        for tie in space.ties:
-            first, second = (written[name, tie.cell] for name in tie.devices)
-            assert np.isclose(first.width_um, second.width_um), tie
-            assert np.isclose(first.length_um, second.length_um), tie
-    print(f"{len(space.ties)} ties equal in 8 candidates")
-
-
-def test_widths_on_grid():
-    print("checking: every written width is on the 10 nm grid and within bounds")
-    space = case_space()
-    for unit in space.latin_hypercube(10, seed=5):
-        for variable, width in zip(space.variables, space.widths(unit)):
-            assert abs(width * 100 - round(width * 100)) < 1e-6
-            assert width >= 0.15
-
-
-def _halves(paths):
-    subckts = [read_subckt(path) for path in paths]
-    graph = CircuitGraph([device for subckt in subckts for device in subckt.devices])
-    patterns = find_ties(graph)
-    return {(tie.cell, tie.devices) for tie in find_halves(graph, patterns)}
-
-
-def test_mirror_halves_tied():
-    print("checking: reset devices, SR latch halves and the bitline precharge pair are tied as mirror images")
-    halves = _halves([CASES / f"{name}.spice" for name in ("precharge", "senseamp", "writedrv")])
-    print("found:", sorted(halves))
-    for pair in (("XM7", "XM8"), ("XM9", "XM10"), ("XM11", "XM15"), ("XM13", "XM17"), ("XM14", "XM18")):
-        assert ("senseamp", pair) in halves
-    assert ("precharge", ("XP1", "XP2")) in halves
-    assert ("writedrv", ("XN1", "XN3")) in halves and ("writedrv", ("XN2", "XN4")) in halves
-
-
-def test_mirror_halves_leave_single_devices_free():
-    print("checking: the tail, the output inverter and the equalizer have no mirror image")
-    halves = _halves([CASES / f"{name}.spice" for name in ("precharge", "senseamp", "writedrv")])
-    names = {(cell, name) for cell, pair in halves for name in pair}
-    for single in (("senseamp", "XM0"), ("senseamp", "XM19"), ("senseamp", "XM20"), ("precharge", "XP3")):
-        assert single not in names
-    # a reset device on OUTN must not pair with the one on the other side's internal node
-    assert ("senseamp", ("XM7", "XM10")) not in halves
-
-
-def test_mirror_halves_need_an_anchor(tmp_path):
-    print("checking: two unrelated inverters with no mapped net are not tied")
-    path = tmp_path / "two.spice"
-    path.write_text(".subckt two A B Y Z VDD VSS\n"
-                    "XN1 Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u\n"
-                    "XN2 Z B VSS VSS sg13_lv_nmos w=0.5u l=0.13u\n.ends\n")
-    assert _halves([path]) == set()

@@ -1,6 +1,6 @@
 """Corner reduction, result checking and the offset rule."""
 
-import math
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -8,9 +8,14 @@ import numpy as np
 import pytest
 
 import sizer.evaluate as evaluate
-from sizer.evaluate import (CORNERS, OFFSET_SEEDS, Outcome, SimulationError, judge,
-                            offset_sigma, parse_figures, worst)
-from test_sizer_common import CASES, case_space, fake_kit, passing_figures
+from sizer.evaluate import (ALL_CORNERS, OFFSET_SEEDS, Outcome, SimulationError, judge, load_corners,
+                            parse_figures, simulate, solver_options)
+from test_sizer_common import PROJECT, case_space, fake_kit, passing_figures
+
+CORNERS = load_corners(PROJECT)
+OPTIONS = solver_options(PROJECT)
+DECKS = {"sa_decide": "* decide\n", "sa_offset": "* offset\n"}
+SPREAD = [9.0, -9.0, 6.0, -6.0, 3.0, -3.0, 0.0, 0.0]
 
 
 @pytest.fixture
@@ -20,110 +25,158 @@ def pdk_root(monkeypatch, tmp_path_factory):
     return root
 
 
-# Worst corner
-@pytest.mark.parametrize("values", [[120.0, 310.0], [310.0, 120.0]])
-def test_worst_of_max_constraint(values):
-    print(f"checking: the larger of {values} is the worst for an upper limit")
-    assert worst(values, "max") == 310.0
+def _offsets(sigma):
+    return [value * sigma / 6.0 for value in SPREAD]
 
 
-@pytest.mark.parametrize("values", [[0.9, 1.1], [1.1, 0.9]])
-def test_worst_of_min_constraint(values):
-    print(f"checking: the smaller of {values} is the worst for a lower limit")
-    assert worst(values, "min") == 0.9
+def fake_decks(decide=None, offsets=None, bracket=None):
+    """Stand-in for run_deck, answering by deck name from per-corner tables."""
+    decide = decide or {}
+    offsets = offsets or {}
+    bracket = bracket or {}
 
-
-def _fake_decks(times, offsets=None, restore=None):
-    """Stand-in for run_deck that returns figures by deck name."""
-    offsets = offsets or {"ss": [1, -1, 2, -2, 3, -3, 0.5, -0.5], "ff": [1, -1] * 4}
-    restore = restore or {"ss": 5.0, "fs": 5.0}
-
-    def run_deck(folder, name, text, names, optional=()):
-        kind, corner = name.split("_")[:2]
-        if kind == "decide":
-            return {"t_pos_ps": times[corner], "t_neg_ps": times[corner] - 10,
-                    "q_pos": CORNERS[corner].vdd, "q_neg": 0.0}
-        if kind == "offset":
-            seed = int(name.split("_")[2])
-            return {"offset_mv": offsets[corner][seed - 1], "q_high_steps": 5}
-        if kind == "precharge":
-            return {"restore_mv": restore[corner], "equalize_mv": 0.5}
-        if kind == "write":
-            return {"t_flip_ps": 300.0}
-        return {"e_read_fj": 60.0, "q_read": 1.2}
+    def run_deck(folder, stem, text, names):
+        words = stem.split("_")
+        corner = words[2]
+        if words[1] == "decide":
+            figures = {"t_decide_ps": 200.0, "t_decide_pos_ps": 190.0, "t_decide_neg_ps": 200.0,
+                       "v_bl_min_v": 0.9, "v_bl_max_v": CORNERS[corner].vdd, "e_column_fj": 60.0,
+                       "restore_mv": 5.0, "equalize_mv": 0.5, "t_flip_ps": 300.0}
+            figures.update(decide.get(corner, {}))
+            return figures
+        seed = int(words[3])
+        position = OFFSET_SEEDS.index(seed)
+        if seed in bracket.get(corner, ()):
+            return {"offset_mv": 999.0, "bracket_ok": 0.0}
+        return {"offset_mv": offsets.get(corner, _offsets(3.0))[position], "bracket_ok": 1.0}
 
     return run_deck
 
 
-@pytest.mark.parametrize("slow", ["ss", "fs"])
-def test_decision_takes_worst_corner(monkeypatch, tmp_path, slow, pdk_root):
-    print(f"checking: the decision time is judged at the slowest corner ({slow})")
-    times = {name: 200.0 for name in CORNERS}
-    times[slow] = 420.0
-    monkeypatch.setattr(evaluate, "run_deck", _fake_decks(times))
-    figures, corners = evaluate.simulate(tmp_path, tmp_path)
-    assert figures["t_decide_ps"] == 420.0
+def _simulate(monkeypatch, **tables):
+    monkeypatch.setattr(evaluate, "run_deck", fake_decks(**tables))
+    return simulate(Path("."), DECKS, CORNERS, OPTIONS)
+
+
+# Worst corner
+@pytest.mark.parametrize("order", [("ss", "fs"), ("fs", "ss")])
+def test_decision_takes_worst_corner(monkeypatch, order):
+    slow, other = order
+    print(f"checking: the decision time is judged at {slow}, slower than {other}")
+    figures, per_corner, worst, _ = _simulate(
+        monkeypatch, decide={slow: {"t_decide_ps": 420.0}, other: {"t_decide_ps": 380.0}})
+    assert figures["t_decide_ps"] == 420.0 and worst["t_decide_ps"] == slow
+    assert per_corner[f"t_decide_ps@{other}"] == 380.0
     assert judge(figures) == ["t_decide_ps"]
 
 
 @pytest.mark.parametrize("order", [(30.0, 5.0), (5.0, 30.0)])
-def test_restore_takes_worst_corner(monkeypatch, tmp_path, order, pdk_root):
-    print(f"checking: the restore deficit {order} at ss and fs is judged at its worse corner")
-    times = {name: 200.0 for name in CORNERS}
-    restore = dict(zip(("ss", "fs"), order))
-    monkeypatch.setattr(evaluate, "run_deck", _fake_decks(times, restore=restore))
-    figures, _ = evaluate.simulate(tmp_path, tmp_path)
+def test_restore_takes_worst_corner(monkeypatch, order):
+    print(f"checking: the restore deficits {order} at ss and fs are judged at the worse corner")
+    decide = {corner: {"restore_mv": value} for corner, value in zip(("ss", "fs"), order)}
+    decide["tt"] = {"restore_mv": 50.0}
+    figures, _, worst, _ = _simulate(monkeypatch, decide=decide)
     assert figures["restore_mv"] == 30.0
-    assert "restore_mv" in judge(figures)
+    assert worst["restore_mv"] == ("ss" if order[0] > order[1] else "fs")
+    assert judge(figures) == ["restore_mv"]
+
+
+def test_corner_limits_apply_where_they_belong(monkeypatch):
+    print("checking: t_flip counts at sf alone, and a bitline above VDD + 50 mV counts at any corner")
+    figures, _, worst, _ = _simulate(monkeypatch, decide={"tt": {"t_flip_ps": 900.0},
+                                                          "sf": {"t_flip_ps": 500.0}})
+    assert figures["t_flip_ps"] == 500.0 and judge(figures) == []
+    figures, _, worst, _ = _simulate(monkeypatch, decide={"ff": {"v_bl_max_v": 1.32 + 0.06}})
+    assert worst["v_bl_over_v"] == "ff" and judge(figures) == ["v_bl_over_v"]
+
+
+def test_objective_at_typical(monkeypatch):
+    print("checking: the objective is the column energy at tt")
+    figures, _, _, _ = _simulate(monkeypatch, decide={"tt": {"e_column_fj": 41.0}, "ff": {"e_column_fj": 80.0}})
+    assert figures["e_column_fj"] == 41.0
+
+
+def test_wrong_decision_is_infeasible(monkeypatch):
+    print("checking: a wrong decision (9999 ps) at one corner breaks the decision limit")
+    figures, _, worst, _ = _simulate(monkeypatch, decide={"ff": {"t_decide_ps": 9999.0}})
+    assert worst["t_decide_ps"] == "ff" and judge(figures) == ["t_decide_ps"]
 
 
 # Offset rule
-def _offsets_with_sigma(sigma):
-    base = np.array([1.0, -2.0, 0.5, 3.0, -1.5, 2.5, -0.5, -3.0])
-    base = base - base.mean()
-    return list(base / np.std(base, ddof=1) * sigma)
+@pytest.mark.parametrize("corner", ["ss", "ff"])
+@pytest.mark.parametrize("sigma,accepted", [(7.9, False), (6.0, True)])
+def test_offset_sigma_rule(monkeypatch, corner, sigma, accepted):
+    print(f"checking: offset sigma {sigma} mV from 8 seeds at {corner} is {'accepted' if accepted else 'rejected'}")
+    other = "ff" if corner == "ss" else "ss"
+    figures, _, _, _ = _simulate(monkeypatch, offsets={corner: _offsets(sigma), other: _offsets(2.0)})
+    name = f"offset_sigma_{corner}_mv"
+    assert np.isclose(figures[name], sigma)
+    assert np.isclose(figures[f"offset_sigma_{other}_mv"], 2.0)
+    assert judge(figures) == ([] if accepted else [name])
 
 
-@pytest.mark.parametrize("sigma,accepted", [(7.9, False), (6.1, False), (5.9, True)])
-def test_offset_sigma_rule(monkeypatch, tmp_path, sigma, accepted, pdk_root):
-    print(f"checking: offset sigma {sigma} mV from 8 seeds is {'accepted' if accepted else 'rejected'}")
-    offsets = {"ss": _offsets_with_sigma(sigma), "ff": _offsets_with_sigma(2.0)}
-    assert len(offsets["ss"]) == len(OFFSET_SEEDS)
-    times = {name: 200.0 for name in CORNERS}
-    monkeypatch.setattr(evaluate, "run_deck", _fake_decks(times, offsets))
-    figures, _ = evaluate.simulate(tmp_path, tmp_path)
-    assert math.isclose(figures["offset_sigma_ss_mv"], sigma)
-    assert ("offset_sigma_ss_mv" not in judge(figures)) == accepted
+@pytest.mark.parametrize("corner", ["ss", "ff"])
+def test_unbracketed_sample_marks_its_corner_only(monkeypatch, corner):
+    other = "ff" if corner == "ss" else "ss"
+    print(f"checking: an unbracketed seed at {corner} fails the {corner} offset and leaves {other} alone")
+    figures, _, _, unbracketed = _simulate(monkeypatch, bracket={corner: (103,)},
+                                           offsets={corner: _offsets(1.0), other: _offsets(2.0)})
+    assert unbracketed == {corner: [103]}
+    assert f"offset_sigma_{corner}_mv" not in figures
+    assert np.isclose(figures[f"offset_sigma_{other}_mv"], 2.0)
+    assert judge(figures, unbracketed) == [f"offset_sigma_{corner}_mv"]
 
 
-def test_offset_sigma_needs_samples():
-    print("checking: a NaN offset sample is an error")
-    with pytest.raises(SimulationError):
-        offset_sigma([1.0, float("nan"), 2.0])
+def test_offset_seeds_are_fixed_and_apart_from_the_rows():
+    print("checking: 8 offset seeds, 101 to 108")
+    assert OFFSET_SEEDS == tuple(range(101, 109))
 
 
 # Broken results
 @pytest.mark.parametrize("text,message", [
-    ("t_pos_ps = 120.5\n", "missing t_neg_ps"),
-    ("t_pos_ps = 120.5\nt_neg_ps = \n", "cannot read"),
-    ("t_pos_ps = 120.5\nt_neg_ps = 1.2.3e\n", "cannot read"),
-    ("t_pos_ps = nan\nt_neg_ps = 100\n", "nan"),
-    ("t_pos_ps = inf\nt_neg_ps = 100\n", "inf"),
+    ("offset_mv = 1.5\n", "missing bracket_ok"),
+    ("offset_mv = 1.5\nbracket_ok = \n", "cannot read"),
+    ("offset_mv = 1.2.3e\nbracket_ok = 1\n", "cannot read"),
+    ("offset_mv = nan\nbracket_ok = 1\n", "nan"),
+    ("offset_mv = inf\nbracket_ok = 1\n", "inf"),
+    ("offset_mv = 1.5\nbracket_ok = 1\noffset_mv = 1.5\n", "twice"),
     ("", "missing"),
 ])
 def test_garbled_figures_raise(text, message):
     print(f"checking: {text!r} raises ({message})")
     with pytest.raises(SimulationError, match=message):
-        parse_figures(text, ["t_pos_ps", "t_neg_ps"])
+        parse_figures(text, ["offset_mv", "bracket_ok"])
 
 
-class _FakeNgspice:
+def test_plot_prefixed_figures_read():
+    print("checking: figures printed with their plot's prefix (tran1., const.) are read, and repeats still raise")
+    text = "t_sae = 1.5e-08\ntran1.offset_mv = -2.5\nconst.bracket_ok = 1.0000000000e+00\n"
+    assert parse_figures(text, ["offset_mv", "bracket_ok"]) == {"offset_mv": -2.5, "bracket_ok": 1.0}
+    with pytest.raises(SimulationError, match="twice"):
+        parse_figures(text + "tran2.offset_mv = 3\n", ["offset_mv", "bracket_ok"])
+
+
+def test_judge_needs_every_figure():
+    print("checking: a figure left out of a candidate's results is an error, not a pass")
+    assert judge(passing_figures()) == []
+    for name in passing_figures():
+        figures = passing_figures()
+        del figures[name]
+        with pytest.raises(SimulationError):
+            judge(figures)
+
+
+class FakeNgspice:
     """Replaces subprocess.run; writes a given log, or none, and returns a given exit code."""
 
-    def __init__(self, text, code=0, keep_log=True):
-        self.text, self.code, self.keep_log = text, code, keep_log
+    def __init__(self, text, code=0, keep_log=True, hang=False):
+        self.text, self.code, self.keep_log, self.hang = text, code, keep_log, hang
+        self.decks = []
 
-    def __call__(self, command, cwd, stdout, stderr):
+    def __call__(self, command, cwd, stdout, stderr, timeout):
+        self.decks.append(Path(cwd) / command[-1])
+        if self.hang:
+            raise subprocess.TimeoutExpired(command, timeout)
         stdout.write(self.text)
         stdout.flush()
         if not self.keep_log:
@@ -131,64 +184,112 @@ class _FakeNgspice:
         return subprocess.CompletedProcess(command, self.code)
 
 
+GOOD_DECIDE = ("t_decide_ps = 200\nt_decide_pos_ps = 190\nt_decide_neg_ps = 200\nv_bl_min_v = 0.9\n"
+               "v_bl_max_v = 1.1\ne_column_fj = 50\nrestore_mv = 4\nequalize_mv = 0.3\nt_flip_ps = 300\n")
+
+
+def _project(tmp_path):
+    root = tmp_path / "root"
+    shutil.copytree(PROJECT, root)
+    return root
+
+
 @pytest.mark.parametrize("fake,reason", [
-    (_FakeNgspice("", keep_log=False), "no output"),
-    (_FakeNgspice("q_pos = 1.08\nq_neg = garbage\n"), "cannot read"),
-    (_FakeNgspice("q_pos = NaN\nq_neg = 0\n"), "nan"),
-    (_FakeNgspice("q_neg = 0\n"), "missing q_pos"),
-    (_FakeNgspice("q_pos = 1.08\nq_neg = 0\n", code=1), "exit 1"),
+    (FakeNgspice("", keep_log=False), "no output"),
+    (FakeNgspice(GOOD_DECIDE.replace("= 200\nt_decide_pos", "= garbage\nt_decide_pos")), "cannot read"),
+    (FakeNgspice(GOOD_DECIDE.replace("e_column_fj = 50", "e_column_fj = NaN")), "nan"),
+    (FakeNgspice(GOOD_DECIDE.replace("t_flip_ps = 300\n", "")), "missing t_flip_ps"),
+    (FakeNgspice(GOOD_DECIDE + "t_flip_ps = 300\n"), "twice"),
+    (FakeNgspice(GOOD_DECIDE, code=1), "exit 1"),
+    (FakeNgspice(GOOD_DECIDE, hang=True), "timed out"),
 ])
 def test_broken_run_fails_candidate(monkeypatch, tmp_path, fake, reason, pdk_root):
     print(f"checking: a broken ngspice result fails the candidate ({reason})")
     monkeypatch.setattr(evaluate.subprocess, "run", fake)
     space = case_space()
     unit = space.snap(space.nominal_unit())
-    outcome = evaluate.evaluate(Outcome(0, "initial", unit, space.widths(unit)), space, tmp_path, CASES)
-    print("recorded:", outcome.error)
+    outcome = evaluate.evaluate(Outcome(0, "initial", unit, space.values(unit)), space, tmp_path / "run",
+                                _project(tmp_path))
+    print("  recorded:", outcome.error)
     assert outcome.failed and not outcome.feasible
     assert reason.lower() in outcome.error.lower()
     assert not outcome.figures
 
 
-def test_judge_needs_every_figure():
-    print("checking: a figure left out of a candidate's results is an error, not a pass")
-    figures = passing_figures()
-    del figures["t_flip_ps"]
-    with pytest.raises(SimulationError):
-        judge(figures)
-    assert judge(passing_figures()) == []
+def test_unbracketed_run_is_no_number(monkeypatch, tmp_path, pdk_root):
+    print("checking: offset_mv = 999 with bracket_ok = 0 from ngspice becomes no offset, never a sample")
+
+    def fake(command, cwd, stdout, stderr, timeout):
+        if "sa_offset_ff_105" in command[-1]:
+            stdout.write("offset_mv = 999\nbracket_ok = 0\n")
+        elif "sa_offset" in command[-1]:
+            stdout.write(f"offset_mv = {SPREAD[int(command[-1][-6:-3]) - 101] / 3}\nbracket_ok = 1\n")
+        else:
+            stdout.write(GOOD_DECIDE)
+        return subprocess.CompletedProcess(command, 0)
+
+    monkeypatch.setattr(evaluate.subprocess, "run", fake)
+    space = case_space()
+    unit = space.snap(space.nominal_unit())
+    outcome = evaluate.evaluate(Outcome(0, "initial", unit, space.values(unit)), space, tmp_path / "run",
+                                _project(tmp_path))
+    print("  broken:", outcome.broken, "unbracketed:", outcome.unbracketed)
+    assert not outcome.failed and not outcome.feasible
+    assert outcome.broken == ["offset_sigma_ff_mv"] and outcome.unbracketed == {"ff": [105]}
+    assert np.isclose(outcome.figures["offset_sigma_ss_mv"], 2.0)
 
 
-def test_wrong_decision_is_infeasible(monkeypatch, tmp_path, pdk_root):
-    print("checking: a wrong decision at one corner scores a full SAE window and breaks the limit")
-    times = {name: 200.0 for name in CORNERS}
-    fake = _fake_decks(times)
+# Rendered decks
+def test_header_form(monkeypatch):
+    print("checking: the header at ss and a mismatch sample's header take signoff's form")
+    monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
+    models = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models"
+    expected = "\n".join([
+        "* run at ss, 1.08 V, -40 C, res wcs, cap wcs, hbt wcs",
+        f".lib {models}/cornerMOSlv.lib mos_ss",
+        f".lib {models}/cornerMOShv.lib mos_ss",
+        f".lib {models}/cornerRES.lib res_wcs",
+        f".lib {models}/cornerCAP.lib cap_wcs",
+        f".lib {models}/cornerHBT.lib hbt_wcs",
+        f".lib {models}/cornerDIO.lib dio_ss",
+        f".include {models}/sg13g2_bondpad.lib",
+        ".option seed=1 method=gear reltol=1e-4 klu",
+        ".temp -40",
+        ".param vdd=1.08",
+        ""])
+    assert evaluate.header(CORNERS["ss"], OPTIONS) == expected
+    sample = evaluate.header(CORNERS["ff"], OPTIONS, seed=104)
+    print(sample)
+    for line in ("mos_ff_mismatch", "res_bcs_mismatch", "cap_bcs_mismatch", "hbt_bcs_mismatch",
+                 "cornerDIO.lib dio_ff\n", ".option seed=104 method=gear", ".temp 125", ".param vdd=1.32"):
+        assert line in sample
+    assert "dio_tt" in evaluate.header(CORNERS["sf"], OPTIONS)
+    assert evaluate.header(CORNERS["tt"], OPTIONS).startswith("* run at tt, 1.2 V, 27 C\n")
 
-    def run_deck(folder, name, text, names, optional=()):
-        result = fake(folder, name, text, names, optional)
-        if name == "decide_ff":
-            return {"q_pos": 0.0, "q_neg": 0.0}
-        return result
 
-    monkeypatch.setattr(evaluate, "run_deck", run_deck)
-    figures, corners = evaluate.simulate(tmp_path, tmp_path)
-    assert figures["t_decide_ps"] == evaluate.WRONG_DECISION_PS
-    assert corners["wrong_decision"] == "ff"
-    assert judge(figures) == ["t_decide_ps"]
+def test_candidate_folder_points_at_its_copies(monkeypatch, tmp_path, pdk_root):
+    print("checking: each rendered deck includes the candidate's own cells, column.inc and regenerated load")
+    fake = FakeNgspice(GOOD_DECIDE + "offset_mv = 1\nbracket_ok = 1\n")
+    monkeypatch.setattr(evaluate.subprocess, "run", fake)
+    space = case_space()
+    unit = space.snap(np.full(space.dimension, 0.9))
+    outcome = evaluate.evaluate(Outcome(3, "initial", unit, space.values(unit)), space, tmp_path / "run",
+                                _project(tmp_path))
+    folder = tmp_path / "run" / "cand_003"
+    assert len(fake.decks) == len(ALL_CORNERS) + 2 * len(OFFSET_SEEDS)
+    width = space.sizes(unit)["senseamp"]["XINBL"][0]
+    load = (folder / "benches" / "column_load.inc").read_text()
+    assert f"XINBL MID_BL BL TAIL VSS sg13_lv_nmos w={width:.2f}u" in load
 
-
-def test_stuck_output_breaks_offset(monkeypatch, tmp_path, pdk_root):
-    print("checking: an output that never flips during the offset search breaks the offset limit")
-    times = {name: 200.0 for name in CORNERS}
-    fake = _fake_decks(times)
-
-    def run_deck(folder, name, text, names, optional=()):
-        if name.startswith("offset_ff"):
-            return {"offset_mv": 59.94, "q_high_steps": 0}
-        return fake(folder, name, text, names, optional)
-
-    monkeypatch.setattr(evaluate, "run_deck", run_deck)
-    figures, corners = evaluate.simulate(tmp_path, tmp_path)
-    assert figures["offset_sigma_ff_mv"] == evaluate.OFFSET_OUT_OF_RANGE_MV
-    assert "offset_sigma_ff_mv" in judge(figures)
-    assert "ff seed 1" in corners["offset_out_of_range"]
+    deck = (folder / "benches" / "sa_offset_ss_101.sp").read_text()
+    includes = [line.split()[1] for line in deck.splitlines() if line.startswith(".include")]
+    print("  includes:", includes)
+    assert str(folder / "cells" / "slice4.spice") in includes
+    assert str(folder / "cells" / "bitcell.spice") in includes
+    assert str(folder / "benches" / "column.inc") in includes
+    assert str(folder / "benches" / "column_load.inc") in includes
+    assert any(path.endswith("sg13g2_stdcell.spice") for path in includes)
+    assert "mos_ss_mismatch" in deck and ".option seed=101 " in deck
+    assert (folder / "benches" / "sa_decide_tt.log").exists()
+    assert "osdi" in (folder / "benches" / ".spiceinit").read_text()
+    assert outcome.feasible, outcome.error or outcome.broken
