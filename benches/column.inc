@@ -24,8 +24,8 @@ Xsaedbuf sae_d sae_d_in vbench 0 sg13g2_buf_2
 * control flops and column buffers, the controller's own cells
 Xpreflop pre_q clk pre_d reset_n vctl 0 sg13g2_dfrbpq_1
 Xsaeflop sae_q clk sae_d reset_n vctl 0 sg13g2_dfrbpq_1
-Xprebuf pre_n pre_q vdrv 0 sg13g2_buf_16
-Xsaebuf sae sae_q vdrv 0 sg13g2_buf_16
+Xprebuf pre_n pre_q vdrv 0 sg13g2_buf_4
+Xsaebuf sae sae_q vdrv 0 sg13g2_buf_8
 Xwdenbuf wden wden_q vdrv 0 sg13g2_buf_8
 
 * write data, one line for the four columns

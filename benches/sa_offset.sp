@@ -20,8 +20,8 @@ Vwl wl_src 0 0
 Vlevel level_src 0 pwl(0 {vdd} 0.6n {vdd} 0.62n 0 1.5n 0 1.52n {vdd})
 Vdummy dummy_src 0 pwl(0 0 0.6n 0 0.62n {vdd} 1.5n {vdd} 1.52n 0)
 
-* SR latches start in the state that BL above BLB leaves
-.ic v(xdut.xsa0.sr)=0 v(xdut.xsa1.sr)=0 v(xdut.xsa2.sr)=0 v(xdut.xsa3.sr)=0
+* cell holds 0 and SR latches hold BL above BLB at the start
+.ic v(xcell.q)=0 v(xdut.xsa0.sr)=0 v(xdut.xsa1.sr)=0 v(xdut.xsa2.sr)=0 v(xdut.xsa3.sr)=0
 
 .control
 save v(vbench) v(xdut.xsa1.sr) v(q1)

@@ -62,8 +62,8 @@ module iricol_ctrl (
     end
 
   // Drive the column lines
-  sg13g2_buf_16 u_buf_pre_n (.X(pre_n), .A(pre_n_q));
-  sg13g2_buf_16 u_buf_sae   (.X(sae),   .A(sae_q));
+  sg13g2_buf_4  u_buf_pre_n (.X(pre_n), .A(pre_n_q));
+  sg13g2_buf_8  u_buf_sae   (.X(sae),   .A(sae_q));
   sg13g2_buf_8  u_buf_wden  (.X(wden),  .A(wden_q));
 
   assign wlen  = wlen_q;
