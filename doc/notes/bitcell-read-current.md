@@ -29,3 +29,9 @@ The access length was set to 1 um as a compromise. You get a wordline of about 4
 | 2 | 532 | 364 | 0.46 | 2.4 |
 
 If the bitlines are left floating in standby instead of being held high, the access leakage stops once the bitline has discharged.
+
+## Partial swing on floating bitlines
+
+The access length is now 2 um and the pull-down 0.15/0.13 um, 15 times the access device's W/L. On one cell discharging a bitline with the column's load (about 19 fF at tt) for an ideal 1.55 ns wordline, the swing was 0.68 V at tt, 0.51 V at ss, 0.69 V at ff, 0.57 V at sf and 0.42 V at fs, and the write flipped the cell in 432 ps at sf. In the column's decision deck the flip takes 531 ps at tt, 736 ps at ss and 724 ps at ff (`signoff sim signoff/iricol.toml sa_decide --corner ss,ff,tt`, cells of commit aa16a5f), within the 2 ns of the write_flip row but over the 0.6 ns budget.
+
+The read swing and the write speed cannot both be met with this access device, because it sets both. At L = 2.8 um the tt swing was still 0.64 V, and the flip took 1.16 ns at fs and 1.56 ns at ff. A wider pull-down (0.2 to 0.4 um) slowed the flip, so it stays at the minimum. The swing at tt therefore stays above the 0.6 V budget, and the way left to cut it is a shorter wordline pulse from the controller.
