@@ -26,8 +26,8 @@ listed in ``signoff/pending`` and the table says so.
        write, so only the four sequencer flops clock every period. The bitcell's read current
        is sized for a partial bitline swing. Every line is budgeted, and the sizer's energy
        objective counts the column's share of SAE and PRE_N.
-     - The sram bench prints the charge of each block per read (``q_ctrl_pc``, ``q_dec_pc``,
-       ``q_array_pc``, ``q_pre_pc``, ``q_sa_pc``, ``q_wd_pc``) from the top's separate supply
+     - The sram bench prints the charge of each block per read (``q_ctrl_fc``, ``q_dec_fc``,
+       ``q_array_fc``, ``q_pre_fc``, ``q_sa_fc``, ``q_wd_fc``) from the top's separate supply
        pins, beside ``e_read_pj``.
    * - 2
      - The SR latches hold Q between reads, so a read of 0x5555 after 0x5555 moves no output.

@@ -19,7 +19,7 @@ def read_sequence(path):
     """Accesses of the bench, in order."""
     try:
         with open(path, newline="") as handle:
-            rows = list(csv.DictReader(handle))
+            rows = list(csv.DictReader(line for line in handle if not line.startswith("#")))
     except OSError as error:
         raise WaveError(f"cannot read {path}: {error}") from error
     accesses = []
@@ -120,6 +120,13 @@ def energy(waves, vdd, accesses, edges):
     return charges, sum(charges.values()) * vdd
 
 
+def bitline_overshoot(waves, vdd):
+    """Highest bitline above VDD over the whole run, in mV, clipped at 0."""
+    highest = max(float(np.max(vector(waves, f"xip.{side}{column}")))
+                  for side in ("bl", "blb") for column in range(COLUMNS))
+    return max(0.0, (highest - vdd) * 1e3)
+
+
 def control_figures(waves, vdd, accesses, edges):
     """Unlocked control-path figures: E0 to WL, E1 to SAE, restore, glitches, PRE_N spacing."""
     time = vector(waves, "time")
@@ -152,13 +159,12 @@ def control_figures(waves, vdd, accesses, edges):
             figures["t_e1_sae_ns"] = max(figures["t_e1_sae_ns"], (fire[0] - e1) * 1e9 if len(fire) else FAIL_NS)
 
         # Bitlines back within 20 mV of the supply
-        low = np.nonzero((time >= restore[0]) & (time <= e3) & (lowest_bitline < vdd - RESTORE_MV * 1e-3))[0]
-        if len(low) and low[-1] + 1 >= len(time):
-            settled = FAIL_NS
-        elif len(low) and time[low[-1] + 1] > e3:
+        level = vdd - RESTORE_MV * 1e-3
+        back = crossings(time, lowest_bitline, level, +1, restore[0], e3)
+        if value_at(time, lowest_bitline, e3) < level:
             settled = FAIL_NS
         else:
-            settled = ((time[low[-1] + 1] if len(low) else restore[0]) - restore[0]) * 1e9
+            settled = (back[-1] - restore[0]) * 1e9 if len(back) else 0.0
         figures["t_restore_ns"] = max(figures["t_restore_ns"], settled)
     return figures
 
@@ -173,8 +179,11 @@ def measure(raw_path, sequence_path, vdd):
     figures = {"bits_correct": bits, "t_access_ns": access_ns,
                "t_flip_ns": flip_time(waves, vdd, accesses, edges), "e_read_pj": read_energy * 1e12}
     figures.update(control_figures(waves, vdd, accesses, edges))
+    figures["v_bl_over_vdd_mv"] = bitline_overshoot(waves, vdd)
+
+    # Charge of each block's supply per read
     for name, value in charges.items():
-        figures[f"q_{name}_pc"] = value * 1e12
+        figures[f"q_{name}_fc"] = value * 1e15
     return figures
 
 
@@ -182,10 +191,11 @@ def main():
     run_dir = os.environ.get("SIGNOFF_DIR", ".")
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
-        figures = measure(os.path.join(run_dir, "sram.raw"), os.path.join("benches", "sram_sequence.csv"), vdd)
     except (KeyError, ValueError) as error:
         print(f"sram measure: no usable SIGNOFF_VDD ({error})", file=sys.stderr)
         return 1
+    try:
+        figures = measure(os.path.join(run_dir, "sram.raw"), os.path.join("benches", "sram_sequence.csv"), vdd)
     except WaveError as error:
         print(f"sram measure: {error}", file=sys.stderr)
         return 1

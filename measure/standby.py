@@ -9,6 +9,7 @@ from measure.waves import WaveError, charge, read_raw, vector
 
 SUPPLIES = ["ctrl", "dec", "array", "pre", "sa", "wd"]
 AVERAGE_NS = 10.0
+SETTLE_NS = 20.0
 RAIL_SHARE = 0.10
 
 
@@ -16,7 +17,7 @@ def read_nodes(path):
     """Storage nodes and the level each must hold."""
     try:
         with open(path, newline="") as handle:
-            rows = list(csv.DictReader(handle))
+            rows = list(csv.DictReader(line for line in handle if not line.startswith("#")))
         nodes = [(row["node"].lower(), int(row["level"])) for row in rows]
     except OSError as error:
         raise WaveError(f"cannot read {path}: {error}") from error
@@ -33,8 +34,11 @@ def measure(raw_path, nodes_path, vdd):
     time = vector(waves, "time")
     stop = time[-1]
     start = stop - AVERAGE_NS * 1e-9
-    if start <= time[0]:
-        raise WaveError("the record is shorter than the averaging window")
+
+    # Keep the reset pulse and its settling out of the average
+    if start < SETTLE_NS * 1e-9 or start < time[0]:
+        raise WaveError(f"the record ends at {stop * 1e9:.1f} ns, too short for a {AVERAGE_NS:.0f} ns average "
+                        f"that starts at {SETTLE_NS:.0f} ns or later")
 
     # Check every storage node at the start of the window
     worst = 0.0
@@ -54,10 +58,11 @@ def main():
     run_dir = os.environ.get("SIGNOFF_DIR", ".")
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
-        figures = measure(os.path.join(run_dir, "standby.raw"), os.path.join("benches", "standby_nodes.csv"), vdd)
     except (KeyError, ValueError) as error:
         print(f"standby measure: no usable SIGNOFF_VDD ({error})", file=sys.stderr)
         return 1
+    try:
+        figures = measure(os.path.join(run_dir, "standby.raw"), os.path.join("benches", "standby_nodes.csv"), vdd)
     except WaveError as error:
         print(f"standby measure: {error}", file=sys.stderr)
         return 1

@@ -35,9 +35,14 @@ def read_raw(path):
         line = data[position:end].decode("latin-1").rstrip("\r")
         position = end + 1
         if line.startswith("Variables:"):
-            count = int(header.get("no. variables", "0"))
+            try:
+                count = int(header.get("no. variables", ""))
+            except ValueError as error:
+                raise WaveError(f"{path}: no variable count before the variable list") from error
             for _ in range(count):
                 end = data.find(b"\n", position)
+                if end < 0:
+                    raise WaveError(f"{path}: header ends inside the variable list")
                 fields = data[position:end].decode("latin-1").split()
                 position = end + 1
                 if len(fields) < 3:

@@ -71,7 +71,9 @@ The other corners were run at the new setting in the same way, two at a time. Th
 | ff | reltol 1e-3, 200 ps | 13.8 | 320 | 2.654 | 0.291 | 9.648 | 0.549 | 0.402 | 439.7 |
 | sf | reltol 1e-4, 20 ps | 60.0 (Sparse) | 320 | 3.11 | 0.26 | 5.26 | 0.94 | 0.65 | |
 | sf | reltol 1e-3, 200 ps | 12.3 | 320 | 3.152 | 0.250 | 5.283 | 0.980 | 0.680 | 268.6 |
-FS_ROW
+| fs | reltol 1e-4, 20 ps | 43.6 (Sparse) | 320 | 3.16 | 0.37 | 5.50 | 0.95 | 0.70 | |
+| fs | reltol 1e-3, 200 ps | 12.5 | 320 | 3.182 | 0.367 | 5.530 | 0.978 | 0.723 | 244.1 |
+
 Every corner read back all 320 bits, and no run stopped on its time step. Note that the sf flip time is 4 % shorter and its control-path figures up to 5 % longer than in the older run, which also differed in its solver. MOS transients on this machine have stopped with 'timestep too small' at looser settings (Tool notes, IHP SG13G2), so you should check every corner of the first sign-off run with the new deck for that message.
 
 ## Rechecking on the new column
