@@ -1,87 +1,104 @@
 # Column periphery sizing
 
-The sizer varies the transistor widths of the precharge, sense amplifier and write driver cells with an additive Gaussian process, one kernel per cell, and a constrained acquisition, after MOSTAR (Multi-Stage Hierarchical Bayesian Optimization for Substructure-Aware High-Dimensional Analog Circuit Sizing). Each candidate is simulated at the five corners and every constraint is judged at its worst corner. Every candidate is listed in `sizing.csv`, where the chosen one is marked in the column `chosen`. The sizer writes this page and the table at the end of every run.
+The sizer varies the transistors of the precharge, sense amplifier and write driver cells with an additive Gaussian process, one kernel per cell, and a constrained acquisition, after MOSTAR (Multi-Stage Hierarchical Bayesian Optimization for Substructure-Aware High-Dimensional Analog Circuit Sizing). Devices tied by symmetry share one width and one length, both searched, and a mirror keeps its width ratio. Every other device has its own width at its drawn length. Each candidate is simulated with the sa_decide deck at the five corners and with the sa_offset deck on seeds 101 to 108 at ss and ff, and every constraint is judged at its worst corner. The sizer writes this page and `sizing.csv`, which lists every candidate and marks the chosen one in the column `chosen`.
 
-This run was started with `python3 -m sizer --block senseamp --run-dir runs/size-senseamp` and took 23.5 minutes. Of 60 candidates, 0 were feasible, 60 broke a constraint and 0 failed to simulate.
+This run was started with `python -m sizer --block senseamp --run-dir runs/size-senseamp --initial 6 --guided 6 --workers 6` and took 16.7 minutes, 1.4 minutes a candidate. This was a reduced run of 6 initial and 6 guided candidates, against the full budget of 20 and 40, so its choice is not a sizing result. Of 12 candidates, 0 were feasible, 12 broke a constraint and 0 failed to simulate.
+
+## Constraints
+
+| constraint | limit | corners |
+| --- | --- | --- |
+| t_decide_ps | 400 ps | tt, ss, ff, sf, fs |
+| offset_sigma_ss_mv | 6 mV | ss |
+| offset_sigma_ff_mv | 6 mV | ff |
+| restore_mv | 20 mV | ss, fs |
+| equalize_mv | 2 mV | ss, fs |
+| t_flip_ps | 600 ps | sf |
+| v_bl_over_v | 0.05 V | tt, ss, ff, sf, fs |
+
+The objective is the column's read energy `e_column_fj` at tt. An offset seed whose bisection bracket gives the same decision at both ends has no offset, so its corner breaks the offset constraint.
 
 ## Symmetry ties
 
 | cell | pattern | devices |
 | --- | --- | --- |
+| precharge | mirror-image | XPBL, XPBLB |
+| senseamp | cross-coupled | XKBN, XKN |
+| senseamp | cross-coupled | XKBP, XKP |
 | senseamp | cross-coupled | XLNBL, XLNBLB |
 | senseamp | cross-coupled | XLPBL, XLPBLB |
-| senseamp | cross-coupled | XSRP2, XSRBP2 |
-| writedrv | cross-coupled | XKPBL, XKPBLB |
 | senseamp | differential | XINBL, XINBLB |
-| precharge | mirror-image | XPBL, XPBLB |
+| senseamp | mirror-image | XB1BN, XB1N |
+| senseamp | mirror-image | XB1BP, XB1P |
+| senseamp | mirror-image | XB2BN, XB2N |
+| senseamp | mirror-image | XB2BP, XB2P |
 | senseamp | mirror-image | XRSOBL, XRSOBLB |
-| senseamp | mirror-image | XRSMBL, XRSMBLB |
-| senseamp | mirror-image | XB1N, XB1BN |
-| senseamp | mirror-image | XB1P, XB1BP |
-| senseamp | mirror-image | XB2N, XB2BN |
-| senseamp | mirror-image | XB2P, XB2BP |
-| senseamp | mirror-image | XSRN1, XSRBN1 |
-| senseamp | mirror-image | XSRN2, XSRBN2 |
-| senseamp | mirror-image | XSRP1, XSRBP1 |
-| writedrv | mirror-image | XENBL, XENBLB |
+| senseamp | mirror-image | XRSTN, XSETN |
+| senseamp | mirror-image | XRSTP, XSETP |
+| writedrv | cross-coupled | XKPBL, XKPBLB |
 | writedrv | mirror-image | XDABL, XDABLB |
+| writedrv | mirror-image | XENBL, XENBLB |
 
 ## Chosen candidate
 
-Candidate 56 (guided) is not feasible; it is the candidate closest to feasible.
+Candidate 3 (initial) is not feasible, and it is the candidate closest to feasible.
 
-| figure | worst corner value | limit |
-| --- | --- | --- |
-| t_decide_ps | 403.6 | 400 ps |
-| offset_sigma_ss_mv | 4.204 | 6 mV |
-| offset_sigma_ff_mv | 6.326 | 6 mV |
-| restore_mv | 10.27 | 20 mV |
-| equalize_mv | 1.334 | 2 mV |
-| t_flip_ps | 268 | 600 ps |
-| e_read_fj (objective, tt) | 389.5 | |
+| figure | worst value | worst corner | limit |
+| --- | --- | --- | --- |
+| t_decide_ps | 452.4 | ss | 400 ps |
+| offset_sigma_ss_mv | 8.801 | ss | 6 mV |
+| offset_sigma_ff_mv | 10.92 | ff | 6 mV |
+| restore_mv | 22.21 | fs | 20 mV |
+| equalize_mv | 0.046 | fs | 2 mV |
+| t_flip_ps | 804.8 | sf | 600 ps |
+| v_bl_over_v | 0.05642 | ff | 0.05 V |
+| e_column_fj (objective) | 101.8 | tt | |
 
-| corner figure | value |
-| --- | --- |
-| t_decide_ps@tt | 268.2 |
-| t_decide_ps@ss | 403.6 |
-| t_decide_ps@ff | 209.3 |
-| t_decide_ps@sf | 334.8 |
-| t_decide_ps@fs | 348.9 |
-| offset_sigma_mv@ss | 4.204 |
-| offset_sigma_mv@ff | 6.326 |
-| restore_mv@ss | 10.27 |
-| restore_mv@fs | 9.773 |
-| equalize_mv@ss | 1.334 |
-| equalize_mv@fs | 1.069 |
-| t_flip_ps@sf | 268 |
-| e_read_fj@tt | 389.5 |
-
-| variable | devices | length (um) | nominal width (um) | chosen width (um) |
-| --- | --- | --- | --- | --- |
-| precharge.XPBL/XPBLB | XPBL, XPBLB | 0.13 | 0.40 | 0.49 |
-| precharge.XPEQ | XPEQ | 0.13 | 0.62 | 0.26 |
-| senseamp.XLNBL/XLNBLB | XLNBL, XLNBLB | 0.30 | 7.93 | 5.10 |
-| senseamp.XLPBL/XLPBLB | XLPBL, XLPBLB | 0.13 | 2.00 | 1.76 |
-| senseamp.XSRP2/XSRBP2 | XSRP2, XSRBP2 | 0.13 | 0.17 | 0.25 |
-| senseamp.XINBL/XINBLB | XINBL, XINBLB | 0.30 | 16.43 | 22.57 |
-| senseamp.XRSOBL/XRSOBLB | XRSOBL, XRSOBLB | 0.13 | 6.25 | 7.64 |
-| senseamp.XRSMBL/XRSMBLB | XRSMBL, XRSMBLB | 0.13 | 5.51 | 12.02 |
-| senseamp.XB1N/XB1BN | XB1N, XB1BN | 0.13 | 0.45 | 0.20 |
-| senseamp.XB1P/XB1BP | XB1P, XB1BP | 0.13 | 1.22 | 1.41 |
-| senseamp.XB2N/XB2BN | XB2N, XB2BN | 0.13 | 0.95 | 1.36 |
-| senseamp.XB2P/XB2BP | XB2P, XB2BP | 0.13 | 0.48 | 0.73 |
-| senseamp.XSRN1/XSRBN1 | XSRN1, XSRBN1 | 0.13 | 0.93 | 0.82 |
-| senseamp.XSRN2/XSRBN2 | XSRN2, XSRBN2 | 0.13 | 1.39 | 0.82 |
-| senseamp.XSRP1/XSRBP1 | XSRP1, XSRBP1 | 0.13 | 1.36 | 2.39 |
-| senseamp.XTAIL | XTAIL | 0.13 | 4.00 | 6.31 |
-| senseamp.XQN | XQN | 0.13 | 0.33 | 0.82 |
-| senseamp.XQP | XQP | 0.13 | 1.20 | 0.60 |
-| writedrv.XKPBL/XKPBLB | XKPBL, XKPBLB | 0.13 | 0.15 | 0.17 |
-| writedrv.XENBL/XENBLB | XENBL, XENBLB | 0.13 | 1.70 | 3.88 |
-| writedrv.XDABL/XDABLB | XDABL, XDABLB | 0.13 | 3.00 | 5.63 |
-| writedrv.XDBN | XDBN | 0.13 | 0.74 | 0.64 |
-| writedrv.XDBP | XDBP | 0.13 | 1.47 | 3.40 |
+| variable | devices | nominal (um) | chosen (um) |
+| --- | --- | --- | --- |
+| precharge.XPBL/XPBLB.w | XPBL, XPBLB | 0.20 | 0.20 |
+| precharge.XPBL/XPBLB.l | XPBL, XPBLB | 0.13 | 0.17 |
+| precharge.XPEQ.w | XPEQ | 0.20 | 0.32 |
+| senseamp.XKBN/XKN.w | XKBN, XKN | 0.15 | 0.27 |
+| senseamp.XKBN/XKN.l | XKBN, XKN | 0.13 | 0.18 |
+| senseamp.XKBP/XKP.w | XKBP, XKP | 0.15 | 0.31 |
+| senseamp.XKBP/XKP.l | XKBP, XKP | 0.13 | 0.18 |
+| senseamp.XLNBL/XLNBLB.w | XLNBL, XLNBLB | 1.00 | 1.78 |
+| senseamp.XLNBL/XLNBLB.l | XLNBL, XLNBLB | 0.30 | 0.28 |
+| senseamp.XLPBL/XLPBLB.w | XLPBL, XLPBLB | 0.30 | 0.28 |
+| senseamp.XLPBL/XLPBLB.l | XLPBL, XLPBLB | 0.13 | 0.16 |
+| senseamp.XINBL/XINBLB.w | XINBL, XINBLB | 4.00 | 6.41 |
+| senseamp.XINBL/XINBLB.l | XINBL, XINBLB | 0.80 | 0.44 |
+| senseamp.XB1BN/XB1N.w | XB1BN, XB1N | 0.15 | 0.25 |
+| senseamp.XB1BN/XB1N.l | XB1BN, XB1N | 0.13 | 0.25 |
+| senseamp.XB1BP/XB1P.w | XB1BP, XB1P | 0.30 | 0.17 |
+| senseamp.XB1BP/XB1P.l | XB1BP, XB1P | 0.13 | 0.17 |
+| senseamp.XB2BN/XB2N.w | XB2BN, XB2N | 0.15 | 0.19 |
+| senseamp.XB2BN/XB2N.l | XB2BN, XB2N | 0.13 | 0.24 |
+| senseamp.XB2BP/XB2P.w | XB2BP, XB2P | 0.30 | 0.16 |
+| senseamp.XB2BP/XB2P.l | XB2BP, XB2P | 0.13 | 0.25 |
+| senseamp.XRSOBL/XRSOBLB.w | XRSOBL, XRSOBLB | 0.60 | 1.31 |
+| senseamp.XRSOBL/XRSOBLB.l | XRSOBL, XRSOBLB | 0.30 | 0.32 |
+| senseamp.XRSTN/XSETN.w | XRSTN, XSETN | 0.30 | 0.46 |
+| senseamp.XRSTN/XSETN.l | XRSTN, XSETN | 0.13 | 0.17 |
+| senseamp.XRSTP/XSETP.w | XRSTP, XSETP | 0.30 | 0.56 |
+| senseamp.XRSTP/XSETP.l | XRSTP, XSETP | 0.13 | 0.13 |
+| senseamp.XTAIL.w | XTAIL | 1.50 | 1.60 |
+| senseamp.XEQM.w | XEQM | 0.30 | 0.25 |
+| senseamp.XQN.w | XQN | 0.15 | 0.32 |
+| senseamp.XQP.w | XQP | 0.30 | 0.15 |
+| writedrv.XKPBL/XKPBLB.w | XKPBL, XKPBLB | 0.15 | 0.24 |
+| writedrv.XKPBL/XKPBLB.l | XKPBL, XKPBLB | 0.13 | 0.17 |
+| writedrv.XDABL/XDABLB.w | XDABL, XDABLB | 1.20 | 1.45 |
+| writedrv.XDABL/XDABLB.l | XDABL, XDABLB | 0.13 | 0.17 |
+| writedrv.XENBL/XENBLB.w | XENBL, XENBLB | 0.80 | 0.35 |
+| writedrv.XENBL/XENBLB.l | XENBL, XENBLB | 0.13 | 0.20 |
+| writedrv.XDBN.w | XDBN | 0.30 | 0.18 |
+| writedrv.XDBP.w | XDBP | 0.60 | 0.95 |
+| writedrv.XENN.w | XENN | 0.15 | 0.19 |
+| writedrv.XENP.w | XENP | 0.30 | 0.19 |
+| writedrv.XHDR.w | XHDR | 0.30 | 0.17 |
 
 ## Applying the sizes
 
-The sizer never edits `cells/`. To apply the chosen sizes, set `w=` of each listed device in `cells/precharge.spice`, `cells/senseamp.spice` and `cells/writedrv.spice` by hand, or copy the files from the candidate's folder (`cand_056/cells/` under the run folder). Then confirm the offset with the 30 seeds at every corner with `signoff sim signoff/iricol.toml sa_offset --corner tt,ss,ff,sf,fs`.
+The sizer never edits `cells/`. To apply the chosen sizes, copy the sized cells from the candidate's folder (`cand_003/cells/` under the run folder), where the rendered decks and logs are kept as well. Then confirm the offset with the row's 30 seeds at every corner with `signoff sim signoff/iricol.toml sa_offset --corner tt,ss,ff,sf,fs`.
