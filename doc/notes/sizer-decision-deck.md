@@ -14,8 +14,11 @@ The sizer's decision deck is now the row's bench front end: slice4 with its four
 The first run's table is replaced in `doc/sizing` by the run on the new deck.
 
 ## Second run and the sizes kept
-The second run (60 candidates around the first run's choice, 23.5 minutes, table in `doc/sizing`) found no candidate that met every constraint on the new deck. Its closest, candidate 56, reached 403.6 ps at ss with 4.2 and 6.3 mV of offset sigma at ss and ff, at 389.5 fJ a column. Candidates 48 and 50 met 400 ps (392 and 398 ps) only with 7.6 and 7.4 mV at ff from 8 seeds, above the sizer's 6 mV rule for a 30-sample row of 8 mV.
+The second run (60 candidates around the first run's choice, 23.5 minutes, table now in `doc/sizing/first-cut`) found no candidate that met every constraint on the new deck. Its closest, candidate 56, reached 403.6 ps at ss with 4.2 and 6.3 mV of offset sigma at ss and ff, at 389.5 fJ a column. Candidates 48 and 50 met 400 ps (392 and 398 ps) only with 7.6 and 7.4 mV at ff from 8 seeds, above the sizer's 6 mV rule for a 30-sample row of 8 mV.
 
 The cells keep the first run's candidate 57 (420.3 ps, 4.6 and 5.9 mV, 309.9 fJ a column on the same decks), because candidate 56 saves 17 ps of a missed row for 80 fJ a column on a read energy row that is already missed. The first run's table is kept in `doc/sizing/first-deck`; its decision figures come from the old deck and read about 60 ps fast.
 
 The decision row stays open. The delay is split about evenly between regeneration and the buffered latch, so the next step is a faster latch rather than more width.
+
+## Correction
+The open-row text for sa_decision said that no sizer run held both rows. That was not shown: candidates 48 and 50 met 400 ps at ss with 7.6 and 7.4 mV from 8 seeds, and neither was run on the row's 30 seeds, so whether they held the 8 mV row is unknown. Both runs also used the first front end, whose SAE load and stiff bitlines are described in the column-bench note, so their figures do not carry over to the reworked column.
