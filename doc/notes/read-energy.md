@@ -18,5 +18,22 @@ Three things, all seen in the tt waveforms of one read (row 3, 150 to 156 ns):
 - The bitline has swung 0.74 V by SAE at tt, not the planned 0.3 V, and falls to 0.08 V before the wordline drops, so the restore costs full swing.
 - Every column puts about 54 fF of gate on SAE (tail 4 um, four reset PMOS of 5.5 to 6.3 um, all at 0.13 um), 0.86 pF over 16 columns, which is most of the controller's figure.
 
-## Fix
-Not made yet, and the row is open in the pending list. The offset row needs the input pair's area, so the sense amplifier has to be isolated from the bitline during evaluation (for example PMOS pass gates that open at SAE) rather than shrunk, and the wordline has to fall earlier or the cell's read current drop so the bitline stops near 0.3 V. The SAE load falls with the reset widths once the input is isolated, because the wide resets are there to slow the outputs for offset.
+## First plan of a fix
+This was written before the column was reworked, and the rework took another way (see the section below). The offset row needs the input pair's area, so the sense amplifier has to be isolated from the bitline during evaluation (for example PMOS pass gates that open at SAE) rather than shrunk, and the wordline has to fall earlier or the cell's read current drop so the bitline stops near 0.3 V. The SAE load falls with the reset widths once the input is isolated, because the wide resets are there to slow the outputs for offset.
+
+## After the column rework
+The reworked column (cells of commit aa16a5f) reads at 2.74 pJ at tt, from the sram bench (`signoff sim signoff/iricol.toml sram --corner tt`, 2026-12-25, sources of commit 0d7cb8d). Each block's charge per read against its line of the energy table:
+
+| Block | Charge per read (fC) | Energy (pJ) | Table (pJ) |
+|---|---|---|---|
+| controller with the PRE_N, SAE and WDEN buffers | 1114 | 1.34 | 0.90 (0.55 flops and clock gates, 0.35 lines and buffers) |
+| sense amplifiers, latches and outputs | 635 | 0.76 | 0.45 |
+| precharge | 325 | 0.39 | 0.35 with the array |
+| array | 4.6 | 0.005 | |
+| decoder | 202 | 0.24 | 0.15 |
+| write drivers | 0.34 | 0.0004 | 0.02 |
+| read | 2282 | 2.74 | 1.87 |
+
+The bitline and write-driver lines are now close to the table, because the gated keepers draw nothing in a read and the kickback no longer lifts the bitlines far above VDD (45 mV at tt in the same run). The controller and the sense amplifiers hold most of the rest. The column's decision deck puts the PRE_N and SAE lines with their buffers at about 21 fJ a column (0.34 pJ for sixteen), so the controller's flops, clock gates and address lines take about 1.0 pJ against 0.55. The sense amplifier's 40 fJ a column against 28 comes from the kickback that the input pair's 3.2 um2 of gate puts on the floating bitlines, which the pair then recharges from its own supply when the outputs reset.
+
+The row stays open with its best figure. Three attempts are recorded: the first cut (6.76 pJ), the reworked column (2.74 pJ), and a sizer run on the reworked column with the column's read energy as its objective (12 candidates, none feasible, the lowest at 77.6 fJ a column against 85.4 for the cells kept, table in `doc/sizing`).

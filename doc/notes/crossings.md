@@ -1,0 +1,36 @@
+# Corner crossings
+
+Each block's shortest bench was run once, outside CI, at the crossings of the supply and temperature ranges that the signed-off corners leave out, and with the slow and fast devices against the opposite passives. The corners are in `signoff/outside-ci/crossings.toml`, which CI does not run, and the run was
+
+```
+signoff sim signoff/outside-ci/crossings.toml bitcell_write rowdec sa_decide sa_offset -j 4 --out runs/main/crossings
+```
+
+on 2026-12-25 with the cells of commit aa16a5f. The offset deck ran its 30 fixed seeds at each crossing.
+
+| Crossing | Devices | Supply (V) | Temperature (C) | Passives |
+|---|---|---|---|---|
+| ff_1p08_125 | ff | 1.08 | 125 | bcs |
+| ss_1p08_125 | ss | 1.08 | 125 | wcs |
+| ff_1p32_m40 | ff | 1.32 | -40 | bcs |
+| ss_bcs | ss | 1.08 | -40 | bcs |
+| ff_wcs | ff | 1.32 | 125 | wcs |
+
+## Results
+
+| Crossing | Write flip, bitcell bench (ns) | Read differential, bitcell bench (mV) | E0 to WL, decoder bench (ns) | Highest unselected WL (mV) | Decision (ps) | Lowest bitline (V) | Highest bitline (V) | Restore (mV) | Offset sigma, 30 seeds (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt (reference) | 0.454 | 534 | 0.410 | 0.13 | 244.5 | 0.621 | 1.239 | 0.25 | not run |
+| ff_1p08_125 | 0.703 | 410 | 0.421 | 0.15 | 270.6 | 0.505 | 1.118 | 1.10 | 13.7 |
+| ss_1p08_125 | 0.778 | 229 | 0.649 | 0.12 | 419.7 | 0.595 | 1.117 | 10.64 | 12.2 |
+| ff_1p32_m40 | 0.314 | 968 | 0.275 | 0.17 | 156.6 | 0.633 | 1.364 | 0.00 | 11.9 |
+| ss_bcs | 0.444 | 447 | 0.642 | 0.09 | 367.2 | 0.622 | 1.118 | 2.58 | 9.7 |
+| ff_wcs | 0.681 | 498 | 0.306 | 0.18 | 204.1 | 0.610 | 1.368 | 0.81 | 14.7 |
+
+The bitcell and the decoder work at every crossing, with the write flip well within the 2 ns of the write_flip row and the unselected wordlines below 0.2 mV. The precharge restores within its 20 mV at every crossing.
+
+Two rows are missed:
+- The decision takes 419.7 ps at slow devices, 1.08 V and 125 C, over the 400 ps of sa_decision, while it reads 371.6 ps at the signed-off ss corner (-40 C). The hot slow corner lowers the on-current of the tail and the cross-coupled pairs that regenerate the output. It is not mended yet and is listed in `signoff/pending`.
+- The offset sigma is 9.7 to 14.7 mV against the 8 mV of sa_offset_sigma, as it is at the signed-off corners (see the note on the sense amplifier on floating bitlines).
+
+The passive crossings move little beside the signed-off corners with the same devices. At ss with bcs passives the decision is 367.2 ps against 371.6 ps with wcs, and at ff with wcs passives it is 204.1 ps against 202.7 ps with bcs.
