@@ -2,9 +2,9 @@
 
 iricol is the read and write periphery of a 16-word by 16-bit single-port SRAM on IHP SG13G2, built from sg13_lv devices on a 1.2 V supply that is shared with switching drivers. It holds a power-management chip's sequencer configuration and trim words. Each column has a PMOS precharge and equalizer, a StrongARM sense amplifier with an SR latch and a cross-coupled write driver. A NAND-NOR decoder drives the wordlines of a 16 by 16 array of the project's own 6T cell, and a synthesised SystemVerilog controller sequences every access. The sense amplifier is meant to hold an untrimmed input offset sigma of 8 mV.
 
-The column periphery is sized by the project's own sizer (`make size BLOCK=senseamp`). It reads the netlists as a graph of devices and nets, ties differential pairs, cross-coupled pairs, mirrors and mirror-image halves to one width, and searches the remaining widths cell by cell with an additive Gaussian process. Candidates are judged at all five corners, feasibility first and read energy second.
+The column periphery is sized by the project's own sizer (`make size BLOCK=senseamp`). It reads the netlists as a graph of devices and nets and finds differential pairs, cross-coupled pairs, mirrors and mirror-image halves by structure alone: the rails are the nets on bulk terminals, each channel is oriented from its rail, the cells are joined through slice4's instance lines, and series stacks are never tied. Each tie shares one width and one length, and the remaining widths are searched cell by cell with an additive Gaussian process. Candidates are simulated on the same column benches as the rows, feasibility first and read energy second.
 
-This is the first cut: every block exists as transistors and the whole circuit writes and reads its pattern, but nothing is drawn yet and several rows of the specification are still open (see Results).
+Every block exists as transistors and the whole circuit writes and reads its pattern at every corner, but nothing is drawn yet, and the offset, read energy and several other rows of the specification are still open (see Results).
 
 ## Block diagram
 
@@ -50,41 +50,50 @@ An access takes three rising edges. The first registers the address and data, re
 
 ## Results
 
-Every figure below is from the schematic (hand-written transistors with estimated wire loads and the controller's synthesised netlist); nothing is drawn or extracted yet, and the model does not exist yet. The runs were made on 2026-12-25 with the sizes of commit 5cdad27, each by the command named below it. The worst corner is given for rows that hold at every corner.
+Every figure below is from the schematic (hand-written transistors with estimated wire loads and the controller's synthesised netlist). Nothing is drawn or extracted yet, and the model does not exist yet. Unless a line says otherwise, the figures come from one `make test` run of commit b2d7a38 on 2026-12-25, whose `signoff run signoff/iricol.toml` ended SIGNOFF FAIL only because the pending row for sa_decision was still listed after that row was met. That row has since been removed.
 
 | Row | Limit | Figure | Worst corner | Status |
 |---|---|---|---|---|
 | readback_typical | at least 320 bits | 320 bits | tt | met |
 | readback | at least 320 bits at every corner | 320 bits at every corner | all | met |
-| read_access | at most 5 ns | 3.44 ns | ss | met |
-| write_flip | at most 2 ns | 0.37 ns | fs | met |
-| read_energy | at most 2 pJ at tt | 6.76 pJ | tt | open |
-| sa_offset_sigma | at most 8 mV, 30 samples | 6.29 mV | ff | met |
-| sa_decision | at most 400 ps | 420.3 ps | ss | open |
-| standby_current (stretch) | at most 10 uA | 11.4 uA | ff, 125 C | missed |
-| sa_offset_sigma_stretch (stretch) | at most 5 mV | 6.29 mV | ff | missed |
+| read_access | at most 5 ns | 3.22 ns | ss | met |
+| write_flip | at most 2 ns | 0.76 ns | fs | met |
+| read_energy | at most 2 pJ at tt | 2.74 pJ | tt | open |
+| sa_offset_sigma | at most 8 mV, 30 samples | 14.67 mV | ff | open |
+| sa_decision | at most 400 ps | 371.6 ps | ss | met |
+| standby_current (stretch) | at most 10 uA | 8.34 uA | ff, 125 C | met |
+| sa_offset_sigma_stretch (stretch) | at most 5 mV | 14.67 mV | ff | missed |
 | model_agreement | at most 10 % | no model yet | | open |
 | ctrl_bench, ctrl_slack_slow, ctrl_slack_fast, ctrl_route | see the limits file | no bench or flow yet | | open |
-| wordline_unselected (own row) | at most 0.3 V | 0.012 V | ff | met |
+| wordline_unselected (own row) | at most 0.3 V | 0.011 V | ff | met |
 
-Runs:
-- sram, tt, ff, sf and fs: `signoff sim signoff/iricol.toml sram`, with the Sparse solver that the configuration used before KLU. The ss run timed out with that solver and was made again with KLU: `signoff sim signoff/iricol.toml sram --corner ss`, 31.5 minutes (see the sram run-time note in `doc/notes`).
-- sa_offset: `signoff sim signoff/iricol.toml sa_offset`, 30 fixed seeds at each corner (tt 3.10, ss 2.83, ff 6.29, sf 2.73, fs 3.66 mV).
-- sa_decide: `signoff sim signoff/iricol.toml sa_decide` (tt 274, ss 420, ff 216, sf 344, fs 352 ps).
-- standby: `signoff sim signoff/iricol.toml standby --corner ff`.
-- The clean-clone CI run of commit 984177f (`.ci/run`, with KLU) ended SIGNOFF OPEN in 61 minutes and printed the same read energy (6.76 pJ), decision time (420.3 ps), offset sigma (6.29 mV) and standby current (11.4 uA) as the runs above.
+Per-corner figures:
 
-Per-corner figures of the sram bench:
-
-| Corner | Bits | Access (ns) | Flip (ns) | Read energy (pJ) | E0 to WL (ns) | E1 to SAE (ns) | Highest unselected WL (V) |
+| Corner | Bits | Access (ns) | Flip (ns) | Read energy (pJ) | Bitline above VDD (mV) | Decision (ps) | Offset sigma (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 320 | 2.89 | 0.27 | 6.76 | 0.74 | 0.54 | 0.007 |
-| ss | 320 | 3.44 | 0.32 | 4.84 | 1.18 | 0.84 | 0.005 |
-| ff | 320 | 2.65 | 0.29 | 9.58 | 0.53 | 0.39 | 0.012 |
-| sf | 320 | 3.11 | 0.26 | 5.26 | 0.94 | 0.65 | 0.006 |
-| fs | 320 | 3.16 | 0.37 | 5.50 | 0.95 | 0.70 | 0.008 |
+| tt | 320 | 2.76 | 0.54 | 2.74 | 45 | 244.5 | 11.56 |
+| ss | 320 | 3.22 | 0.56 | 2.06 | 34 | 371.6 | 9.83 |
+| ff | 320 | 2.59 | 0.75 | 3.64 | 63 | 202.7 | 14.67 |
+| sf | 320 | 2.94 | 0.52 | 2.14 | 38 | 290.9 | 10.12 |
+| fs | 320 | 3.01 | 0.76 | 2.26 | 63 | 335.5 | 13.08 |
 
-The open rows and every part not built yet are listed with their reasons in `signoff/pending`, and the design failures met so far, with their causes and fixes, in `doc/notes`. The design review of the plan and the test or run that covers each finding are in `doc/design_review.rst`.
+The read energy, offset and bitline figures are open, and the reasons are in `signoff/pending` and `doc/notes`: the read-energy note gives each block's charge per read against its line of the energy table, and the note on the sense amplifier on floating bitlines gives the offset attempts. The corner crossings (slow and fast devices at 1.08 V and 125 C, fast at 1.32 V and -40 C, and both with the opposite passives) are recorded in the crossings note; the decision row misses there at slow devices, 1.08 V and 125 C (419.7 ps).
+
+The first cut's README marked the offset row met at 6.29 mV. That figure came from an offset bench that could not fail (with SAE held low it printed the same figure for every seed) and that held the bitlines on stiff sources, so it showed nothing about the row. The column-bench note describes the repaired benches and the first cut's figures on them.
+
+## Run time
+
+CI runs every bench at every corner, and each ngspice run uses one thread. The table gives the simulation time of each bench in the `make test` run of commit b2d7a38 on 8 cores (from each run's deck and log, by `python3 scripts/bench_times.py`). The whole `signoff run` took 123.9 core-minutes of simulation against a budget of 180, so a 2-core machine needs about 62 minutes for it.
+
+| Bench | Runs | Longest run (min) | Core-minutes |
+|---|---|---|---|
+| sa_decide | 5 | 0.5 | 2.4 |
+| sa_offset | 150 | 0.4 | 58.1 |
+| sram | 5 | 13.5 | 62.2 |
+| standby | 1 | 1.2 | 1.2 |
+| all | 161 | | 123.9 |
+
+The pytest tests add two short offset runs of their own. The whole `make test` took 21.8 minutes on 8 cores.
 
 ## Getting started
 
@@ -105,15 +114,15 @@ make sim              # write and read pattern at typical (make sim CORNER=slow 
 make test             # generated files, pytest, then signoff run on every configuration in signoff/
 ```
 
-`make sim` accepts `CORNER=typical`, `slow`, `fast`, `sf` or `fs`. `make test` is what CI runs (`.ci/run`). It fails on SIGNOFF FAIL or SIGNOFF ERROR. A SIGNOFF OPEN verdict means that everything that failed is listed in `signoff/pending`, which CI prints first, so read that list together with the verdict. A whole run holds five whole-circuit transients of about 30 minutes each and 150 offset samples, and took 61 minutes on 8 cores.
+`make sim` accepts `CORNER=typical`, `slow`, `fast`, `sf` or `fs`. `make test` is what CI runs (`.ci/run`). It fails on SIGNOFF FAIL or SIGNOFF ERROR. A SIGNOFF OPEN verdict means that everything that failed is listed in `signoff/pending`, which CI prints first, so read that list together with the verdict. A whole run holds five whole-circuit transients of about 13 minutes each and 150 offset samples (see Run time).
 
 Other targets:
 
 | Target | Does |
 |---|---|
-| `make size BLOCK=senseamp` | sizes the column periphery and writes `doc/sizing/` |
+| `make size BLOCK=senseamp` | sizes the column periphery on the column benches and writes `doc/sizing/` |
 | `make ctrl` | synthesises the controller and writes its SPICE netlist to `build/ctrl` |
-| `make generate` | types out the array netlist and the bench sequence files |
+| `make generate` | types out the array netlist, the bench sequence files and the column benches' load |
 | `make pytest` | the measurement and sizer tests alone |
 
 ## Layout of the project
@@ -122,10 +131,10 @@ Other targets:
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit per block; `array.spice` is typed out by `scripts/gen_array.py` |
 | `rtl/` | the controller |
-| `benches/` | ngspice decks, one per bench of `signoff/iricol.toml` |
+| `benches/` | ngspice decks, one per bench of `signoff/iricol.toml`; `column.inc` is the shared front end of the two sense-amplifier decks |
 | `measure/` | scripts that turn the sram and standby waveforms into figures |
-| `sizer/` | the structure-aware sizer and its decks |
+| `sizer/` | the structure-aware sizer, which simulates the column benches |
 | `scripts/` | synthesis, netlist writing and the generators of typed-out files |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list; `outside-ci/crossings.toml` holds the corner crossings, which CI does not run |
 | `doc/` | the design review table, the sizing record and one note per design failure |
 | `tests/` | pytest tests and their cases |
