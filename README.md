@@ -93,7 +93,7 @@ CI runs every bench at every corner, and each ngspice run uses one thread. The t
 | standby | 1 | 1.2 | 1.2 |
 | all | 161 | | 123.9 |
 
-The pytest tests add two short offset runs of their own. The whole `make test` took 21.8 minutes on 8 cores.
+The pytest tests add two short offset runs of their own. The whole `make test` took 21.8 minutes on 8 cores. The clean-clone CI run of commit 07d8275 (`.ci/run`, empty HOME) ended SIGNOFF OPEN in 24.1 minutes with the same figures. Two other simulations ran beside it on the same 8 cores, and its simulations summed to 138.3 core-minutes, of which 73.0 were offset samples. The offset samples therefore sit close to their 60 core-minutes, and their time depends on how busy the machine is.
 
 ## Getting started
 

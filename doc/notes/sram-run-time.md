@@ -78,7 +78,16 @@ Every corner read back all 320 bits, and no run stopped on its time step. Note t
 
 ## Rechecking on the new column
 
-The column cells (precharge, sense amplifier and write driver) are being reworked while this note is written. Run time grows with devices times iterations, and the figures above belong to the old column. The times and the comparison with reltol 1e-4 will be measured again at ss and tt on the new column, with the same commands.
+The setting was checked again on the reworked column (cells of commit aa16a5f). The reltol 1e-4 runs used a copy of the deck without its `.option` line, with the same 200 ps step cap (`signoff sim signoff/iricol.toml sram --corner ss,tt -j 2`, 2026-12-25, beside a CI run). The reltol 1e-3 figures are from the clean-clone CI run of commit 07d8275.
+
+| Corner | reltol | Minutes | Bits | Access (ns) | Flip (ns) | Read energy (pJ) | Bitline above VDD (mV) | E1 to SAE (ns) |
+|---|---|---|---|---|---|---|---|---|
+| ss | 1e-4 | 31.7 | 320 | 3.177 | 0.550 | 2.063 | 35.0 | 0.675 |
+| ss | 1e-3 | 12.2 | 320 | 3.222 | 0.557 | 2.060 | 33.5 | 0.710 |
+| tt | 1e-4 | 31.5 | 320 | 2.752 | 0.534 | 2.706 | 48.5 | 0.424 |
+| tt | 1e-3 | 12.8 | 320 | 2.762 | 0.538 | 2.738 | 45.4 | 0.443 |
+
+Bits, access, flip and read energy stay within 1.5 % of the slower setting on the new column too. The control edges come out later at 1e-3, as on the old column (E1 to SAE by 5 % at ss), and the bitline figure moves by 2 to 3 mV, which is within the 50 mV that the own bitline row will hold but close to it at tt. The longest of the five corners took 13.6 minutes in that CI run, within the 20 minutes a corner.
 
 ## Earlier runs
 
