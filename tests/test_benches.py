@@ -53,7 +53,8 @@ def test_working_column_brackets_its_offset(tmp_path):
     folder = project_copy(tmp_path / "project")
     figures = offset_samples(folder, tmp_path / "out")
     assert figures["bracket_ok"] == 1
-    assert abs(figures["offset_mv"]) < 60
+    # A bisection that runs the wrong way ends at the bracket, 59.06 mV
+    assert abs(figures["offset_mv"]) < 50
 
 
 def test_column_buffers_match_controller():

@@ -350,10 +350,14 @@ def test_garbled_and_truncated_files_fail(tmp_path):
         read_raw(str(raw))
     with pytest.raises(WaveError, match="cannot read"):
         read_raw(str(tmp_path / "absent.raw"))
+    header = ("Title: x\nDate: none\nPlotname: Transient Analysis\nFlags: real\n"
+              "No. Variables: {count}\nNo. Points: 2\nVariables:\n\t0\ttime\ttime\n\t1\ta\tvoltage\n")
+    raw.write_text(header.format(count="two") + "Binary:\n")
     with pytest.raises(WaveError, match="no variable count"):
-        read_raw(os.path.join(CASES, "count_garbled.raw"))
+        read_raw(str(raw))
+    raw.write_text(header.format(count=2) + "Values:\n0\t0.0\n\t0.0\n1\t1e-9\n\t1.0\n")
     with pytest.raises(WaveError, match="ASCII raw files are not read"):
-        read_raw(os.path.join(CASES, "ascii.raw"))
+        read_raw(str(raw))
     write_raw(str(raw), {"time": np.linspace(0, 1e-9, 4), "a": np.array([0, np.nan, 0, 0])})
     with pytest.raises(WaveError, match="not finite"):
         read_raw(str(raw))
