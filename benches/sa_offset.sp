@@ -23,6 +23,10 @@ Vdummy dummy_src 0 pwl(0 0 0.6n 0 0.62n {vdd} 1.5n {vdd} 1.52n 0)
 * cell holds 0 and SR latches hold BL above BLB at the start
 .ic v(xcell.q)=0 v(xdut.xsa0.sr)=0 v(xdut.xsa1.sr)=0 v(xdut.xsa2.sr)=0 v(xdut.xsa3.sr)=0
 
+* Loosen the header's reltol of 1e-4 to 1e-3 to keep 150 samples within 60 core-minutes.
+* Of 8 samples at each of tt, ss and ff, one moved by one bisection step.
+.option reltol=1e-3
+
 .control
 save v(vbench) v(xdut.xsa1.sr) v(q1)
 set tstop = 3.1n
