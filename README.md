@@ -50,7 +50,7 @@ An access takes three rising edges. The first registers the address and data, re
 
 ## Results
 
-Every figure below is from the schematic (hand-written transistors with estimated wire loads and the controller's synthesised netlist). Nothing is drawn or extracted yet, and the model does not exist yet. Unless a line says otherwise, the figures come from one `make test` run of commit b2d7a38 on 2026-12-25, whose `signoff run signoff/iricol.toml` ended SIGNOFF FAIL only because the pending row for sa_decision was still listed after that row was met. That row has since been removed.
+Every figure below is from the schematic (hand-written transistors with estimated wire loads and the controller's synthesised netlist). Nothing is drawn or extracted yet, and the model does not exist yet. The figures come from the clean-clone CI run of commit 425fcb0 (`.ci/run` with an empty HOME, 2026-12-26), which ended SIGNOFF OPEN. The offset figures are from its deck at reltol 1e-3. They are within 1.3 % of those of the earlier `make test` run of commit b2d7a38 at 1e-4 (ff 14.67, ss 9.83 mV), and every other figure is the same in both runs.
 
 | Row | Limit | Figure | Worst corner | Status |
 |---|---|---|---|---|
@@ -59,10 +59,10 @@ Every figure below is from the schematic (hand-written transistors with estimate
 | read_access | at most 5 ns | 3.22 ns | ss | met |
 | write_flip | at most 2 ns | 0.76 ns | fs | met |
 | read_energy | at most 2 pJ at tt | 2.74 pJ | tt | open |
-| sa_offset_sigma | at most 8 mV, 30 samples | 14.67 mV | ff | open |
+| sa_offset_sigma | at most 8 mV, 30 samples | 14.69 mV | ff | open |
 | sa_decision | at most 400 ps | 371.6 ps | ss | met |
 | standby_current (stretch) | at most 10 uA | 8.34 uA | ff, 125 C | met |
-| sa_offset_sigma_stretch (stretch) | at most 5 mV | 14.67 mV | ff | missed |
+| sa_offset_sigma_stretch (stretch) | at most 5 mV | 14.69 mV | ff | missed |
 | model_agreement | at most 10 % | no model yet | | open |
 | ctrl_bench, ctrl_slack_slow, ctrl_slack_fast, ctrl_route | see the limits file | no bench or flow yet | | open |
 | wordline_unselected (own row) | at most 0.3 V | 0.011 V | ff | met |
@@ -71,10 +71,10 @@ Per-corner figures:
 
 | Corner | Bits | Access (ns) | Flip (ns) | Read energy (pJ) | Bitline above VDD (mV) | Decision (ps) | Offset sigma (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 320 | 2.76 | 0.54 | 2.74 | 45 | 244.5 | 11.56 |
-| ss | 320 | 3.22 | 0.56 | 2.06 | 34 | 371.6 | 9.83 |
-| ff | 320 | 2.59 | 0.75 | 3.64 | 63 | 202.7 | 14.67 |
-| sf | 320 | 2.94 | 0.52 | 2.14 | 38 | 290.9 | 10.12 |
+| tt | 320 | 2.76 | 0.54 | 2.74 | 45 | 244.5 | 11.61 |
+| ss | 320 | 3.22 | 0.56 | 2.06 | 34 | 371.6 | 9.87 |
+| ff | 320 | 2.59 | 0.75 | 3.64 | 63 | 202.7 | 14.69 |
+| sf | 320 | 2.94 | 0.52 | 2.14 | 38 | 290.9 | 10.25 |
 | fs | 320 | 3.01 | 0.76 | 2.26 | 63 | 335.5 | 13.08 |
 
 The read energy, offset and bitline figures are open, and the reasons are in `signoff/pending` and `doc/notes`: the read-energy note gives each block's charge per read against its line of the energy table, and the note on the sense amplifier on floating bitlines gives the offset attempts. The corner crossings (slow and fast devices at 1.08 V and 125 C, fast at 1.32 V and -40 C, and both with the opposite passives) are recorded in the crossings note; the decision row misses there at slow devices, 1.08 V and 125 C (419.7 ps).
@@ -83,17 +83,17 @@ The first cut's README marked the offset row met at 6.29 mV. That figure came fr
 
 ## Run time
 
-CI runs every bench at every corner, and each ngspice run uses one thread. The table gives the simulation time of each bench in the `make test` run of commit b2d7a38 on 8 cores (from each run's deck and log, by `python3 scripts/bench_times.py`). The whole `signoff run` took 123.9 core-minutes of simulation against a budget of 180, so a 2-core machine needs about 62 minutes for it.
+CI runs every bench at every corner, and each ngspice run uses one thread. The table gives the simulation time of each bench in the clean-clone CI run of commit 425fcb0 on 8 cores with nothing else running, taken from each run's deck and log by `python3 scripts/bench_times.py`. The whole `signoff run` took 116.7 core-minutes of simulation against a budget of 180, so a 2-core machine needs about an hour for it.
 
 | Bench | Runs | Longest run (min) | Core-minutes |
 |---|---|---|---|
-| sa_decide | 5 | 0.5 | 2.4 |
-| sa_offset | 150 | 0.4 | 58.1 |
-| sram | 5 | 13.5 | 62.2 |
+| sa_decide | 5 | 0.5 | 2.2 |
+| sa_offset | 150 | 0.4 | 46.6 |
+| sram | 5 | 14.4 | 66.6 |
 | standby | 1 | 1.2 | 1.2 |
-| all | 161 | | 123.9 |
+| all | 161 | | 116.7 |
 
-The pytest tests add two short offset runs of their own. The whole `make test` took 21.8 minutes on 8 cores. The clean-clone CI run of commit 07d8275 (`.ci/run`, empty HOME) ended SIGNOFF OPEN in 24.1 minutes with the same figures. Two other simulations ran beside it on the same 8 cores, and its simulations summed to 138.3 core-minutes, of which 73.0 were offset samples. The offset samples therefore sit close to their 60 core-minutes, and their time depends on how busy the machine is.
+The pytest tests add two short offset runs of their own, and the whole `.ci/run` took 21.4 minutes. The run of commit 4b61148, with the offset deck at reltol 1e-4, spent 60.2 core-minutes on the offset samples, just over their 60, which is why the deck now sets 1e-3 (see the column-bench note in `doc/notes`).
 
 ## Getting started
 
