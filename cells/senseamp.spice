@@ -4,19 +4,27 @@
 * tail, minimum length for a sharp turn-on; wider only adds SAE load
 XTAIL TAIL SAE VSS VSS sg13_lv_nmos w=1.50u l=0.13u
 
-* input pair, 3.2 um2 each for about 2.2 mV of threshold sigma a device; the kickback onto
-* the floating bitlines caps the area (they fall to about 0.63 V at ss when the tail fires)
-XINBL MID_BL BL TAIL VSS sg13_lv_nmos w=4.00u l=0.80u
-XINBLB MID_BLB BLB TAIL VSS sg13_lv_nmos w=4.00u l=0.80u
+* input pair, 3.2 um2 a side for about 2.2 mV of threshold sigma, two fingers a side
+* drawn ABBA; the kickback onto the floating bitlines caps the area (they fall to about
+* 0.63 V at ss when the tail fires)
+XINBL1 MID_BL BL TAIL VSS sg13_lv_nmos w=2.00u l=0.80u
+XINBL2 MID_BL BL TAIL VSS sg13_lv_nmos w=2.00u l=0.80u
+XINBLB1 MID_BLB BLB TAIL VSS sg13_lv_nmos w=2.00u l=0.80u
+XINBLB2 MID_BLB BLB TAIL VSS sg13_lv_nmos w=2.00u l=0.80u
 
-* cross-coupled NMOS, 0.3 um2; at 0.3 um the threshold is lower than at 0.13 um, which
-* keeps regeneration fast where both outputs stall near 0.5 V at ss
-XLNBL OUT_BL OUT_BLB MID_BL VSS sg13_lv_nmos w=1.00u l=0.30u
-XLNBLB OUT_BLB OUT_BL MID_BLB VSS sg13_lv_nmos w=1.00u l=0.30u
+* cross-coupled NMOS, 0.3 um2 a side in two fingers drawn ABBA; at 0.3 um the threshold is
+* lower than at 0.13 um, which keeps regeneration fast where both outputs stall near 0.5 V at ss
+XLNBL1 OUT_BL OUT_BLB MID_BL VSS sg13_lv_nmos w=0.50u l=0.30u
+XLNBL2 OUT_BL OUT_BLB MID_BL VSS sg13_lv_nmos w=0.50u l=0.30u
+XLNBLB1 OUT_BLB OUT_BL MID_BLB VSS sg13_lv_nmos w=0.50u l=0.30u
+XLNBLB2 OUT_BLB OUT_BL MID_BLB VSS sg13_lv_nmos w=0.50u l=0.30u
 
-* cross-coupled PMOS, small to keep the outputs light; they engage after the NMOS gain
-XLPBL OUT_BL OUT_BLB VDD VDD sg13_lv_pmos w=0.30u l=0.13u
-XLPBLB OUT_BLB OUT_BL VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+* cross-coupled PMOS, two minimum fingers a side drawn ABBA, small to keep the outputs
+* light; they engage after the NMOS gain
+XLPBL1 OUT_BL OUT_BLB VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+XLPBL2 OUT_BL OUT_BLB VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+XLPBLB1 OUT_BLB OUT_BL VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+XLPBLB2 OUT_BLB OUT_BL VDD VDD sg13_lv_pmos w=0.15u l=0.13u
 
 * output reset, 0.18 um2 each because they still conduct while SAE crosses the tail's
 * threshold and their mismatch goes straight into the offset

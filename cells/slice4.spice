@@ -25,8 +25,4 @@ XPRE3 BL3 BLB3 PRE_N VPRE precharge
 XSA3 BL3 BLB3 SAE Q3 VSA VSS senseamp
 XWD3 BL3 BLB3 D3 WDEN VWD VSS writedrv
 
-* control wire loads, 1 fF a column
-XWIREPRE PRE_N VSS cparasitic c=4f
-XWIRESAE SAE VSS cparasitic c=4f
-XWIREWDEN WDEN VSS cparasitic c=4f
 .ends slice4

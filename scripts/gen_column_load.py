@@ -15,6 +15,9 @@ CONTROL_LINES = ("PRE_N", "SAE", "WDEN")
 BENCH_NETS = {"PRE_N": "pre_n", "SAE": "sae", "WDEN": "wden",
               "VPRE": "vpre", "VSA": "vsa", "VWD": "vwd", "VSS": "0"}
 
+# Control wire of one slice in fF, for the slices that the column benches leave out
+SLICE_WIRE_FF = {"PRE_N": 4, "SAE": 4, "WDEN": 4}
+
 # Cells on column 1 of the bench: one real bitcell, the rest as its access junctions
 REAL_CELL_COLUMN = 1
 
@@ -92,20 +95,17 @@ def control_gates(cells, slice_cell, copies):
     return lines
 
 
-def control_wires(slice_cell, top_text, slices):
+def control_wires(top_text, slices):
     """Wire of the other slices and the top-level routing on each control line."""
     lines = []
     routing = {}
     for words in subckts(top_text)["iricol"]["elements"]:
         if words[-1].startswith("c=") and words[1] in CONTROL_LINES:
             routing[words[1]] = words[-1]
-    for words in slice_cell["elements"]:
-        if len(words) >= 5 and words[3] == "cparasitic" and words[1] in CONTROL_LINES:
-            net = words[1]
-            value = float(words[4].split("=")[1].rstrip("f"))
-            lines.append(f"Xload_wire_{net.lower()} {BENCH_NETS[net]} 0 cparasitic c={value * slices:g}f")
-            if net in routing:
-                lines.append(f"Xload_route_{net.lower()} {BENCH_NETS[net]} 0 cparasitic {routing[net]}")
+    for net in CONTROL_LINES:
+        lines.append(f"Xload_wire_{net.lower()} {BENCH_NETS[net]} 0 cparasitic c={SLICE_WIRE_FF[net] * slices:g}f")
+        if net in routing:
+            lines.append(f"Xload_route_{net.lower()} {BENCH_NETS[net]} 0 cparasitic {routing[net]}")
     return lines
 
 
@@ -173,7 +173,7 @@ def column_load_text(cells_dir):
         *control_gates(cells, slice_cell, other_columns),
         "",
         "* control wire of the other slices and the top-level routing",
-        *control_wires(slice_cell, top_text, COLUMNS // SLICE_COLUMNS - 1),
+        *control_wires(top_text, COLUMNS // SLICE_COLUMNS - 1),
         "",
         "* bitline wire and unselected cells",
         *bitlines,

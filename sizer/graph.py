@@ -292,9 +292,33 @@ def _uncontested(pool, mapping, rails):
             and all(len(partners[one]) == 1 and len(partners[two]) == 1 for one, two in new)]
 
 
+def _fingers(graph):
+    """Parallel channels (same instance, type, gate, ends and bulk), keyed by the first of each."""
+    banks = defaultdict(list)
+    for index, channel in enumerate(graph.channels):
+        key = (channel.instance, channel.model, channel.gate, frozenset(channel.ends), channel.bulk)
+        banks[key].append(index)
+    return {members[0]: members for members in banks.values()}
+
+
 def find_instance_ties(graph):
-    """Ties found on the flat graph, each a kind and a set of channel indices."""
-    taken = set()
+    """Ties found on the flat graph, each a kind and a set of channel indices.
+
+    The fingers of one device are drawn as parallel instances, so the patterns are
+    sought on the first finger of each and every tie then takes all of its fingers.
+    """
+    fingers = _fingers(graph)
+    ties = _pattern_ties(graph, {index for members in fingers.values() for index in members[1:]})
+    grown = [(kind, frozenset(finger for index in group for finger in fingers[index]))
+             for kind, group in ties]
+    tied = {index for _, group in ties for index in group}
+    grown += [("parallel", frozenset(members)) for first, members in fingers.items()
+              if len(members) > 1 and first not in tied]
+    return grown
+
+
+def _pattern_ties(graph, hidden):
+    taken = set(hidden)
     ties = []
 
     # Patterns, in a fixed order of precedence
@@ -338,4 +362,4 @@ def find_ties(graph):
                   key=lambda tie: (tie.cell, KINDS.index(tie.kind), tie.devices))
 
 
-KINDS = ("cross-coupled", "differential", "mirror", "cascode", "mirror-image")
+KINDS = ("cross-coupled", "differential", "mirror", "cascode", "mirror-image", "parallel")

@@ -258,3 +258,35 @@ def test_comments_are_ignored():
     print("checking: trailing ; and $ comments do not reach the device values")
     devices = {device.name: device for device in read_subckt(CASES / "standin" / "senseamp.spice").devices}
     assert devices["XM4"].width_um == 0.5 and devices["XM6"].length_um == 0.13
+
+
+# Fingers drawn as parallel instances
+def test_split_fingers_tied_whole():
+    print("checking: the live senseamp's two-finger pairs are each one tie over all four fingers")
+    found = {tie.devices: tie.kind for tie in _column_ties(LIVE_SLICE) if tie.cell == "senseamp"}
+    for devices, kind in sorted(found.items()):
+        print("  found", kind, devices)
+    assert found[("XINBL1", "XINBL2", "XINBLB1", "XINBLB2")] == "differential"
+    assert found[("XLNBL1", "XLNBL2", "XLNBLB1", "XLNBLB2")] == "cross-coupled"
+    assert found[("XLPBL1", "XLPBL2", "XLPBLB1", "XLPBLB2")] == "cross-coupled"
+
+
+def test_lone_fingers_keep_one_size(tmp_path):
+    print("checking: a tail split in two fingers is one parallel tie and both fingers stay equal")
+    source = tmp_path / "live"
+    source.mkdir()
+    for name in CELLS + ("slice4",):
+        shutil.copy(LIVE_SLICE.parent / f"{name}.spice", source)
+    senseamp = source / "senseamp.spice"
+    text = senseamp.read_text()
+    tail = next(line for line in text.splitlines() if line.startswith("XTAIL "))
+    senseamp.write_text(text.replace(tail, tail.replace("XTAIL ", "XTAIL1 ").replace("w=1.50u", "w=0.75u")
+                                     + "\n" + tail.replace("XTAIL ", "XTAIL2 ").replace("w=1.50u", "w=0.75u")))
+    ties = {tie.devices: tie.kind for tie in _column_ties(source / "slice4.spice") if tie.cell == "senseamp"}
+    assert ties[("XTAIL1", "XTAIL2")] == "parallel"
+
+    space = DesignSpace.from_slice(source / "slice4.spice")
+    for unit in space.latin_hypercube(6, seed=2):
+        sizes = space.sizes(space.snap(unit))["senseamp"]
+        assert sizes["XTAIL1"] == sizes["XTAIL2"]
+        assert sizes["XINBL1"] == sizes["XINBLB2"]

@@ -26,6 +26,10 @@ Each feature of the sizer was broken, one at a time, on a copy of the package, a
 | feasibility factor dropped once a feasible point exists | yes |
 | incumbent taken as the best of all points, or improvement measured from it | yes |
 | one kernel for every group, or no likelihood fit | yes |
+| fingers grouped by device name, so no two instances are parallel (2026-12-26) | yes |
+| a parallel tie kept for fingers already inside a pattern tie (2026-12-26) | yes |
 | a cell's ties taken as the union over its four slice4 instances instead of their intersection | no |
 
 The one miss is a listed miss. The four instances of each cell in slice4 are identical today, so no case tells the union from the intersection, and a case with one instance wired differently would be needed to catch it.
+
+The sense amplifier's pairs are drawn common-centroid, so each side is two parallel instances in the schematic. Without grouping them, the input pair and both cross-coupled pairs were found ambiguous and left untied. The patterns are now sought on the first finger of each device, and a tie takes all of its fingers, so the input pair is one tie over XINBL1, XINBL2, XINBLB1 and XINBLB2.
