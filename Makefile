@@ -19,7 +19,7 @@ SIM_CORNER = $(or $(corner_$(CORNER)),$(error CORNER must be typical, slow, fast
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all ctrl generate check-generated sim size test pytest signoff clean
+.PHONY: all ctrl generate check-generated layout plots sim size test pytest signoff clean
 
 all: ctrl
 
@@ -36,6 +36,16 @@ build/ctrl/iricol_ctrl.spice: rtl/iricol_ctrl.sv scripts/synth_ctrl.tcl scripts/
 	mkdir -p build/ctrl
 	CTRL_OUT=build/ctrl TMPDIR=/tmp yosys -q -l build/ctrl/synth.log -c scripts/synth_ctrl.tcl
 	$(PYTHON) scripts/ctrl_spice.py build/ctrl/iricol_ctrl.json $@
+
+# Drawn cells, through the kit's PCells
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
+
+layout:
+	$(KLAYOUT) layout/bitcell.py
+
+# Layout pictures for the documents
+plots: layout
+	scripts/plot_layout.py build/gds/bitcell.gds doc/bitcell_layout.png
 
 # Generated netlists and bench files
 generate: | $(PYTHON)
@@ -54,10 +64,10 @@ sim: ctrl
 size: | $(PYTHON)
 	$(PYTHON) -m sizer --block $(BLOCK) --run-dir runs/size-$(BLOCK)
 
-pytest: ctrl | $(PYTHON)
+pytest: ctrl layout | $(PYTHON)
 	$(PYTHON) -m pytest tests -v
 
-signoff: ctrl
+signoff: ctrl layout
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \

@@ -2,7 +2,7 @@
 
 ## Design
 
-The bitcell is a 6T cell with long-channel access and pull-up devices.
+The bitcell is a 6T cell with long-channel access and pull-up devices. The first table gives the first cut's sizes, and the last section gives today's (pull-down 0.15/0.13 um, access 0.15/2 um).
 
 | Device | W / L (um) | Reason |
 | --- | --- | --- |
