@@ -27,7 +27,7 @@ all: ctrl
 $(PYTHON):
 	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install -q --upgrade pip
-	$(PYTHON) -m pip install -q numpy scipy pytest
+	$(PYTHON) -m pip install -q numpy scipy pytest klayout
 
 # Controller netlist for ngspice
 ctrl: build/ctrl/iricol_ctrl.spice
