@@ -42,10 +42,12 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 
 layout:
 	$(KLAYOUT) layout/bitcell.py
+	$(KLAYOUT) layout/slice4.py
 
 # Layout pictures for the documents
 plots: layout
 	scripts/plot_layout.py build/gds/bitcell.gds doc/bitcell_layout.png
+	scripts/plot_layout.py build/gds/slice4.gds doc/slice4_layout.png
 
 # Generated netlists and bench files
 generate: | $(PYTHON)
