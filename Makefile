@@ -38,9 +38,12 @@ build/ctrl/iricol_ctrl.spice: rtl/iricol_ctrl.sv scripts/synth_ctrl.tcl scripts/
 	$(PYTHON) scripts/ctrl_spice.py build/ctrl/iricol_ctrl.json $@
 
 # Drawn cells, through the kit's PCells
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
+# The PCell library writes its preprocessed modules under fixed names in the temporary
+# folder, so each project copy gets its own folder to keep concurrent builds apart.
+KLAYOUT := TMPDIR=$(CURDIR)/build/tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 
 layout:
+	mkdir -p build/tmp
 	$(KLAYOUT) layout/bitcell.py
 	$(KLAYOUT) layout/slice4.py
 
