@@ -233,8 +233,8 @@ print("slice4: sense amplifier")
 
 SLOT = [0.83, 1.92, 3.08, 4.17]
 row3 = Row(0.05, False)
-row2 = Row(row3.y(row3.rail), True)
-row1 = Row(row2.base + row2.rail, False)
+row2 = Row(row3.y(row3.rail), True, n_height=0.6, p_height=0.6)
+row1 = Row(row2.base + row2.rail, False, n_height=0.6, p_height=0.6)
 
 
 def drains(row, n_device, p_device, drain_index, joined):
@@ -294,20 +294,20 @@ box("psd", 0, row2.y(row2.p1) - 0.2, WIDTH, row2.y(row2.p0) + 0.25)
 # place row 1: buffers, SR pull-up and pull-down
 # Both buffers of each side sit beside the SR pair, so that OUT_BLB_N, IN_S and OUT_BL_N
 # stay on Metal1 within the row.
-b1b = inverter(row1, SLOT[0], "right", "p", gate_via=True)
-b2b = inverter(row1, SLOT[1], "right", "m")
-sr_pair = split(row1, SLOT[2], "left", "n", "p", joined=False)
-b1 = inverter(row1, SLOT[3], "left", "p", gate_via=True)
+b1b = inverter(row1, SLOT[0], "right", "p", gate_via=True, n_w="0.15u", p_w="0.6u")
+b2b = inverter(row1, SLOT[1], "right", "m", n_w="0.3u", p_w="0.3u")
+sr_pair = split(row1, SLOT[2], "left", "n", "p", n_w="0.6u", p_w="0.6u", joined=False)
+b1 = inverter(row1, SLOT[3], "left", "p", gate_via=True, n_w="0.15u", p_w="0.6u")
 m1h(b1b[0].strips[-1].left, b2b[2] + 0.08, row1.at("m"))
 m1h(b2b[0].strips[-1].left, sr_pair[2] + 0.08, row1.at("p"))
 m1h(sr_pair[2] - 0.08, b1[0].strips[0].right, row1.at("n"))
 sr_x = sr_pair[0].strips[0].center().x
 
 # place row 2: SRB pair, keepers, IN_R buffer
-srb_pair = split(row2, SLOT[0], "left", "n", "p")
+srb_pair = split(row2, SLOT[0], "left", "n", "p", n_w="0.6u", p_w="0.6u")
 keeper = inverter(row2, SLOT[1], "right", "m", n_w="0.15u", p_w="0.15u", joined=False)
 keeper_b = inverter(row2, SLOT[2], "right", "n", n_w="0.15u", p_w="0.15u", joined=False)
-b2 = inverter(row2, SLOT[3], "right", "n")
+b2 = inverter(row2, SLOT[3], "right", "n", n_w="0.3u", p_w="0.3u")
 keeper_x = keeper[0].strips[-1].center().x
 keeper_b_x = keeper_b[0].strips[-1].center().x
 # wire SRB
@@ -322,11 +322,18 @@ via1(sr_x, sr_y)
 m1h(srb_pair[2] - 0.08, b2[0].strips[-1].right, row2.at("p"))
 
 # bring OUT_BLB_N and OUT_BL_N to row 2
-for x, upper, lower_end in ((1.4, row1.at("m"), srb_pair[2] - 0.08), (b1[0].strips[0].center().x, row1.at("n"), b2[2] + 0.08)):
-    via1(x, upper)
-    m2v(x, upper, row2.at("n"))
-    via1(x, row2.at("n"))
-    m1h(min(x - 0.145, lower_end), max(x + 0.145, lower_end), row2.at("n"))
+# OUT_BLB_N leaves from its NMOS drain, the shortest drop to the set device in row 2.
+blb_n_x = b1b[0].strips[-1].center().x
+blb_n_y = b1b[0].active.center().y
+via1(blb_n_x, blb_n_y, flat=False)
+m2v(blb_n_x, blb_n_y, row2.at("n"))
+via1(blb_n_x, row2.at("n"))
+m1h(srb_pair[2] - 0.08, blb_n_x + 0.25, row2.at("n"))
+x = b1[0].strips[0].center().x
+via1(x, row1.at("n"))
+m2v(x, row1.at("n"), row2.at("n"))
+via1(x, row2.at("n"))
+m1h(x - 0.245, b2[2] + 0.08, row2.at("n"))
 
 # place the output inverter, run Q to the bottom edge
 q_inverter = inverter(row3, SLOT[1], "left", "p")
@@ -337,96 +344,214 @@ q_x = q_inverter[0].strips[0].center().x
 via1(q_x, row3.at("n"))
 m2v(q_x, 0.145, row3.at("n"))
 
-# place cross-coupled PMOS, ABBA
-OUT_BLB_X, OUT_BL_X = 1.90, 3.10
-VSA_LEFT, VSA_RIGHT = 1.22, 3.78
+# place the core of the amplifier
+# Both cross-coupled pairs are drawn A B over B A. Each half row is one two-finger device
+# whose outer finger is the dummy, shorted on its own source, so every inner drain faces
+# the middle of the column and the OUT nets stay inside a band about 1.1 um wide.
 MID_BLB_X, MID_BL_X = 1.28, 3.72
-STRAP_X = 1.08
 BLOB_LEFT, BLOB_RIGHT = 0.935, 4.065
+STRAP_X = 1.08
+INNER_LEFT, INNER_RIGHT = 1.95, 3.05
+DOWN_BL_X = 3.6
+VSA_EDGE_X = 4.83
 
-lp_base = row1.y(row1.total) + 0.41
-lp = []
-for index, role in enumerate("DABBAD"):
-    device = mos("pmos", "0.15u", "0.13u", 2.35, lp_base + 1.1 * index, turned=True)
-    lp.append(device)
-    if role == "D":
-        turned_gate(device, "left", None)
-        dummy_blob(device, VSA_LEFT - 0.145, VSA_RIGHT + 0.145)
-        via1(VSA_LEFT, device.poly.center().y)
-        via1(VSA_RIGHT, device.poly.center().y)
-    elif role == "A":
-        turned_gate(device, "left", OUT_BLB_X)
-        bar(device, "top", OUT_BL_X)
-        bar(device, "bottom", VSA_RIGHT)
-    else:
-        turned_gate(device, "right", OUT_BL_X)
-        bar(device, "top", OUT_BLB_X)
-        bar(device, "bottom", VSA_LEFT)
-lp_top = lp[-1].active.top
 
-# place output reset and MID equalizer
-rso_y = lp_top + 0.33
-rso_blb = mos("pmos", "0.6u", "0.3u", VSA_LEFT - 0.15, rso_y)
-rso_bl = mos("pmos", "0.6u", "0.3u", OUT_BL_X - 0.15, rso_y)
-for device, x_left, x_right in ((rso_blb, VSA_LEFT, OUT_BLB_X), (rso_bl, OUT_BL_X, VSA_RIGHT)):
-    via1(x_left, device.active.center().y, flat=False)
-    via1(x_right, device.active.center().y, flat=False)
-sae_y = rso_bl.active.top + 0.24 + 0.08
-for device in (rso_blb, rso_bl):
-    gate_x = device.poly.center().x
-    box("poly", device.poly.left, device.active.top, device.poly.right, sae_y + 0.15)
-    box("cont", gate_x - 0.08, sae_y - 0.08, gate_x + 0.08, sae_y + 0.08)
-box("m1", 0, sae_y - 0.13, WIDTH, sae_y + 0.13)
-eqm = mos("pmos", "0.3u", "0.13u", 2.5 - gate_offset("pmos", "0.3u"), sae_y + 0.32)
-box("poly", eqm.poly.left, sae_y, eqm.poly.right, eqm.active.bottom)
-box("poly", 2.35, sae_y - 0.15, 2.65, sae_y + 0.15)
-box("cont", 2.42, sae_y - 0.08, 2.58, sae_y + 0.08)
+def fingers(kind, w, l, count, x, y):
+    # place a multi-finger PCell with its Activ corner at (x, y)
+    key = (kind, w, l, count)
+    if key not in prototypes:
+        prototypes[key] = layout.create_cell(kind, "SG13_dev", {"w": w, "l": l, "ng": str(count)})
+    cell = prototypes[key]
+    area = db.DBox()
+    for part in cell.shapes(layer["activ"]).each():
+        area += part.dbox
+    column.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x - area.left, y - area.bottom)))
+
+
+def poly_contact(x, y):
+    box("poly", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+    box("cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+    box("m1", x - 0.13, y - 0.13, x + 0.13, y + 0.13)
+
+
+core_rail = row1.y(row1.total)
+
+# place the output reset pair and its SAE line
+sae_y = core_rail + 0.35
+reset_y = sae_y + 0.32
+fingers("pmos", "0.6u", "0.3u", 1, 1.12, reset_y)
+fingers("pmos", "0.6u", "0.3u", 1, 2.90, reset_y)
+for gate_x in (1.61, 3.39):
+    box("poly", gate_x - 0.15, sae_y, gate_x + 0.15, reset_y)
+    poly_contact(gate_x, sae_y)
+box("m1", 1.48, sae_y - 0.13, 3.52, sae_y + 0.13)
+via1(2.5, sae_y)
+via2(2.5, sae_y)
+m2_pad(2.5, sae_y, down=0.145, up=0.575)
+m3_pad(2.5, sae_y)
+via3(2.5, sae_y)
+
+# place the cross-coupled PMOS rows
+p1_y = core_rail + 1.74
+p1_top = p1_y + 0.3
+fingers("pmos", "0.3u", "0.13u", 2, 0.66, p1_y)
+fingers("pmos", "0.3u", "0.13u", 2, 2.90, p1_y)
+y_bl = p1_top + 0.32
+y_blb = y_bl + 0.5
+p2_y = round(y_blb + 0.44, 3)
+p2_top = p2_y + 0.3
+fingers("pmos", "0.3u", "0.13u", 2, 0.66, p2_y)
+fingers("pmos", "0.3u", "0.13u", 2, 2.90, p2_y)
+
+# join reset drains and sources to the first row
+for x in (1.95, 3.05):
+    box("m1", x - 0.08, reset_y, x + 0.08, p1_y + 0.28)
+box("m1", 1.19, reset_y, 1.46, p1_y + 0.28)
+box("m1", 3.54, reset_y, 3.81, p1_y + 0.28)
+
+# tie the PMOS dummies and sources to VSA
+for gate_x, outer_x, inner_x in ((1.095, 0.81, 1.38), (3.905, 4.19, 3.62)):
+    box("poly", gate_x - 0.065, p1_top, gate_x + 0.065, p2_y)
+    poly_contact(gate_x, y_blb)
+    box("m1", outer_x - 0.08, core_rail - 0.1, outer_x + 0.08, p2_y + 0.28)
+    box("m1", min(gate_x, outer_x) - 0.08, y_blb - 0.13, max(gate_x, outer_x) + 0.08, y_blb + 0.13)
+    for row_y in (p1_y, p2_y):
+        box("m1", min(outer_x, inner_x) - 0.08, row_y + 0.02, max(outer_x, inner_x) + 0.08, row_y + 0.28)
+box("m1", 4.11, y_blb - 0.13, VSA_EDGE_X + 0.145, y_blb + 0.13)
+via1(VSA_EDGE_X, y_blb)
+
+# wire OUT_BL between the PMOS rows
+box("m1", 1.87, p1_y + 0.02, 2.03, y_bl + 0.13)
+box("m1", 2.97, y_bl - 0.13, 3.13, p2_y + 0.28)
+box("poly", 3.27, p1_top, 3.40, y_bl)
+poly_contact(3.335, y_bl)
+box("m1", 1.87, y_bl - 0.13, DOWN_BL_X, y_bl + 0.13)
+via1(DOWN_BL_X, y_bl)
+
+# wire OUT_BLB between the PMOS rows
+# OUT_BLB climbs in the middle of the gap, clear of the OUT_BL drain below P2.
+via1(3.05, p1_y + 0.15, flat=False)
+box("m2", 2.4, p1_y + 0.05, 3.15, p1_y + 0.25)
+m2v(2.5, p1_y + 0.15, y_blb)
+box("m2", b1b[2] - 0.1, y_blb - 0.1, 2.6, y_blb + 0.1)
+box("m1", 1.87, y_blb - 0.13, 2.03, p2_y + 0.28)
+box("poly", 1.60, p1_top, 1.73, y_blb)
+poly_contact(1.665, y_blb)
+box("m1", 1.535, y_blb - 0.13, 2.03, y_blb + 0.13)
+via1(1.95, y_blb)
+
+# drop OUT to the first buffers
+# Each drop runs down the column's own side, so neither passes beside the other output.
+box("m2", DOWN_BL_X, y_bl - 0.1, b1[2] + 0.1, y_bl + 0.1)
+m2v(b1[2], row1.at("p"), y_bl)
+m2v(b1b[2], row1.at("p"), y_blb)
+
+# share the gates of the upper PMOS row with the lower NMOS row
+n2_y = round(p2_top + 1.14, 3)
+n2_top = n2_y + 0.5
+for left, right in ((1.60, 1.73), (3.27, 3.40)):
+    box("poly", left, p2_top, right, n2_y)
+fingers("nmos", "1u", "0.3u", 2, 0.44, n2_y)
+fingers("nmos", "1u", "0.3u", 2, 2.90, n2_y)
+for x in (INNER_LEFT, INNER_RIGHT):
+    box("m1", x - 0.08, p2_y + 0.02, x + 0.08, n2_y + 0.25)
+
+# cross the shared gates over to the opposite drains
+# The gate poly runs under the other drain's Metal1, which keeps both crossings on one layer.
+stub_bl = p2_top + 0.32
+stub_blb = stub_bl + 0.5
+box("poly", 1.60, stub_bl - 0.15, 2.55, stub_bl + 0.15)
+poly_contact(2.4, stub_bl)
+box("m1", 2.27, stub_bl - 0.13, 3.13, stub_bl + 0.13)
+box("poly", 2.45, stub_blb - 0.15, 3.40, stub_blb + 0.15)
+poly_contact(2.6, stub_blb)
+box("m1", 1.87, stub_blb - 0.13, 2.73, stub_blb + 0.13)
+nwell_edge = p2_top + 0.57
+
+# tie the lower NMOS row's dummies to its MID blobs
+for gate_x, outer_x, inner_x in ((0.93, 0.59, 1.27), (4.07, 4.41, 3.73)):
+    box("poly", gate_x - 0.15, n2_y - 0.32, gate_x + 0.15, n2_y)
+    poly_contact(gate_x, n2_y - 0.32)
+    box("m1", min(outer_x, inner_x) - 0.08, n2_y, max(outer_x, inner_x) + 0.08, n2_top)
+    box("m1", gate_x - 0.13, n2_y - 0.45, gate_x + 0.13, n2_y)
+
+# place the upper NMOS row
+y_blb_n = n2_top + 0.51
+y_bl_n = y_blb_n + 0.5
+n1_y = round(y_bl_n + 0.32, 3)
+n1_top = n1_y + 0.5
+fingers("nmos", "1u", "0.3u", 2, 0.44, n1_y)
+fingers("nmos", "1u", "0.3u", 2, 2.90, n1_y)
+
+# wire OUT_BL between the NMOS rows
+box("m1", 1.87, y_bl_n - 0.13, 2.03, n1_y + 0.5)
+box("m1", 2.97, n2_y, 3.13, y_bl_n + 0.13)
+box("poly", 3.24, y_bl_n, 3.54, n1_y)
+poly_contact(3.39, y_bl_n)
+box("m1", 1.87, y_bl_n - 0.13, 3.52, y_bl_n + 0.13)
+
+# wire OUT_BLB between the NMOS rows
+via1(3.05, n1_y + 0.25, flat=False)
+box("m2", 2.4, n1_y + 0.15, 3.15, n1_y + 0.35)
+m2v(2.5, y_blb_n, n1_y + 0.25)
+box("m2", 1.95, y_blb_n - 0.1, 2.6, y_blb_n + 0.1)
+box("m1", 1.87, n2_y, 2.03, y_blb_n)
+box("poly", 1.46, y_blb_n, 1.76, n1_y)
+poly_contact(1.61, y_blb_n)
+box("m1", 1.48, y_blb_n - 0.13, 2.03, y_blb_n + 0.13)
+via1(1.95, y_blb_n)
+
+# tie the upper NMOS row's dummies to its MID blobs
+for gate_x, outer_x, inner_x in ((0.93, 0.59, 1.27), (4.07, 4.41, 3.73)):
+    box("poly", gate_x - 0.15, n1_y - 0.32, gate_x + 0.15, n1_y)
+    poly_contact(gate_x, n1_y - 0.32)
+    box("m1", min(outer_x, inner_x) - 0.15, n1_y, max(outer_x, inner_x) + 0.15, n1_top + 0.12)
+    box("m1", gate_x - 0.13, n1_y - 0.45, gate_x + 0.13, n1_y)
+
+# join the MID nodes of both NMOS rows
+# MID_BL sits on the left of the upper row and on the right of the lower one, so each
+# side crosses once on Metal3.
+mid_blb_cross = n1_y + 0.105
+mid_bl_cross = mid_blb_cross + 0.41
+for x, y, track in ((0.59, mid_bl_cross, MID_BL_X), (4.41, mid_blb_cross, MID_BLB_X)):
+    via1(x, y)
+    via2(x, y)
+    m2_pad(x, y)
+    m3h(x, track, y)
+    via2(track, y)
+
+# place the MID equalizer in its own well
+island_bottom = n1_top + 0.31
+island_tap = island_bottom + 0.3
+ntap(island_tap)
+m2v(VSA_EDGE_X, y_blb, island_tap + 0.18)
+via1(VSA_EDGE_X, island_tap + 0.18)
+eqm = mos("pmos", "0.3u", "0.13u", 2.5 - gate_offset("pmos", "0.3u"), island_tap + 0.36 + 0.42)
 eqm_y = eqm.active.center().y
+eqm_gate_y = eqm.active.top + 0.32
+box("poly", eqm.poly.left, eqm.active.top, eqm.poly.right, eqm_gate_y)
+poly_contact(2.5, eqm_gate_y)
+box("m1", 2.3, eqm_gate_y - 0.13, 2.7, eqm_gate_y + 0.13)
 box("m1", MID_BLB_X - 0.145, eqm_y - 0.105, eqm.strips[0].right, eqm_y + 0.105)
 box("m1", eqm.strips[-1].left, eqm_y - 0.105, MID_BL_X + 0.145, eqm_y + 0.105)
 via1(MID_BLB_X, eqm_y)
 via1(MID_BL_X, eqm_y)
-# drop SAE from the tail row
-via1(2.5, sae_y)
-via2(2.5, sae_y)
-m2_pad(2.5, sae_y)
-m3_pad(2.5, sae_y)
-via3(2.5, sae_y)
-nwell_top = eqm.active.top + 0.31
-box("nwell", 0, row1.y(row1.p0) - 0.31, WIDTH, nwell_top)
+via1(2.5, eqm_gate_y)
+via2(2.5, eqm_gate_y)
+m2_pad(2.5, eqm_gate_y)
+m3_pad(2.5, eqm_gate_y)
+via3(2.5, eqm_gate_y)
+island_top = eqm.active.top + 0.31
+
+# draw wells and implants of the core
+box("nwell", 0, row1.y(row1.p0) - 0.31, WIDTH, nwell_edge)
 box("psd", 0, row1.y(row1.p0) - 0.25, WIDTH, row1.y(row1.p1) + 0.2)
-box("psd", 0, lp_base - 0.25, WIDTH, eqm.active.top + 0.25)
-
-# tie PMOS sources to the VSA rail
-rail_y = row1.y(row1.rail + 0.18)
-for x in (VSA_LEFT, VSA_RIGHT):
-    via1(x, rail_y)
-    m2v(x, rail_y, rso_blb.active.center().y)
-
-# draw the middle substrate tie
-strip_y = nwell_top + 0.45
-ptap(strip_y)
-
-# place cross-coupled NMOS, ABBA
-ln_base = strip_y + 0.36 + 0.3
-ln = []
-for index, role in enumerate("DABBAD"):
-    device = mos("nmos", "0.5u", "0.3u", 2.25, ln_base + 1.2 * index, turned=True)
-    ln.append(device)
-    if role == "D":
-        turned_gate(device, "left", None)
-        dummy_blob(device, BLOB_LEFT, BLOB_RIGHT)
-    elif role == "A":
-        turned_gate(device, "left", OUT_BLB_X)
-        bar(device, "bottom", OUT_BL_X)
-        bar(device, "top", MID_BL_X)
-    else:
-        turned_gate(device, "right", OUT_BL_X)
-        bar(device, "bottom", OUT_BLB_X)
-        bar(device, "top", MID_BLB_X)
+box("psd", 0, reset_y - 0.25, WIDTH, p2_top + 0.25)
+box("nwell", 0, island_bottom, WIDTH, island_top)
+box("psd", 0, eqm.active.bottom - 0.25, WIDTH, eqm.active.top + 0.25)
 
 # place the input pair, ABBA
-in_base = ln[-1].active.top + 0.3
+in_base = eqm_gate_y + 0.34
 inputs = []
 for index, role in enumerate("DABBAD"):
     device = mos("nmos", "2u", "0.8u", 1.5, in_base + 1.7 * index, turned=True)
@@ -443,27 +568,20 @@ for index, role in enumerate("DABBAD"):
         bar(device, "bottom", MID_BLB_X)
         bar(device, "top", 2.5)
 
-# tie the NMOS dummies
-# Their ties run on Metal1 at the column's edge, away from the MID and OUT tracks.
-box("m1", BLOB_LEFT, strip_y + 0.2, BLOB_RIGHT, ln[0].strips[-1].top)
-box("m1", 0.1, ln[-1].strips[0].bottom, BLOB_RIGHT, inputs[0].strips[-1].top)
-box("m1", 0.1, strip_y + 0.2, 0.4, ln[-1].strips[0].bottom + 0.3)
+# tie the lower input dummy to the VSS strap
+dummy_y = inputs[0].active.center().y
+box("m1", 0.555, inputs[0].strips[0].bottom, BLOB_LEFT, inputs[0].strips[-1].top)
+via1(0.7, dummy_y)
+via2(0.7, dummy_y)
+m2_pad(0.7, dummy_y)
+box("m3", 0.7 - 0.36, dummy_y - 0.1, STRAP_X + 0.36, dummy_y + 0.1)
+via3(STRAP_X, dummy_y)
 
-# run OUT and MID tracks
-# MID_BLB runs as far as MID_BL, so that both carry the same wire.
-out_low = row1.y(row1.total) + 0.21
-for x in (OUT_BLB_X, OUT_BL_X):
-    m2v(x, out_low, ln[4].poly.center().y)
+# run the MID tracks up to the input pair
 mid_high = inputs[4].strips[0].center().y
-for x in (MID_BLB_X, MID_BL_X):
-    m2v(x, eqm_y, mid_high)
-
-# step OUT over to the first buffers
-for x, gate_x in ((OUT_BLB_X, b1b[2]), (OUT_BL_X, b1[2])):
-    via2(x, out_low)
-    m3h(x, gate_x, out_low)
-    via2(gate_x, out_low)
-    m2v(gate_x, row1.at("p"), out_low)
+for x, row_y in ((MID_BLB_X, n2_y), (MID_BL_X, n2_y)):
+    via1(x, row_y + 0.25, flat=False)
+    m2v(x, row_y + 0.25, mid_high)
 
 # place the tail
 tail = mos("nmos", "1.5u", TAIL_LENGTH, 1.75, inputs[-1].active.top + 0.3, turned=True)
@@ -472,14 +590,19 @@ via2(1.4, tail_gate_y)
 m2_pad(1.4, tail_gate_y)
 box("m3", 0, tail_gate_y - 0.1, WIDTH, tail_gate_y + 0.1)
 via3(2.5, tail_gate_y)
-box("m4", 2.4, sae_y, 2.6, tail_gate_y + 0.145)
+box("m4", 2.4, sae_y - 0.145, 2.6, tail_gate_y + 0.145)
 tail_y = bar(tail, "bottom", 2.5)
-m2v(2.5, inputs[1].strips[-1].center().y, tail_y)
-sa_top = max(tail.active.top, tail.poly.top) + 0.3
+
+# stack the second tail device on the shared source
+tail_b = mos("nmos", "1.5u", TAIL_LENGTH, 1.75, tail.active.top + 0.3, turned=True)
+tail_b_gate_y = turned_gate(tail_b, "left", 1.4)
+m2v(1.4, tail_gate_y, tail_b_gate_y)
+tail_b_y = bar(tail_b, "top", 2.5)
+m2v(2.5, inputs[1].strips[-1].center().y, tail_b_y)
+box("m1", tail.active.left, tail.strips[-1].bottom, 3.9, tail_b.strips[0].top)
+sa_top = max(tail_b.active.top, tail_b.poly.top) + 0.3
 ptap(sa_top)
 box("m1", 3.6, inputs[-1].strips[0].bottom, 3.9, sa_top + 0.2)
-top_strip = tail.strips[-1]
-box("m1", tail.active.left, top_strip.bottom, tail.active.right, sa_top + 0.2)
 
 # ---------------------------------------------------------------------------
 # Write driver
@@ -636,17 +759,17 @@ box("m2", 4.35, inputs[1].poly.center().y - 0.145, 4.65, height)
 
 # join every substrate tie to VSS
 LATCH_STRAP = 0.7
-for rail in (row3.y(0), row1.y(0), strip_y, sa_top, wb.y(0.36)):
+for rail in (row3.y(0), row1.y(0), sa_top, wb.y(0.36)):
     y = rail + 0.18
-    x = LATCH_STRAP if rail < lp_base else STRAP_X
-    # MID_BLB passes the middle tie at the strap's x, so that tie's vias sit further out.
-    low_x = 0.7 if rail == strip_y else x
+    x = LATCH_STRAP if rail < core_rail else STRAP_X
+    # OUT_BLB_N drops past the row 1 tie at the strap's x, so that tie's vias sit further out.
+    low_x = 0.45 if rail == row1.y(0) else x
     via1(low_x, y)
     via2(low_x, y)
     m2_pad(low_x, y, down=0.145, up=0.575)
     box("m3", min(low_x, x) - 0.36, y - 0.1, max(low_x, x) + 0.36, y + 0.1)
     via3(x, y)
-strap_step = lp_base + 1.0
+strap_step = core_rail + 1.0
 box("m4", LATCH_STRAP - 0.1, 0, LATCH_STRAP + 0.1, strap_step)
 box("m4", LATCH_STRAP - 0.1, strap_step - 0.2, STRAP_X + 0.1, strap_step)
 box("m4", STRAP_X - 0.1, strap_step - 0.2, STRAP_X + 0.1, wb.y(0.36) + 0.18 + 0.145)
@@ -654,10 +777,11 @@ box("m4", STRAP_X - 0.1, strap_step - 0.2, STRAP_X + 0.1, wb.y(0.36) + 0.18 + 0.
 # SR crosses the middle of the lower VSA rail, so the strap steps over on Metal3 in row 2.
 vsa_low, vsa_high = row3.y(row3.rail) + 0.18, row1.y(row1.rail) + 0.18
 vsa_step = row2.at("m")
-for x, y in ((4.6, vsa_low), (2.5, vsa_high)):
+# The upper stack's pad points down, away from the SAE drop above the rail.
+for x, y, down, up in ((4.6, vsa_low, 0.145, 0.575), (2.5, vsa_high, 0.575, 0.145)):
     via1(x, y)
     via2(x, y)
-    m2_pad(x, y, down=0.145, up=0.575)
+    m2_pad(x, y, down=down, up=up)
     m3_pad(x, y)
     via3(x, y)
 box("m4", 4.5, vsa_low - 0.145, 4.7, vsa_step + 0.145)

@@ -15,8 +15,9 @@ CONTROL_LINES = ("PRE_N", "SAE", "WDEN")
 BENCH_NETS = {"PRE_N": "pre_n", "SAE": "sae", "WDEN": "wden",
               "VPRE": "vpre", "VSA": "vsa", "VWD": "vwd", "VSS": "0"}
 
-# Control wire of one slice in fF, for the slices that the column benches leave out
-SLICE_WIRE_FF = {"PRE_N": 4, "SAE": 4, "WDEN": 4}
+# Control wire of one slice in fF, for the slices that the column benches leave out; the
+# wire capacitance of each line in the extracted slice4 (signoff extract, layout of 2026-12-26)
+SLICE_WIRE_FF = {"PRE_N": 4.3, "SAE": 17.3, "WDEN": 11.7}
 
 # Cells on column 1 of the bench: one real bitcell, the rest as its access junctions
 REAL_CELL_COLUMN = 1

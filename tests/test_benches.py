@@ -9,6 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 CONTROLLER = ROOT / "build" / "ctrl" / "iricol_ctrl.spice"
+LAYOUTS = ROOT / "build" / "gds"
 FIGURE = re.compile(r"^(offset_mv|bracket_ok)\s*=\s*(\S+)\s*$", re.MULTILINE)
 
 
@@ -18,6 +19,11 @@ def project_copy(folder):
     assert CONTROLLER.exists(), f"{CONTROLLER} is missing: run make ctrl first"
     (folder / "build" / "ctrl").mkdir(parents=True)
     shutil.copy(CONTROLLER, folder / "build" / "ctrl")
+
+    # Copy the drawn cells, which the configuration simulates extracted
+    for cell in ("slice4", "bitcell"):
+        assert (LAYOUTS / f"{cell}.gds").exists(), f"{cell}.gds is missing: run make layout first"
+    shutil.copytree(LAYOUTS, folder / "build" / "gds")
     return folder
 
 

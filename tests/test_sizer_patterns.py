@@ -272,21 +272,23 @@ def test_split_fingers_tied_whole():
 
 
 def test_lone_fingers_keep_one_size(tmp_path):
-    print("checking: a tail split in two fingers is one parallel tie and both fingers stay equal")
+    print("checking: a MID equalizer split in two fingers is one parallel tie, as are the tail's two, and fingers stay equal")
     source = tmp_path / "live"
     source.mkdir()
     for name in CELLS + ("slice4",):
         shutil.copy(LIVE_SLICE.parent / f"{name}.spice", source)
     senseamp = source / "senseamp.spice"
     text = senseamp.read_text()
-    tail = next(line for line in text.splitlines() if line.startswith("XTAIL "))
-    senseamp.write_text(text.replace(tail, tail.replace("XTAIL ", "XTAIL1 ").replace("w=1.50u", "w=0.75u")
-                                     + "\n" + tail.replace("XTAIL ", "XTAIL2 ").replace("w=1.50u", "w=0.75u")))
+    equalizer = next(line for line in text.splitlines() if line.startswith("XEQM "))
+    halves = [equalizer.replace("XEQM ", f"XEQM{index} ").replace("w=0.30u", "w=0.15u") for index in (1, 2)]
+    senseamp.write_text(text.replace(equalizer, "\n".join(halves)))
     ties = {tie.devices: tie.kind for tie in _column_ties(source / "slice4.spice") if tie.cell == "senseamp"}
+    assert ties[("XEQM1", "XEQM2")] == "parallel"
     assert ties[("XTAIL1", "XTAIL2")] == "parallel"
 
     space = DesignSpace.from_slice(source / "slice4.spice")
     for unit in space.latin_hypercube(6, seed=2):
         sizes = space.sizes(space.snap(unit))["senseamp"]
+        assert sizes["XEQM1"] == sizes["XEQM2"]
         assert sizes["XTAIL1"] == sizes["XTAIL2"]
         assert sizes["XINBL1"] == sizes["XINBLB2"]

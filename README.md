@@ -104,8 +104,10 @@ You need the following on the machine:
 | `signoff` | the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off |
 | ngspice 45 | every bench and the sizer |
 | Yosys with its built-in read_slang | synthesis of the controller to sg13g2 cells |
-| IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` | models and standard-cell netlists |
-| Python 3 with venv | the measurement scripts and the sizer (numpy, scipy, pytest are installed into `build/venv`) |
+| IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` | models, standard-cell netlists, PCells and the DRC deck |
+| KLayout | the layout scripts (`make layout`) and the kit's DRC deck |
+| Magic and Netgen | extraction and the layout match, which `signoff` runs |
+| Python 3 with venv | the measurement scripts, the sizer and the layout rule script (numpy, scipy, pytest and klayout are installed into `build/venv`) |
 
 Two commands do the set-up on a fresh machine and run the design:
 
@@ -122,6 +124,8 @@ Other targets:
 |---|---|
 | `make size BLOCK=senseamp` | sizes the column periphery on the column benches and writes `doc/sizing/` |
 | `make ctrl` | synthesises the controller and writes its SPICE netlist to `build/ctrl` |
+| `make layout` | draws slice4 and the bitcell into `build/gds` from `layout/*.py` |
+| `make plots` | renders the two layouts into `doc/*_layout.png` (needs `$PYTHON_EXE` with KLayout's view module) |
 | `make generate` | types out the array netlist, the bench sequence files and the column benches' load |
 | `make pytest` | the measurement and sizer tests alone |
 
@@ -131,10 +135,11 @@ Other targets:
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit per block; `array.spice` is typed out by `scripts/gen_array.py` |
 | `rtl/` | the controller |
+| `layout/` | one klayout.db script per drawn cell (slice4, bitcell), placing the kit's PCells |
 | `benches/` | ngspice decks, one per bench of `signoff/iricol.toml`; `column.inc` is the shared front end of the two sense-amplifier decks |
 | `measure/` | scripts that turn the sram and standby waveforms into figures |
 | `sizer/` | the structure-aware sizer, which simulates the column benches |
 | `scripts/` | synthesis, netlist writing and the generators of typed-out files |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list; `outside-ci/crossings.toml` holds the corner crossings, which CI does not run |
+| `signoff/` | the sign-off configurations (`iricol.toml` for the rows of the specification, `slice4.toml` and `bitcell.toml` for the drawn cells), the locked limits and the pending list; `outside-ci/crossings.toml` holds the corner crossings, which CI does not run |
 | `doc/` | the design review table, the sizing record and one note per design failure |
-| `tests/` | pytest tests and their cases |
+| `tests/` | pytest tests and their cases; `tests/cases/faults/` holds the planted faults' patches |

@@ -33,3 +33,7 @@ The offset misses its row at ss and ff, and five variants were tried (`runs` of 
 | cross NMOS 4/0.3 um, cross PMOS 0.6/0.26 um, ff | 0.96 | 1.30 | 0.42 | -0.04 | 486 |
 
 The cross-coupled NMOS pair reaches the input almost undivided in every variant. Its 7.1 mV threshold sigma a device then gives about 9.4 mV for the pair, against 3.0 mV for the input pair, and the cross PMOS adds about 5.5 mV at ff. The kickback causes it. When the tail fires, TAIL falls by about 0.5 V and the input pair's 32 fF of gate pulls both floating bitlines (about 19 fF each) down to 0.6 V at ss, so the pair loses most of its overdrive and its gain ahead of the latch. Every change that raised that gain (a MID reset, a wider pair) or shrank the NMOS share (a larger NMOS pair) put the decision above the 400 ps row at ss. The offset row stays open in `signoff/pending` with the figures of the last sign-off run.
+
+## After drawing
+
+On the drawn slice the tail became two 1.5 um fingers, and the first inverters' PMOS, the second inverters' NMOS and the SR latch's set and reset devices went from 0.3 (0.15 for the NMOS) to 0.6 um (0.3 um), because the extracted wire slowed the decision to 571 ps at ss. The slice4 layout note gives the attempts and their figures.
