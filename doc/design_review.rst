@@ -50,16 +50,23 @@ listed in ``signoff/pending`` and the table says so.
      - bitcell, rowdec, slice4 and ctrl are the listed cells from the first cut, and
        precharge, senseamp and writedrv are files of slice4's schematic. ``benches/bitcell_write.sp``
        holds one bitcell on a loaded bitline pair.
-     - ``signoff/iricol.toml`` lists the four cells. The extracted check (pex of slice4 in the
-       sa_decide deck) comes with the layout, which is pending.
+     - ``signoff/iricol.toml`` lists the four leaf cells and gives slice4 and the bitcell their
+       layout keys, so sa_offset, sa_decide and sram simulate both extracted, and the run
+       names each figure's netlist. ``signoff/slice4.toml`` and ``signoff/bitcell.toml`` run
+       DRC, LVS and each cell's own row on its extraction. Covered by the clean-clone CI run of
+       commit e9604c4, which ran all three configurations.
    * - 4
      - Circuit faults patched into the schematic never reach a netlist extracted from the GDS,
        so they would not be caught once slice4 is drawn.
      - Blocks the planted faults
      - A fault in a drawn block patches its layout script together with its schematic, with
        ``build = "make layout"``.
-     - Not built yet. The four faults come with the layout, the model and the controller's
-       bench, and are listed in ``signoff/pending``.
+     - ``signoff/slice4.toml`` plants two faults with ``build = "make layout"``. The input
+       finger on the wrong drain patches the layout script alone and was caught by lvs in the
+       clean-clone CI run of commit e9604c4. The tail at ten times its length patches the
+       layout script and the schematic, but it can catch nothing while slice4_decision fails
+       without it, so it is listed in ``signoff/pending``. The model's and the controller's
+       faults come with those parts and are listed too.
    * - 5
      - The offset budget held only the threshold term. Length mismatch alone gives about 4 mV
        at ff for a minimum-length pair, and an 8-sample estimate near the limit lets the

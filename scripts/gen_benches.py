@@ -150,9 +150,10 @@ def storage_nodes():
             bit = (word >> column) & 1
             cell = f"xip.xarray.x_r{row}_c{column}"
             nodes += [(f"{cell}.q", bit), (f"{cell}.qb", 1 - bit)]
+    # Name the latch nodes as the extracted slice does, whose nets are flat (xsa0/sr is xsa0_sr)
     for column in range(COLUMNS):
         latch = f"xip.xslice{column // 4}.xsa{column % 4}"
-        nodes += [(f"{latch}.sr", 0), (f"{latch}.srb", 1)]
+        nodes += [(f"{latch}_sr", 0), (f"{latch}_srb", 1)]
     flops = ([f"a_q{i}" for i in range(4)] + [f"d_q{i}" for i in range(COLUMNS)]
              + ["n_we_q", "wlen", "n_pre_n_q", "n_sae_q", "n_wden_q"])
     for flop in flops:

@@ -4,7 +4,7 @@ iricol is the read and write periphery of a 16-word by 16-bit single-port SRAM o
 
 The column periphery is sized by the project's own sizer (`make size BLOCK=senseamp`). It reads the netlists as a graph of devices and nets and finds differential pairs, cross-coupled pairs, mirrors and mirror-image halves by structure alone: the rails are the nets on bulk terminals, each channel is oriented from its rail, the cells are joined through slice4's instance lines, and series stacks are never tied. Each tie shares one width and one length, and the remaining widths are searched cell by cell with an additive Gaussian process. Candidates are simulated on the same column benches as the rows, feasibility first and read energy second.
 
-Every block exists as transistors and the whole circuit writes and reads its pattern at every corner, but nothing is drawn yet, and the offset, read energy and several other rows of the specification are still open (see Results).
+Every block exists as transistors and the whole circuit writes and reads its pattern at every corner. slice4 and the bitcell are drawn with the kit's PCells (`make layout`), pass the kit's DRC deck and the layout match, and are simulated extracted in every bench. The decision time, offset, read energy and several other rows of the specification are still open (see Results).
 
 ## Block diagram
 
@@ -50,50 +50,64 @@ An access takes three rising edges. The first registers the address and data, re
 
 ## Results
 
-Every figure below is from the schematic (hand-written transistors with estimated wire loads and the controller's synthesised netlist). Nothing is drawn or extracted yet, and the model does not exist yet. The figures come from the clean-clone CI run of commit 425fcb0 (`.ci/run` with an empty HOME, 2026-12-26), which ended SIGNOFF OPEN. The offset figures are from its deck at reltol 1e-3. They are within 1.3 % of those of the earlier `make test` run of commit b2d7a38 at 1e-4 (ff 14.67, ss 9.83 mV), and every other figure is the same in both runs.
+The figures come from the clean-clone CI run of commit e9604c4 (`.ci/run` with an empty HOME, 2026-12-26), which ended SIGNOFF PASS for the bitcell and SIGNOFF OPEN for iricol and slice4. slice4 and the bitcell are simulated as extracted from their layouts (capacitance only) in every bench, so every row below that uses them says "extracted". The decoder is still a schematic with estimated wire loads, the controller is its synthesised netlist of kit cells, and the array's bitline and wordline wire stays an estimate, because the array itself is not drawn. The model does not exist yet. The standby figure is from `signoff sim signoff/iricol.toml standby --corner ff` on commit e9604c4 with the repaired standby deck, because the CI run's standby deck still named the latch nodes as in the schematic (see the slice4 layout note).
 
-| Row | Limit | Figure | Worst corner | Status |
-|---|---|---|---|---|
-| readback_typical | at least 320 bits | 320 bits | tt | met |
-| readback | at least 320 bits at every corner | 320 bits at every corner | all | met |
-| read_access | at most 5 ns | 3.22 ns | ss | met |
-| write_flip | at most 2 ns | 0.76 ns | fs | met |
-| read_energy | at most 2 pJ at tt | 2.74 pJ | tt | open |
-| sa_offset_sigma | at most 8 mV, 30 samples | 14.69 mV | ff | open |
-| sa_decision | at most 400 ps | 371.6 ps | ss | met |
-| standby_current (stretch) | at most 10 uA | 8.34 uA | ff, 125 C | met |
-| sa_offset_sigma_stretch (stretch) | at most 5 mV | 14.69 mV | ff | missed |
-| model_agreement | at most 10 % | no model yet | | open |
-| ctrl_bench, ctrl_slack_slow, ctrl_slack_fast, ctrl_route | see the limits file | no bench or flow yet | | open |
-| wordline_unselected (own row) | at most 0.3 V | 0.011 V | ff | met |
+| Row | Limit | Figure | Worst corner | Netlist | Status |
+|---|---|---|---|---|---|
+| readback_typical | at least 320 bits | 320 bits | tt | extracted slice4 and bitcell | met |
+| readback | at least 320 bits at every corner | 320 bits at every corner | all | extracted slice4 and bitcell | met |
+| read_access | at most 5 ns | 3.33 ns | ss | extracted slice4 and bitcell | met |
+| write_flip | at most 2 ns | 1.03 ns | fs | extracted slice4 and bitcell | met |
+| read_energy | at most 2 pJ at tt | 3.52 pJ | tt | extracted slice4 and bitcell | open |
+| sa_offset_sigma | at most 8 mV, 30 samples | 13.81 mV | ff | extracted slice4 | open |
+| sa_decision | at most 400 ps | 488.1 ps | ss | extracted slice4 | open |
+| standby_current (stretch) | at most 10 uA | 8.74 uA | ff, 125 C | extracted slice4 and bitcell | met |
+| sa_offset_sigma_stretch (stretch) | at most 5 mV | 13.81 mV | ff | extracted slice4 | missed |
+| model_agreement | at most 10 % | no model yet | | | open |
+| ctrl_bench, ctrl_slack_slow, ctrl_slack_fast, ctrl_route | see the limits file | no bench or flow yet | | | open |
+| wordline_unselected (own row) | at most 0.3 V | 0.009 V | ff | extracted slice4 and bitcell | met |
+| slice4_decision (own row, slice4's configuration) | at most 400 ps | 489.8 ps | ss | extracted slice4 | open |
+| bitcell_flip (own row, the bitcell's configuration) | at most 2 ns | 0.89 ns | ff | extracted bitcell | met |
+| slice4_lu_b, bitcell_lu_b (own rows) | margin at least 0 | 7.497 um, 16.54 um | | drawn GDS | met |
+| slice4_m1_e (own row) | margin at least 0 | 0.14 um | | drawn GDS | met |
 
 Per-corner figures:
 
 | Corner | Bits | Access (ns) | Flip (ns) | Read energy (pJ) | Bitline above VDD (mV) | Decision (ps) | Offset sigma (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 320 | 2.76 | 0.54 | 2.74 | 45 | 244.5 | 11.61 |
-| ss | 320 | 3.22 | 0.56 | 2.06 | 34 | 371.6 | 9.87 |
-| ff | 320 | 2.59 | 0.75 | 3.64 | 63 | 202.7 | 14.69 |
-| sf | 320 | 2.94 | 0.52 | 2.14 | 38 | 290.9 | 10.25 |
-| fs | 320 | 3.01 | 0.76 | 2.26 | 63 | 335.5 | 13.08 |
+| tt | 320 | 2.85 | 0.73 | 3.52 | 52 | 304.6 | 11.22 |
+| ss | 320 | 3.33 | 0.78 | 2.65 | 46 | 488.1 | 10.10 |
+| ff | 320 | 2.64 | 0.98 | 4.73 | 65 | 240.9 | 13.81 |
+| sf | 320 | 3.03 | 0.73 | 2.70 | 43 | 370.4 | 10.26 |
+| fs | 320 | 3.12 | 1.03 | 2.90 | 86 | 413.2 | 12.34 |
 
-The read energy, offset and bitline figures are open, and the reasons are in `signoff/pending` and `doc/notes`: the read-energy note gives each block's charge per read against its line of the energy table, and the note on the sense amplifier on floating bitlines gives the offset attempts. The corner crossings (slow and fast devices at 1.08 V and 125 C, fast at 1.32 V and -40 C, and both with the opposite passives) are recorded in the crossings note; the decision row misses there at slow devices, 1.08 V and 125 C (419.7 ps).
+Drawing the column cost speed and energy. On the schematic of commit 425fcb0 the decision took 371.6 ps at ss and a read 2.74 pJ at tt. The extracted wire of the first layout slowed the decision to 571 ps, and four recorded layout attempts brought it to 488 ps with a compact core, a second tail finger and a stronger output chain, which in turn raised the sense amplifiers' charge per read from 0.63 to 1.14 nC at tt. The slice4 layout note gives each attempt and what is left. The offset, energy and bitline figures were open before drawing, and the reasons are in `signoff/pending` and `doc/notes`. The corner crossings in the crossings note were run on the schematic before drawing.
+
+The drawn cells are 5.00 um wide, the column pitch. The bitcell is 5.00 by 3.645 um and slice4 20.00 by 46.03 um.
+
+| Bitcell | slice4 |
+|---|---|
+| ![bitcell layout](doc/bitcell_layout.png) | ![slice4 layout](doc/slice4_layout.png) |
+
+The layout views are made by `make plots` (`scripts/plot_layout.py`) from the GDS that `make layout` writes.
 
 The first cut's README marked the offset row met at 6.29 mV. That figure came from an offset bench that could not fail (with SAE held low it printed the same figure for every seed) and that held the bitlines on stiff sources, so it showed nothing about the row. The column-bench note describes the repaired benches and the first cut's figures on them.
 
 ## Run time
 
-CI runs every bench at every corner, and each ngspice run uses one thread. The table gives the simulation time of each bench in the clean-clone CI run of commit 425fcb0 on 8 cores with nothing else running, taken from each run's deck and log by `python3 scripts/bench_times.py`. The whole `signoff run` took 116.7 core-minutes of simulation against a budget of 180, so a 2-core machine needs about an hour for it.
+CI runs every bench at every corner, and each ngspice run uses one thread. The table gives the simulation time of each bench in the clean-clone CI run of commit e9604c4 on 8 cores with nothing else running, taken from each run's deck and log by `python3 scripts/bench_times.py build/signoff/CONFIG`. The whole `make test` took 137.7 core-minutes of simulation against a budget of 180, so a 2-core machine needs about 70 minutes for it.
 
-| Bench | Runs | Longest run (min) | Core-minutes |
-|---|---|---|---|
-| sa_decide | 5 | 0.5 | 2.2 |
-| sa_offset | 150 | 0.4 | 46.6 |
-| sram | 5 | 14.4 | 66.6 |
-| standby | 1 | 1.2 | 1.2 |
-| all | 161 | | 116.7 |
+| Configuration | Bench | Runs | Longest run (min) | Core-minutes |
+|---|---|---|---|---|
+| iricol | sa_decide | 5 | 0.5 | 2.3 |
+| iricol | sa_offset | 150 | 0.6 | 60.8 |
+| iricol | sram | 5 | 15.2 | 69.4 |
+| iricol | standby | 1 | 0.1 | 0.1 |
+| slice4 | sa_decide, with the tail fault's runs | 10 | 0.5 | 5.0 |
+| bitcell | bitcell_write | 5 | 0.0 | 0.1 |
+| all | | 176 | | 137.7 |
 
-The pytest tests add two short offset runs of their own, and the whole `.ci/run` took 21.4 minutes. The run of commit 4b61148, with the offset deck at reltol 1e-4, spent 60.2 core-minutes on the offset samples, just over their 60, which is why the deck now sets 1e-3 (see the column-bench note in `doc/notes`).
+The standby run failed at once in that run (see Results). A working standby run takes about 1.2 minutes, which brings the total to about 139 core-minutes. The offset samples took 60.8 core-minutes, just over the 60 that the plan gives them, because the extracted slice carries more nodes than the schematic. The pytest tests add two short offset runs of their own, the layout scripts, DRC, the layout match and extraction take under a minute, and the whole `.ci/run` took 26.3 minutes.
 
 ## Getting started
 
@@ -116,7 +130,7 @@ make sim              # write and read pattern at typical (make sim CORNER=slow 
 make test             # generated files, pytest, then signoff run on every configuration in signoff/
 ```
 
-`make sim` accepts `CORNER=typical`, `slow`, `fast`, `sf` or `fs`. `make test` is what CI runs (`.ci/run`). It fails on SIGNOFF FAIL or SIGNOFF ERROR. A SIGNOFF OPEN verdict means that everything that failed is listed in `signoff/pending`, which CI prints first, so read that list together with the verdict. A whole run holds five whole-circuit transients of about 13 minutes each and 150 offset samples (see Run time).
+`make sim` accepts `CORNER=typical`, `slow`, `fast`, `sf` or `fs`. `make test` is what CI runs (`.ci/run`). It fails on SIGNOFF FAIL or SIGNOFF ERROR. A SIGNOFF OPEN verdict means that everything that failed is listed in `signoff/pending`, which CI prints first, so read that list together with the verdict. A whole run holds five whole-circuit transients of about 14 minutes each and 150 offset samples (see Run time).
 
 Other targets:
 

@@ -37,3 +37,7 @@ The reworked column (cells of commit aa16a5f) reads at 2.74 pJ at tt, from the s
 The bitline and write-driver lines are now close to the table, because the gated keepers draw nothing in a read and the kickback no longer lifts the bitlines far above VDD (45 mV at tt in the same run). The controller and the sense amplifiers hold most of the rest. The column's decision deck puts the PRE_N and SAE lines with their buffers at about 21 fJ a column (0.34 pJ for sixteen), so the controller's flops, clock gates and address lines take about 1.0 pJ against 0.55. The sense amplifier's 40 fJ a column against 28 is drawn by its output, MID and latch nodes and was not broken down further.
 
 The row stays open with its best figure. Three attempts are recorded: the first cut (6.76 pJ), the reworked column (2.74 pJ), and a sizer run on the reworked column with the column's read energy as its objective (12 candidates, none feasible, the lowest at 77.6 fJ a column against 85.4 for the cells kept, table in `doc/sizing`).
+
+## After drawing
+
+With slice4 and the bitcell extracted, a read takes 3.52 pJ at tt (CI run of commit e9604c4). The sense amplifiers draw 1.14 nC a read against 0.63 nC on the schematic, because the extracted wire loads OUT, MID and the latch nodes and because the tail was given a second finger and the output chain's edge-driving devices were doubled to bring the decision time down. The controller with its column buffers draws 1.20 nC against 1.12 nC, most of the rise being the heavier SAE line.

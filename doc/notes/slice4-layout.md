@@ -42,3 +42,11 @@ The slice is now 20.00 by 46.03 um. Per column, OUT_BL carries 3.3 fF of wire (5
 The row stays open after these four attempts. The slowest decision is the one where SR rises, through OUT_BLB, the first and second inverters and the set PMOS, and it is about 56 ps slower than the one where SR falls. With the wire of the amplifier removed, the same devices decide in about 315 ps, and with all OUT wire removed in about 399 ps. About 0.9 fF couples OUT_BL to OUT_BLB, and cutting that coupling alone would give about 427 ps, but most of it is the cross-coupled gates' poly beside the opposite drain, which no routing removes. Magic also gives each shorted MID dummy the whole MID diffusion as its source area, which counts that junction twice and costs about 3.5 ps. The way left is a latch whose decision path has fewer stages, or an input pair with less area on the MID nodes, and both change the offset and the energy that the other rows are held to.
 
 The redrawn core carries OUT_BLB and MID_BLB about 0.2 fF heavier than their partners, so the offset with no mismatch moved from +0.47 to -2.34 mV at ss. The offset row is judged as a sigma about the mean, which this does not change.
+
+## The other slices' control wire in the column benches
+
+The column benches carry one real slice and stand in for the other three slices' control lines with wire loads. Those loads were 4 fF a slice on each line, the schematic's estimate. The extracted slice carries 17.3 fF of wire on SAE, 4.3 fF on PRE_N and 11.7 fF on WDEN, and `scripts/gen_column_load.py` now uses these figures. The heavier SAE slows its edge, and the decision at ss went from 461.0 to 489.8 ps (`signoff run signoff/slice4.toml`, commit b1d32c6). The CI run of commit e9604c4 gave the same 489.8 ps.
+
+## Failure: the standby deck lost its latch nodes
+
+The standby deck sets every SR latch with `.ic` so that no latch starts metastable. Its node names were the schematic's (`xip.xslice0.xsa0.srb`). signoff renames a probe of a drawn cell only where the cell is instanced in the deck itself, and in the standby deck slice4 sits inside the top cell, so ngspice stopped with a `.ic` syntax error in the CI run of commit e9604c4. The standby row is a stretch row, so the run still ended open, with the row reported as not measured. `scripts/gen_benches.py` now writes the extracted slice's flat names (`xip.xslice0.xsa0_srb`), and the deck gave 8.74 uA at ff (`signoff sim signoff/iricol.toml standby --corner ff`).
