@@ -48,9 +48,9 @@ layout:
 	$(KLAYOUT) layout/slice4.py
 
 # Layout pictures for the documents
-plots: layout
-	scripts/plot_layout.py build/gds/bitcell.gds doc/bitcell_layout.png
-	scripts/plot_layout.py build/gds/slice4.gds doc/slice4_layout.png
+plots: layout | $(PYTHON)
+	$(PYTHON) scripts/plot_layout.py build/gds/bitcell.gds doc/bitcell_layout.png
+	$(PYTHON) scripts/plot_layout.py build/gds/slice4.gds doc/slice4_layout.png
 
 # Generated netlists and bench files
 generate: | $(PYTHON)

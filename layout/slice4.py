@@ -26,32 +26,19 @@ def box(name, x0, y0, x1, y1):
     column.shapes(layer[name]).insert(db.DBox(round(x0, 3), round(y0, 3), round(x1, 3), round(y1, 3)))
 
 
-def via1(x, y, flat=True):
-    box("via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    if flat:
-        box("m1", x - 0.145, y - 0.105, x + 0.145, y + 0.105)
-    else:
-        box("m1", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
-    box("m2", x - 0.1, y - 0.145, x + 0.1, y + 0.145)
+# Half sizes of a via's landing on each metal: Metal2 and Metal4 run up the column, Metal3 across
+LANDING = {"m1": (0.145, 0.105), "m2": (0.1, 0.145), "m3": (0.145, 0.1), "m4": (0.1, 0.145), "m5": (0.1, 0.145)}
+UPRIGHT_M1 = (0.105, 0.145)
+
+# A Metal4 landing that no other Metal4 touches needs 0.144 um2
+ISOLATED_M4 = (0.1, 0.36)
 
 
-def via2(x, y):
-    box("via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    box("m2", x - 0.1, y - 0.145, x + 0.1, y + 0.145)
-    box("m3", x - 0.145, y - 0.1, x + 0.145, y + 0.1)
-
-
-def via3(x, y):
-    box("via3", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    box("m3", x - 0.145, y - 0.1, x + 0.145, y + 0.1)
-    box("m4", x - 0.1, y - 0.145, x + 0.1, y + 0.145)
-
-
-def via4(x, y):
-    # D crosses the sense amplifier on Metal5, which nothing else in the slice uses
-    box("via4", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    box("m4", x - 0.1, y - 0.36, x + 0.1, y + 0.36)
-    box("m5", x - 0.1, y - 0.145, x + 0.1, y + 0.145)
+def via(level, x, y, lower=None):
+    box(f"via{level}", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    for name, (half_x, half_y) in ((f"m{level}", lower or LANDING[f"m{level}"]),
+                                   (f"m{level + 1}", LANDING[f"m{level + 1}"])):
+        box(name, x - half_x, y - half_y, x + half_x, y + half_y)
 
 
 def m2_pad(x, y, down=0.36, up=0.36):
@@ -143,7 +130,7 @@ def turned_gate(device, side, reach):
     reach_height = max(0.13, round(0.046 / abs(outer - near) + 0.005, 2))
     box("m1", near, gate_y - reach_height, outer, gate_y + reach_height)
     if reach is not None:
-        via1(reach, gate_y)
+        via(1, reach, gate_y)
     return gate_y
 
 
@@ -152,7 +139,7 @@ def bar(device, which, reach):
     strip = device.strips[0 if which == "bottom" else -1]
     y = strip.center().y
     box("m1", min(strip.left, reach - 0.145), strip.bottom, max(strip.right, reach + 0.145), strip.top)
-    via1(reach, y)
+    via(1, reach, y)
     return y
 
 
@@ -196,21 +183,21 @@ class Row:
         middle = self.at("m")
         return 1 if device.active.center().y < middle else -1
 
-    def contact(self, x, level, via=False):
+    def contact(self, x, level, to_metal2=False):
         y = self.at(level)
         low, high = {"n": (-0.27, 0.15), "m": (-0.15, 0.15), "p": (-0.15, 0.27)}[level]
         box("poly", x - 0.15, self.y(self.level[level] + low), x + 0.15, self.y(self.level[level] + high))
         box("cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-        if via:
+        if to_metal2:
             box("m1", x - 0.145, y - 0.16, x + 0.145, y + 0.16)
-            via1(x, y)
+            via(1, x, y)
         else:
             box("m1", x - 0.08, y - 0.13, x + 0.08, y + 0.13)
         return y
 
-    def gate(self, device, gate_x, level, via=False):
+    def gate(self, device, gate_x, level, to_metal2=False):
         self.neck(device, level)
-        return self.contact(gate_x, level, via)
+        return self.contact(gate_x, level, to_metal2)
 
     def to_rail(self, device, strip_index, rail):
         strip = device.strips[strip_index]
@@ -223,7 +210,7 @@ class Row:
 
 def strip_via(device, index):
     strip = device.strips[index]
-    via1(strip.center().x, strip.center().y, flat=False)
+    via(1, strip.center().x, strip.center().y, lower=UPRIGHT_M1)
     return strip.center().x
 
 
@@ -312,12 +299,12 @@ keeper_x = keeper[0].strips[-1].center().x
 keeper_b_x = keeper_b[0].strips[-1].center().x
 # wire SRB
 m1h(srb_pair[0].strips[0].left, keeper_b_x + 0.145, row2.at("m"))
-via1(keeper_b_x, row2.at("m"))
+via(1, keeper_b_x, row2.at("m"))
 # wire SR
 sr_y = row2.at("n")
 m1h(keeper_x - 0.145, keeper_b[2] + 0.08, sr_y)
-via1(keeper_x, sr_y)
-via1(sr_x, sr_y)
+via(1, keeper_x, sr_y)
+via(1, sr_x, sr_y)
 # wire IN_R
 m1h(srb_pair[2] - 0.08, b2[0].strips[-1].right, row2.at("p"))
 
@@ -325,23 +312,23 @@ m1h(srb_pair[2] - 0.08, b2[0].strips[-1].right, row2.at("p"))
 # OUT_BLB_N leaves from its NMOS drain, the shortest drop to the set device in row 2.
 blb_n_x = b1b[0].strips[-1].center().x
 blb_n_y = b1b[0].active.center().y
-via1(blb_n_x, blb_n_y, flat=False)
+via(1, blb_n_x, blb_n_y, lower=UPRIGHT_M1)
 m2v(blb_n_x, blb_n_y, row2.at("n"))
-via1(blb_n_x, row2.at("n"))
+via(1, blb_n_x, row2.at("n"))
 m1h(srb_pair[2] - 0.08, blb_n_x + 0.25, row2.at("n"))
 x = b1[0].strips[0].center().x
-via1(x, row1.at("n"))
+via(1, x, row1.at("n"))
 m2v(x, row1.at("n"), row2.at("n"))
-via1(x, row2.at("n"))
+via(1, x, row2.at("n"))
 m1h(x - 0.245, b2[2] + 0.08, row2.at("n"))
 
 # place the output inverter, run Q to the bottom edge
 q_inverter = inverter(row3, SLOT[1], "left", "p")
 m2v(sr_x, sr_pair[0].active.center().y, row3.at("p"))
-via1(sr_x, row3.at("p"))
+via(1, sr_x, row3.at("p"))
 m1h(q_inverter[2] - 0.08, sr_x + 0.145, row3.at("p"))
 q_x = q_inverter[0].strips[0].center().x
-via1(q_x, row3.at("n"))
+via(1, q_x, row3.at("n"))
 m2v(q_x, 0.145, row3.at("n"))
 
 # place the core of the amplifier
@@ -385,11 +372,11 @@ for gate_x in (1.61, 3.39):
     box("poly", gate_x - 0.15, sae_y, gate_x + 0.15, reset_y)
     poly_contact(gate_x, sae_y)
 box("m1", 1.48, sae_y - 0.13, 3.52, sae_y + 0.13)
-via1(2.5, sae_y)
-via2(2.5, sae_y)
+via(1, 2.5, sae_y)
+via(2, 2.5, sae_y)
 m2_pad(2.5, sae_y, down=0.145, up=0.575)
 m3_pad(2.5, sae_y)
-via3(2.5, sae_y)
+via(3, 2.5, sae_y)
 
 # place the cross-coupled PMOS rows
 p1_y = core_rail + 1.74
@@ -418,7 +405,7 @@ for gate_x, outer_x, inner_x in ((1.095, 0.81, 1.38), (3.905, 4.19, 3.62)):
     for row_y in (p1_y, p2_y):
         box("m1", min(outer_x, inner_x) - 0.08, row_y + 0.02, max(outer_x, inner_x) + 0.08, row_y + 0.28)
 box("m1", 4.11, y_blb - 0.13, VSA_EDGE_X + 0.145, y_blb + 0.13)
-via1(VSA_EDGE_X, y_blb)
+via(1, VSA_EDGE_X, y_blb)
 
 # wire OUT_BL between the PMOS rows
 box("m1", 1.87, p1_y + 0.02, 2.03, y_bl + 0.13)
@@ -426,11 +413,11 @@ box("m1", 2.97, y_bl - 0.13, 3.13, p2_y + 0.28)
 box("poly", 3.27, p1_top, 3.40, y_bl)
 poly_contact(3.335, y_bl)
 box("m1", 1.87, y_bl - 0.13, DOWN_BL_X, y_bl + 0.13)
-via1(DOWN_BL_X, y_bl)
+via(1, DOWN_BL_X, y_bl)
 
 # wire OUT_BLB between the PMOS rows
 # OUT_BLB climbs in the middle of the gap, clear of the OUT_BL drain below P2.
-via1(3.05, p1_y + 0.15, flat=False)
+via(1, 3.05, p1_y + 0.15, lower=UPRIGHT_M1)
 box("m2", 2.4, p1_y + 0.05, 3.15, p1_y + 0.25)
 m2v(2.5, p1_y + 0.15, y_blb)
 box("m2", b1b[2] - 0.1, y_blb - 0.1, 2.6, y_blb + 0.1)
@@ -438,7 +425,7 @@ box("m1", 1.87, y_blb - 0.13, 2.03, p2_y + 0.28)
 box("poly", 1.60, p1_top, 1.73, y_blb)
 poly_contact(1.665, y_blb)
 box("m1", 1.535, y_blb - 0.13, 2.03, y_blb + 0.13)
-via1(1.95, y_blb)
+via(1, 1.95, y_blb)
 
 # drop OUT to the first buffers
 # Each drop runs down the column's own side, so neither passes beside the other output.
@@ -491,7 +478,7 @@ poly_contact(3.39, y_bl_n)
 box("m1", 1.87, y_bl_n - 0.13, 3.52, y_bl_n + 0.13)
 
 # wire OUT_BLB between the NMOS rows
-via1(3.05, n1_y + 0.25, flat=False)
+via(1, 3.05, n1_y + 0.25, lower=UPRIGHT_M1)
 box("m2", 2.4, n1_y + 0.15, 3.15, n1_y + 0.35)
 m2v(2.5, y_blb_n, n1_y + 0.25)
 box("m2", 1.95, y_blb_n - 0.1, 2.6, y_blb_n + 0.1)
@@ -499,7 +486,7 @@ box("m1", 1.87, n2_y, 2.03, y_blb_n)
 box("poly", 1.46, y_blb_n, 1.76, n1_y)
 poly_contact(1.61, y_blb_n)
 box("m1", 1.48, y_blb_n - 0.13, 2.03, y_blb_n + 0.13)
-via1(1.95, y_blb_n)
+via(1, 1.95, y_blb_n)
 
 # tie the upper NMOS row's dummies to its MID blobs
 for gate_x, outer_x, inner_x in ((0.93, 0.59, 1.27), (4.07, 4.41, 3.73)):
@@ -514,18 +501,18 @@ for gate_x, outer_x, inner_x in ((0.93, 0.59, 1.27), (4.07, 4.41, 3.73)):
 mid_blb_cross = n1_y + 0.105
 mid_bl_cross = mid_blb_cross + 0.41
 for x, y, track in ((0.59, mid_bl_cross, MID_BL_X), (4.41, mid_blb_cross, MID_BLB_X)):
-    via1(x, y)
-    via2(x, y)
+    via(1, x, y)
+    via(2, x, y)
     m2_pad(x, y)
     m3h(x, track, y)
-    via2(track, y)
+    via(2, track, y)
 
 # place the MID equalizer in its own well
 island_bottom = n1_top + 0.31
 island_tap = island_bottom + 0.3
 ntap(island_tap)
 m2v(VSA_EDGE_X, y_blb, island_tap + 0.18)
-via1(VSA_EDGE_X, island_tap + 0.18)
+via(1, VSA_EDGE_X, island_tap + 0.18)
 eqm = mos("pmos", "0.3u", "0.13u", 2.5 - gate_offset("pmos", "0.3u"), island_tap + 0.36 + 0.42)
 eqm_y = eqm.active.center().y
 eqm_gate_y = eqm.active.top + 0.32
@@ -534,13 +521,13 @@ poly_contact(2.5, eqm_gate_y)
 box("m1", 2.3, eqm_gate_y - 0.13, 2.7, eqm_gate_y + 0.13)
 box("m1", MID_BLB_X - 0.145, eqm_y - 0.105, eqm.strips[0].right, eqm_y + 0.105)
 box("m1", eqm.strips[-1].left, eqm_y - 0.105, MID_BL_X + 0.145, eqm_y + 0.105)
-via1(MID_BLB_X, eqm_y)
-via1(MID_BL_X, eqm_y)
-via1(2.5, eqm_gate_y)
-via2(2.5, eqm_gate_y)
+via(1, MID_BLB_X, eqm_y)
+via(1, MID_BL_X, eqm_y)
+via(1, 2.5, eqm_gate_y)
+via(2, 2.5, eqm_gate_y)
 m2_pad(2.5, eqm_gate_y)
 m3_pad(2.5, eqm_gate_y)
-via3(2.5, eqm_gate_y)
+via(3, 2.5, eqm_gate_y)
 island_top = eqm.active.top + 0.31
 
 # draw wells and implants of the core
@@ -571,25 +558,25 @@ for index, role in enumerate("DABBAD"):
 # tie the lower input dummy to the VSS strap
 dummy_y = inputs[0].active.center().y
 box("m1", 0.555, inputs[0].strips[0].bottom, BLOB_LEFT, inputs[0].strips[-1].top)
-via1(0.7, dummy_y)
-via2(0.7, dummy_y)
+via(1, 0.7, dummy_y)
+via(2, 0.7, dummy_y)
 m2_pad(0.7, dummy_y)
 box("m3", 0.7 - 0.36, dummy_y - 0.1, STRAP_X + 0.36, dummy_y + 0.1)
-via3(STRAP_X, dummy_y)
+via(3, STRAP_X, dummy_y)
 
 # run the MID tracks up to the input pair
 mid_high = inputs[4].strips[0].center().y
 for x, row_y in ((MID_BLB_X, n2_y), (MID_BL_X, n2_y)):
-    via1(x, row_y + 0.25, flat=False)
+    via(1, x, row_y + 0.25, lower=UPRIGHT_M1)
     m2v(x, row_y + 0.25, mid_high)
 
 # place the tail
 tail = mos("nmos", "1.5u", TAIL_LENGTH, 1.75, inputs[-1].active.top + 0.3, turned=True)
 tail_gate_y = turned_gate(tail, "left", 1.4)
-via2(1.4, tail_gate_y)
+via(2, 1.4, tail_gate_y)
 m2_pad(1.4, tail_gate_y)
 box("m3", 0, tail_gate_y - 0.1, WIDTH, tail_gate_y + 0.1)
-via3(2.5, tail_gate_y)
+via(3, 2.5, tail_gate_y)
 box("m4", 2.4, sae_y - 0.145, 2.6, tail_gate_y + 0.145)
 tail_y = bar(tail, "bottom", 2.5)
 
@@ -629,11 +616,11 @@ kpblb = wa.place("pmos", "0.15u", WD_SLOT[3])
 for device in (enbl, kpbl):
     middle = device.active.center().y
     box("m1", 0.395, min(device.strips[0].bottom, middle - 0.145), device.strips[0].right, max(device.strips[0].top, middle + 0.3))
-    via1(0.5, middle, flat=False)
+    via(1, 0.5, middle, lower=UPRIGHT_M1)
 for device in (enblb, kpblb):
     middle = device.active.center().y
     box("m1", device.strips[-1].left, min(device.strips[-1].bottom, middle - 0.145), 4.605, max(device.strips[-1].top, middle + 0.3))
-    via1(4.5, middle, flat=False)
+    via(1, 4.5, middle, lower=UPRIGHT_M1)
 
 # join pull-down feet, ground sources
 foot_y = enbl.active.center().y
@@ -648,8 +635,8 @@ keep_y = kpbl.active.center().y
 box("m1", kpbl.strips[-1].left, keep_y - 0.13, hdr.strips[0].right, keep_y + 0.13)
 box("m1", kpblb.strips[0].left - 0.025, keep_y - 0.095, kpblb.strips[0].right + 0.025, keep_y + 0.4)
 for x in (1.45, kpblb.strips[0].center().x):
-    via1(x, keep_y + 0.05, flat=False)
-    via2(x, keep_y + 0.05)
+    via(1, x, keep_y + 0.05, lower=UPRIGHT_M1)
+    via(2, x, keep_y + 0.05)
     m2_pad(x, keep_y + 0.05, down=0.145, up=0.575)
 m3h(1.45, kpblb.strips[0].center().x, keep_y + 0.05)
 
@@ -661,58 +648,58 @@ box("m1", 0, wden_y - 0.13, WIDTH, wden_y + 0.13)
 
 # connect DB and D to the pull-downs
 db_x = 2.105
-wa.gate(dabl, db_x, "m", via=True)
+wa.gate(dabl, db_x, "m", to_metal2=True)
 d_x = 3.205
-wa.gate(dablb, d_x, "m", via=True)
-via2(d_x, wa.at("m"))
+wa.gate(dablb, d_x, "m", to_metal2=True)
+via(2, d_x, wa.at("m"))
 m2_pad(d_x, wa.at("m"), down=0.575, up=0.145)
 m3h(3.0, 3.58, wa.at("m"))
-via3(3.32, wa.at("m"))
-via4(3.32, wa.at("m"))
+via(3, 3.32, wa.at("m"))
+via(4, 3.32, wa.at("m"), lower=ISOLATED_M4)
 
 # cross the keeper gates
-wa.gate(kpbl, WD_SLOT[0] + 0.155, "p", via=True)
+wa.gate(kpbl, WD_SLOT[0] + 0.155, "p", to_metal2=True)
 m2v(WD_SLOT[0] + 0.155, wa.at("n"), wa.at("p"))
-via2(WD_SLOT[0] + 0.155, wa.at("n"))
+via(2, WD_SLOT[0] + 0.155, wa.at("n"))
 m3h(WD_SLOT[0] + 0.155, 4.5, wa.at("n"))
-via2(4.5, wa.at("n"))
+via(2, 4.5, wa.at("n"))
 kpblb_gate = WD_SLOT[3] - 0.155
-wa.gate(kpblb, kpblb_gate, "p", via=True)
-via2(kpblb_gate, wa.at("p"))
+wa.gate(kpblb, kpblb_gate, "p", to_metal2=True)
+via(2, kpblb_gate, wa.at("p"))
 m2_pad(kpblb_gate, wa.at("p"), down=0.575, up=0.145)
 m3h(0.5, kpblb_gate, wa.at("p"))
-via2(0.5, wa.at("p"))
+via(2, 0.5, wa.at("p"))
 
 # contact the header gate
 hdr_gate = WD_SLOT[2] + 0.155
-wa.gate(hdr, hdr_gate, "p", via=True)
+wa.gate(hdr, hdr_gate, "p", to_metal2=True)
 
 # place data and enable inverters
 db_inverter = inverter(wb, WD_SLOT[1], "right", "m", n_w="0.3u", p_w="0.6u")
 en_inverter = inverter(wb, WD_SLOT[2], "right", "n", n_w="0.15u", p_w="0.3u")
 # wire DB
 m2v(db_x, wa.at("m"), wb.at("p"))
-via1(db_x, wb.at("p"))
+via(1, db_x, wb.at("p"))
 m1h(db_x - 0.145, db_inverter[0].strips[-1].right, wb.at("p"))
 # wire WDEN_B
 m2v(hdr_gate, wa.at("p"), wb.at("p"))
-via1(hdr_gate, wb.at("p"))
+via(1, hdr_gate, wb.at("p"))
 m1h(hdr_gate - 0.145, en_inverter[0].strips[-1].right, wb.at("p"))
 # wire WDEN to its inverter
 wden_x = 2.65
-via1(wden_x, wden_y)
+via(1, wden_x, wden_y)
 m2v(wden_x, wden_y, wb.at("n"))
-via1(wden_x, wb.at("n"))
+via(1, wden_x, wb.at("n"))
 m1h(wden_x - 0.145, en_inverter[2] + 0.08, wb.at("n"))
 # wire D to its inverter
 d_gate = db_inverter[2]
 box("m1", d_gate - 0.145, wb.at("m") - 0.16, d_gate + 0.145, wb.at("m") + 0.16)
-via1(d_gate, wb.at("m"))
-via2(d_gate, wb.at("m"))
+via(1, d_gate, wb.at("m"))
+via(2, d_gate, wb.at("m"))
 m2_pad(d_gate, wb.at("m"), down=0.145, up=0.575)
 m3h(d_gate, 3.32, wb.at("m"))
-via3(3.32, wb.at("m"))
-via4(3.32, wb.at("m"))
+via(3, 3.32, wb.at("m"))
+via(4, 3.32, wb.at("m"), lower=ISOLATED_M4)
 wd_top = wb.y(-0.0)
 box("m5", 3.22, 0, 3.42, wb.at("m") + 0.145)
 
@@ -737,13 +724,13 @@ for strip in (pbl.strips[-1], pblb.strips[0]):
     box("m1", strip.left, pre_rail + 0.18, strip.right, strip.center().y)
 pre_mid = pbl.active.center().y
 box("m1", 0.395, pre_mid - 0.3, pbl.strips[0].right, pre_mid + 0.145)
-via1(0.5, pre_mid, flat=False)
+via(1, 0.5, pre_mid, lower=UPRIGHT_M1)
 box("m1", pblb.strips[-1].left, pre_mid - 0.3, 4.605, pre_mid + 0.145)
-via1(4.5, pre_mid, flat=False)
+via(1, 4.5, pre_mid, lower=UPRIGHT_M1)
 for strip, x_end in ((peq.strips[0], 0.5), (peq.strips[-1], 4.5)):
     x = strip.center().x
     box("m1", x - 0.105, pre_mid - 0.3, x + 0.105, pre_mid + 0.145)
-    via1(x, pre_mid, flat=False)
+    via(1, x, pre_mid, lower=UPRIGHT_M1)
     box("m2", min(x, x_end) - 0.1, pre_mid - 0.1, max(x, x_end) + 0.1, pre_mid + 0.1)
 nwell_top_pre = pbl.active.top + 0.31
 box("nwell", 0, nwell_bottom, WIDTH, nwell_top_pre)
@@ -764,11 +751,11 @@ for rail in (row3.y(0), row1.y(0), sa_top, wb.y(0.36)):
     x = LATCH_STRAP if rail < core_rail else STRAP_X
     # OUT_BLB_N drops past the row 1 tie at the strap's x, so that tie's vias sit further out.
     low_x = 0.45 if rail == row1.y(0) else x
-    via1(low_x, y)
-    via2(low_x, y)
+    via(1, low_x, y)
+    via(2, low_x, y)
     m2_pad(low_x, y, down=0.145, up=0.575)
     box("m3", min(low_x, x) - 0.36, y - 0.1, max(low_x, x) + 0.36, y + 0.1)
-    via3(x, y)
+    via(3, x, y)
 strap_step = core_rail + 1.0
 box("m4", LATCH_STRAP - 0.1, 0, LATCH_STRAP + 0.1, strap_step)
 box("m4", LATCH_STRAP - 0.1, strap_step - 0.2, STRAP_X + 0.1, strap_step)
@@ -779,15 +766,15 @@ vsa_low, vsa_high = row3.y(row3.rail) + 0.18, row1.y(row1.rail) + 0.18
 vsa_step = row2.at("m")
 # The upper stack's pad points down, away from the SAE drop above the rail.
 for x, y, down, up in ((4.6, vsa_low, 0.145, 0.575), (2.5, vsa_high, 0.575, 0.145)):
-    via1(x, y)
-    via2(x, y)
+    via(1, x, y)
+    via(2, x, y)
     m2_pad(x, y, down=down, up=up)
     m3_pad(x, y)
-    via3(x, y)
+    via(3, x, y)
 box("m4", 4.5, vsa_low - 0.145, 4.7, vsa_step + 0.145)
-via3(4.6, vsa_step)
+via(3, 4.6, vsa_step)
 m3h(2.5, 4.6, vsa_step)
-via3(2.5, vsa_step)
+via(3, 2.5, vsa_step)
 box("m4", 2.4, vsa_step - 0.145, 2.6, vsa_high + 0.145)
 
 # ---------------------------------------------------------------------------

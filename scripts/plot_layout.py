@@ -5,15 +5,8 @@ import os
 import sys
 from pathlib import Path
 
-# Rerun under the EDA Python when this one has no klayout module
-try:
-    import klayout.db as db
-    import klayout.lay as lay
-except ImportError:
-    other = os.environ.get("PYTHON_EXE")
-    if not other or Path(other).resolve() == Path(sys.executable).resolve():
-        sys.exit("plot_layout: no klayout module here, and PYTHON_EXE names no other Python")
-    os.execv(other, [other, *sys.argv])
+import klayout.db as db
+import klayout.lay as lay
 
 WIDTH_PX = 900
 HEIGHT_PX = 700

@@ -80,7 +80,7 @@ class DesignSpace:
     def _add_tie(self, cell, tie, members):
         # Keep a mirror's width ratio, give every other tie one width
         label = "/".join(tie.devices)
-        self._add_width(cell, label, members, keep_ratio=tie.kind in ("mirror", "cascode", "parallel"))
+        self._add_width(cell, label, members, keep_ratio=tie.kind in ("mirror", "cascode"))
         nominal = max(member.length_um for member in members)
         low = max(MIN_LENGTH_UM, nominal * LENGTH_LOW_FACTOR)
         high = max(low + 0.1, nominal * LENGTH_HIGH_FACTOR)

@@ -10,6 +10,8 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "scripts" / "layout_rules.py"
 
+# Keep the kit's layer numbers here rather than importing the script's, so that a wrong number
+# in the script draws the test's shapes on a layer that the script does not read
 LAYERS = {
     "Activ": (1, 0),
     "nSD.block": (7, 21),

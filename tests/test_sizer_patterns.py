@@ -50,6 +50,14 @@ def _column_ties(slice_path=COLUMN):
     return find_ties(CircuitGraph(top, library))
 
 
+def _live_copy(tmp_path):
+    source = tmp_path / "live"
+    source.mkdir()
+    for name in CELLS + ("slice4",):
+        shutil.copy(LIVE_SLICE.parent / f"{name}.spice", source)
+    return source
+
+
 def _as_expected(ties):
     return {(tie.cell, tie.kind, tie.devices) for tie in ties}
 
@@ -115,10 +123,7 @@ def test_scrambled_standin_column(tmp_path):
 
 def test_scrambled_live_column(tmp_path):
     print("checking: a scrambled copy of the live cells gives the same ties as the live cells")
-    source = tmp_path / "live"
-    source.mkdir()
-    for name in CELLS + ("slice4",):
-        shutil.copy(LIVE_SLICE.parent / f"{name}.spice", source)
+    source = _live_copy(tmp_path)
     scramble = Scramble(seed=11, swap=0.5)
     slice_path = scramble.column(source, tmp_path / "scrambled")
     original = _column_ties(source / "slice4.spice")
@@ -273,10 +278,7 @@ def test_split_fingers_tied_whole():
 
 def test_lone_fingers_keep_one_size(tmp_path):
     print("checking: a MID equalizer split in two fingers is one parallel tie, as are the tail's two, and fingers stay equal")
-    source = tmp_path / "live"
-    source.mkdir()
-    for name in CELLS + ("slice4",):
-        shutil.copy(LIVE_SLICE.parent / f"{name}.spice", source)
+    source = _live_copy(tmp_path)
     senseamp = source / "senseamp.spice"
     text = senseamp.read_text()
     equalizer = next(line for line in text.splitlines() if line.startswith("XEQM "))

@@ -95,7 +95,7 @@ The first cut's README marked the offset row met at 6.29 mV. That figure came fr
 
 ## Run time
 
-CI runs every bench at every corner, and each ngspice run uses one thread. The table gives the simulation time of each bench in the clean-clone CI run of commit d3c43ef on 8 cores with nothing else running, taken from each run's deck and log by `python3 scripts/bench_times.py build/signoff/CONFIG`. The whole `make test` took 139.8 core-minutes of simulation against a budget of 180, so a 2-core machine needs about 70 minutes for it.
+CI runs every bench at every corner, and each ngspice run uses one thread. The table gives the simulation time of each bench in the clean-clone CI run of commit d3c43ef on 8 cores with nothing else running, taken from each run's deck and log by `python3 scripts/bench_times.py build/signoff/CONFIG`. The whole `make test` took 139.8 core-minutes of simulation against a budget of 180, so a 2-core machine needs about 70 minutes for it and about 75 minutes for the whole of CI, within the 120 that CI allows.
 
 | Configuration | Bench | Runs | Longest run (min) | Core-minutes |
 |---|---|---|---|---|
@@ -139,7 +139,7 @@ Other targets:
 | `make size BLOCK=senseamp` | sizes the column periphery on the column benches and writes `doc/sizing/` |
 | `make ctrl` | synthesises the controller and writes its SPICE netlist to `build/ctrl` |
 | `make layout` | draws slice4 and the bitcell into `build/gds` from `layout/*.py` |
-| `make plots` | renders the two layouts into `doc/*_layout.png` (needs `$PYTHON_EXE` with KLayout's view module) |
+| `make plots` | renders the two layouts into `doc/*_layout.png` |
 | `make generate` | types out the array netlist, the bench sequence files and the column benches' load |
 | `make pytest` | the measurement and sizer tests alone |
 
