@@ -34,3 +34,18 @@ Two rows are missed:
 - The offset sigma is 9.7 to 14.7 mV against the 8 mV of sa_offset_sigma, as it is at the signed-off corners (see the note on the sense amplifier on floating bitlines).
 
 The passive crossings move little beside the signed-off corners with the same devices. At ss with bcs passives the decision is 367.2 ps against 371.6 ps with wcs, and at ff with wcs passives it is 204.1 ps against 202.7 ps with bcs.
+
+## On the drawn cells
+
+The crossings were run again with slice4 and the bitcell extracted (`signoff/outside-ci/crossings.toml` now gives both their layout keys): `signoff sim signoff/outside-ci/crossings.toml sa_decide`, `bitcell_write`, and `sa_offset --samples 30`, on 2026-12-26 with the cells of commit 11309a9.
+
+| Crossing | Write flip, bitcell bench (ns) | Decision (ps) | Offset sigma, 30 seeds (mV) |
+|---|---|---|---|
+| tt (reference) | 0.611 | 304.6 | not run |
+| ff_1p08_125 | 0.929 | 328.5 | 12.9 |
+| ss_1p08_125 | 1.075 | 535.1 | 11.5 |
+| ff_1p32_m40 | 0.412 | 189.3 | 11.4 |
+| ss_bcs | 0.614 | 481.7 | 9.9 |
+| ff_wcs | 0.893 | 240.9 | 13.9 |
+
+The write flip stays within 2 ns everywhere. The decision misses at both slow crossings, as it does at the signed-off ss and fs corners, and the offset sigma misses at all five, as before drawing. Both stay listed in `signoff/pending`.

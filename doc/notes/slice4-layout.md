@@ -8,6 +8,8 @@ slice4 is drawn by `layout/slice4.py` from the kit's nmos and pmos PCells. One c
 
 The first extracted slice decided a 50 mV input in 620 ps at ss, against 376 ps on the schematic and the 400 ps of slice4_decision and sa_decision. With every extracted wire capacitor removed, the extracted devices decide in 322 ps, so the wiring had only about 80 ps to spend. The vertical ABBA rows with their end dummies stacked the input pair, the cross-coupled NMOS, the output reset, the cross-coupled PMOS and the latch one above the other, so each OUT track was about 15 um and each MID track about 16 um long. Each OUT node carried 5.1 fF of wire (1.9 fF of it to the VSA strap beside it and 0.8 fF to the other OUT track), and each MID node 4.0 fF.
 
+Each decision time in this note is the worst sign of `signoff sim signoff/slice4.toml sa_decide --corner ss` on that attempt's layout script (2026-12-26). Attempts 1 and 2 and the steps of attempt 4 were made in working copies and not committed. Attempt 3 is the layout of commit a39f680, which gave 571.5 ps in the project with the drawn bitcell, and attempt 4 is commit b1d32c6.
+
 Removing one group of wire capacitors at a time from the first attempt's run deck showed where the time went (ss): latch nodes 462 ps, OUT 500 ps, OUT_BL_N and OUT_BLB_N alone 508 ps, MID 564 ps.
 
 | Attempt | Change | t_decide at ss (ps) |
@@ -35,7 +37,7 @@ The fourth attempt redrew the core and widened the devices that drive the decisi
 | chain trimmed to the edge-driving devices | 463.1 |
 | OUT jogs moved to the middle (attempt 4) | 461.0 |
 
-The slice is now 20.00 by 46.03 um. Per column, OUT_BL carries 3.3 fF of wire (5.1 before), MID_BL 4.3 fF, SR 3.0 fF and SAE 4.3 fF. The decision at the other corners is tt 294.1, ff 237.8, sf 351.1 and fs 400.2 ps, and the column's energy at ss rose from 79.4 to 87.5 fJ. These figures were taken with the column benches' earlier estimate of the other slices' control wire. The figures of the sign-off run are in the README.
+The slice is now 20.00 by 46.03 um. Per column, OUT_BL carries 3.3 fF of wire (5.1 before), MID_BL 4.3 fF, SR 3.0 fF and SAE 4.3 fF. The decision at the other corners is tt 294.1, ff 237.8, sf 351.1 and fs 400.2 ps, and the column's energy at ss rose from 79.4 to 87.5 fJ. These figures were taken with the column benches' earlier estimate of the other slices' control wire. The figures of the sign-off run are in the README. With the column benches of the sign-off run, the schematic of attempt 4 decides in 361.5 ps at ss (`signoff sim signoff/slice4.toml sa_decide --corner ss --schematic`, commit 11309a9).
 
 ## What is left
 
