@@ -50,7 +50,7 @@ An access takes three rising edges. The first registers the address and data, re
 
 ## Results
 
-The figures come from the clean-clone CI run of commit d3c43ef (`.ci/run` with an empty HOME, 2026-12-26), which ended SIGNOFF PASS for the bitcell and SIGNOFF OPEN for iricol and slice4. The run of commit e9604c4 gave the same figures for every row but standby, whose deck it could not run (see the slice4 layout note). slice4 and the bitcell are simulated as extracted from their layouts (capacitance only) in every bench, so every row below that uses them says "extracted". The decoder is still a schematic with estimated wire loads, the controller is its synthesised netlist of kit cells, and the array's bitline and wordline wire stays an estimate, because the array itself is not drawn. The model does not exist yet.
+The figures come from the clean-clone CI run of commit ad45aeb (`.ci/run` with an empty HOME, 2026-12-26), which ended SIGNOFF PASS for the bitcell and SIGNOFF OPEN for iricol and slice4. The run of commit d3c43ef gave the same figures, and that of e9604c4 the same for every row but standby, whose deck it could not run (see the slice4 layout note). slice4 and the bitcell are simulated as extracted from their layouts (capacitance only) in every bench, so every row below that uses them says "extracted". The decoder is still a schematic with estimated wire loads, the controller is its synthesised netlist of kit cells, and the array's bitline and wordline wire stays an estimate, because the array itself is not drawn. The model does not exist yet.
 
 | Row | Limit | Figure | Worst corner | Netlist | Status |
 |---|---|---|---|---|---|
@@ -95,19 +95,19 @@ The first cut's README marked the offset row met at 6.29 mV. That figure came fr
 
 ## Run time
 
-CI runs every bench at every corner, and each ngspice run uses one thread. The table gives the simulation time of each bench in the clean-clone CI run of commit d3c43ef on 8 cores with nothing else running, taken from each run's deck and log by `python3 scripts/bench_times.py build/signoff/CONFIG`. The whole `make test` took 139.8 core-minutes of simulation against a budget of 180, so a 2-core machine needs about 70 minutes for it and about 75 minutes for the whole of CI, within the 120 that CI allows.
+CI runs every bench at every corner, and each ngspice run uses one thread. The table gives the simulation time of each bench in the clean-clone CI run of commit ad45aeb on 8 cores with nothing else running, taken from each run's deck and log by `python3 scripts/bench_times.py build/signoff/CONFIG`. The whole `make test` took 149.9 core-minutes of simulation against a budget of 180, so a 2-core machine needs about 75 minutes for it and about 80 minutes for the whole of CI, within the 120 that CI allows. The run of commit d3c43ef took 139.8 core-minutes for the same benches, which gives an idea of how much the times vary from run to run.
 
 | Configuration | Bench | Runs | Longest run (min) | Core-minutes |
 |---|---|---|---|---|
-| iricol | sa_decide | 5 | 0.5 | 2.6 |
-| iricol | sa_offset | 150 | 0.5 | 60.9 |
-| iricol | sram | 5 | 15.0 | 70.0 |
-| iricol | standby | 1 | 1.3 | 1.3 |
-| slice4 | sa_decide, with the tail fault's runs | 10 | 0.5 | 4.9 |
+| iricol | sa_decide | 5 | 0.6 | 2.7 |
+| iricol | sa_offset | 150 | 0.6 | 65.5 |
+| iricol | sram | 5 | 16.3 | 75.1 |
+| iricol | standby | 1 | 1.4 | 1.4 |
+| slice4 | sa_decide, with the tail fault's runs | 10 | 0.6 | 5.2 |
 | bitcell | bitcell_write | 5 | 0.0 | 0.1 |
-| all | | 176 | | 139.8 |
+| all | | 176 | | 149.9 |
 
-The offset samples took 60.9 core-minutes, just over the 60 that the plan gives them, because the extracted slice carries more nodes than the schematic. The pytest tests add two short offset runs of their own, the layout scripts, DRC, the layout match and extraction take under a minute, and the whole `.ci/run` took 26.1 minutes.
+The offset samples took 65.5 core-minutes, over the 60 that the plan gives them, because the extracted slice carries more nodes than the schematic. The pytest tests add two short offset runs of their own, the layout scripts, DRC, the layout match and extraction take under a minute, and the whole `.ci/run` took 28.3 minutes.
 
 ## Getting started
 
