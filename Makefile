@@ -19,7 +19,7 @@ SIM_CORNER = $(or $(corner_$(CORNER)),$(error CORNER must be typical, slow, fast
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all ctrl generate check-generated layout plots sim size test pytest signoff clean
+.PHONY: all ctrl generate check-generated layout plots sim model size test pytest signoff clean
 
 all: ctrl
 
@@ -64,6 +64,10 @@ check-generated: generate
 # Write and read pattern at one corner
 sim: ctrl
 	$(SIGNOFF) sim $(CONFIG) sram --corner $(SIM_CORNER)
+
+# Bitline model against the column transient at one corner
+model: layout | $(PYTHON)
+	$(SIGNOFF) sim $(CONFIG) model --corner $(SIM_CORNER)
 
 # Structure-aware sizing of the column periphery
 size: | $(PYTHON)

@@ -1,0 +1,1 @@
+"""Bitline development and read-failure model of the column."""

@@ -141,7 +141,8 @@ Other targets:
 | `make layout` | draws slice4 and the bitcell into `build/gds` from `layout/*.py` |
 | `make plots` | renders the two layouts into `doc/*_layout.png` |
 | `make generate` | types out the array netlist, the bench sequence files and the column benches' load |
-| `make pytest` | the measurement and sizer tests alone |
+| `make model` | the bitline model and its check against the column transient at one corner (`CORNER=typical` by default) |
+| `make pytest` | the measurement, model and sizer tests alone |
 
 ## Layout of the project
 
@@ -152,6 +153,7 @@ Other targets:
 | `layout/` | one klayout.db script per drawn cell (slice4, bitcell), placing the kit's PCells |
 | `benches/` | ngspice decks, one per bench of `signoff/iricol.toml`; `column.inc` is the shared front end of the two sense-amplifier decks |
 | `measure/` | scripts that turn the sram and standby waveforms into figures |
+| `model/` | the bitline and read-failure model, which runs the block decks of `benches/model/` |
 | `sizer/` | the structure-aware sizer, which simulates the column benches |
 | `scripts/` | synthesis, netlist writing and the generators of typed-out files |
 | `signoff/` | the sign-off configurations (`iricol.toml` for the rows of the specification, `slice4.toml` and `bitcell.toml` for the drawn cells), the locked limits and the pending list; `outside-ci/crossings.toml` holds the corner crossings, which CI does not run |

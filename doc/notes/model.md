@@ -1,0 +1,79 @@
+# Bitline model
+
+## Design
+
+The model predicts the bitline differential of a read from three block simulations and compares it with a transient of the column. You run it with `make model` (`CORNER=slow` for ss), which runs the model bench through `signoff sim`. The bench is the `model` package, and it fills in and runs the decks of `benches/model/` in the run folder.
+
+The differential grows as
+
+dV(t) = (1/C_BL) [ integral of I_cell(V_WL, V_BL) dt + Q_BL(V_WL) - Q_BLB(V_WL) ]
+
+from the start of the wordline's rise. The integral is solved as an ODE on the discharging bitline, because the cell current falls as V_BL falls. BLB stays at VDD apart from its own coupling charge.
+
+| Term | Deck | Taken from |
+|---|---|---|
+| I_cell(V_WL, V_BL) | `cell_current.sp` | DC sweep of the bitcell over both levels, held at 0 on the BL side |
+| Q_BL, Q_BLB | `cell_current.sp` | charge that each bitline gives the cell while the wordline ramps over 1 ns, with the DC current taken out |
+| C_BL | `bitline_cap.sp` | charge over swing from VDD to VDD - 0.3 V on BL of column 1 with its 16 cells, slice4 and 9 fF of wire |
+| V_WL(t) | `wordline.sp` | row 1 from the decoder and its flops, loaded by 16 cells and 8 fF of wire |
+| offset sigma | `offset.sp` | bisection on all four columns of slice4 at once, seeds 1 to 8, so 32 samples |
+| input noise | `noise.sp` | noise across the amplifier's inputs at its trip point, integrated from 1 MHz to 100 GHz (an estimate) |
+| reference | `column.sp` | transient of the same column, read through row 1 by the decoder, with PRE_N and SAE from the controller's flops and buffers |
+
+The read-failure probability of one bit is Phi(-dV(t) / sqrt(sigma_os^2 + sigma_n^2)) against the sense-enable delay t after the wordline crosses VDD/2, and that of the array is 1 - (1 - p)^256. The bench writes both with the two dV curves to `model_curves.csv` in its run folder.
+
+The model_agreement row compares dV 100 ps after each wordline crosses VDD/2, the model's from the decoder deck and the reference's from the column transient. `bl_dv_error_pct` is 100 |dV_model - dV_tran| / |dV_tran|.
+
+## Results
+
+`signoff sim signoff/iricol.toml model --corner tt` and `--corner ss`, cells of this copy, 2026-12-26:
+
+| Figure | tt, extracted | tt, schematic | ss, extracted |
+|---|---|---|---|
+| bl_dv_error_pct | 3.85 % | 3.38 % | 9.86 % |
+| dV at the instant, model / transient | -5.73 / -5.51 mV | -9.51 / -9.20 mV | -6.16 / -5.61 mV |
+| C_BL | 34.8 fF | 19.5 fF | 36.0 fF |
+| I_cell at VDD | 10.15 uA | 10.15 uA | 7.67 uA |
+| wordline coupling at VDD | -27.0 mV | -48.8 mV | -19.3 mV |
+| wordline 10 to 90 % | 168 ps | 120 ps | 187 ps |
+| offset sigma, 32 samples | 13.79 mV | 9.81 mV | 12.76 mV |
+| input noise (estimate) | 0.53 mV | 0.66 mV | 0.46 mV |
+| dV 2 ns after the wordline, model | 522 mV | 869 mV | 313 mV |
+| delay for 1e-9 of the array (estimate) | 480 ps | 268 ps | 580 ps |
+| ngspice time | 205 s | 185 s | 223 s |
+
+The offset runs take about 185 s of the 205 s at tt.
+
+## First comparison missed by 398 %
+
+The first model integrated the DC cell current alone. At the reference instant it gave +16.5 mV against -5.5 mV from the transient at tt, and it was 62 % off 300 ps after the wordline and 7 % off after 2 ns.
+
+### Cause
+
+When the wordline rises, the access device on the 0 side forms its channel and pushes about 1.2 fC onto BL, while BLB gets 0.3 fC through the cell's wiring and the off access device. The difference is 27 mV on 34.8 fF, which is more than the cell current has discharged 100 ps after the wordline crosses VDD/2. The DC sweep cannot see this charge.
+
+### Fix
+
+The cell deck now ramps the wordline with both bitlines held at VDD and takes the DC current out of BL's current. The rest is the coupling charge of each bitline against wordline level, which enters the model as Q_BL - Q_BLB. With it the model is within 0.3 % of the transient 300 ps after the wordline and within 2.1 % after 2 ns at tt.
+
+Note that the reference instant sits where the differential crosses zero, so the row judges mostly the coupling. An absolute error of 0.55 mV is 10 % there, and the ss run came to 9.86 %. A later instant would judge the discharge, but the row's instant is kept.
+
+## Noise at a DC trip point
+
+`.noise` of the StrongARM alone at its balanced DC point, with SAE high, gave a gain of 0.004 from BL to the outputs and an input noise density of 27 uV/sqrt(Hz) at 1 MHz, which would have swamped the offset. At DC the input pair sits in triode with its drains about 10 mV above TAIL, because the cross-coupled NMOS can only pass the current of the small PMOS. With SAE part way up the MID equalizer conducts and shorts the differential. No DC point has the gain of the integration phase.
+
+The noise deck therefore holds the column's precharge on and reads the noise across the two bitlines with the amplifier balanced. That is the noise the bitlines hold when precharge lets go (about sqrt(2 kT / C_BL)), and it leaves out the amplifier's own noise during integration, so it is an estimate and is printed as one.
+
+## Seeds that gave the same offsets
+
+A second `.option seed=N` after the header's is ignored by ngspice, so seeds 1 and 2 gave the same four offsets. The bench now writes a copy of the header for each seed, with the mismatch sections and that seed in the header's own option.
+
+## Found on the way
+
+With no mismatch, columns 0 and 3 of the extracted slice4 read -16.4 and +12.7 mV of offset at tt, and columns 1 and 2 read -1.4 and -0.5 mV. The sa_offset row measures column 1 only, so the outer columns' systematic offset is not in its figure. The model's 32 samples pool all four columns and include it.
+
+## Planted fault
+
+With the equalizer's gate moved from PRE_N to SAE, the equalizer conducts while the bitlines develop. On the schematic at tt (`--schematic`) the row went from 3.38 % to 178.9 % (missed). The transient's differential at the instant fell to +3.16 mV, while the model gave -2.49 mV, and 27 of the 32 offset samples could not resolve the bracket's 60 mV, so no failure probability was printed. The charge run also read 74.6 fF, because the bitline's source then drives BLB through the equalizer.
+
+The planted fault (`tests/cases/faults/equalizer_phase.patch`) moves the gate in the layout script and in the schematic, so the fault's run rebuilds slice4 and simulates it extracted. Run by `signoff run --only faults` on a configuration that holds the model bench and this fault alone, it was caught at tt with model_agreement at 478.3 %.
