@@ -154,8 +154,9 @@ def storage_nodes():
     for column in range(COLUMNS):
         latch = f"xip.xslice{column // 4}.xsa{column % 4}"
         nodes += [(f"{latch}_sr", 0), (f"{latch}_srb", 1)]
+    # Name the flops after their registers, as the routed controller's netlist does
     flops = ([f"a_q{i}" for i in range(4)] + [f"d_q{i}" for i in range(COLUMNS)]
-             + ["n_we_q", "wlen", "n_pre_n_q", "n_sae_q", "n_wden_q"])
+             + ["we_q", "wlen", "pre_n_q", "sae_q", "wden_q"])
     for flop in flops:
         cell = f"xip.xctrl.xdfrbpq_1_{flop}"
         nodes += [(f"{cell}.net5", 0), (f"{cell}.net2", 1), (f"{cell}.net4", 0), (f"{cell}.net6", 1)]

@@ -70,7 +70,7 @@ A second `.option seed=N` after the header's is ignored by ngspice, so seeds 1 a
 
 ## Found on the way
 
-With no mismatch, columns 0 and 3 of the extracted slice4 read -16.4 and +12.7 mV of offset at tt, and columns 1 and 2 read -1.4 and -0.5 mV. The sa_offset row measures column 1 only, so the outer columns' systematic offset is not in its figure. The model's 32 samples pool all four columns and include it.
+With no mismatch, columns 0 and 3 of the extracted slice4 read -16.4 and +12.7 mV of offset at tt, and columns 1 and 2 read -1.4 and -0.5 mV. The sa_offset row measures column 1 only, so the outer columns' systematic offset is not in its figure. The model's 32 samples pool all four columns and include it. In the extraction of slice4, each column's OUT_BL is coupled to the OUT_BLB of the column on its left (0.20 fF) and its BLB to the BL of the column on its right (1.45 fF). An inner column has both neighbours, so the two sides balance, while an edge column has one. Each slice4 of the benches is extracted alone, so columns 0 and 3 of every slice show this offset in simulation, while in the array only its two outer columns would, and they need a dummy neighbour that is not drawn yet.
 
 ## Planted fault
 
