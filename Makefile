@@ -19,7 +19,7 @@ SIM_CORNER = $(or $(corner_$(CORNER)),$(error CORNER must be typical, slow, fast
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all ctrl generate check-generated layout plots sim model size test pytest signoff clean
+.PHONY: all ctrl generate check-generated layout plots datasheet sim model size test pytest signoff clean
 
 all: ctrl
 
@@ -27,15 +27,20 @@ all: ctrl
 $(PYTHON):
 	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install -q --upgrade pip
-	$(PYTHON) -m pip install -q numpy scipy pytest klayout
+	$(PYTHON) -m pip install -q numpy scipy pytest klayout matplotlib
 
-# Controller netlist for ngspice
+# Controller through the stock flow, and its routed netlist for ngspice
+# The flow's Verilog leaves out the fill cells, which carry no function.
+CTRL_ROUTED := build/flow/results/ihp-sg13g2/iricol_ctrl/base
+KIT_TYPICAL_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+
 ctrl: build/ctrl/iricol_ctrl.spice
 
-build/ctrl/iricol_ctrl.spice: rtl/iricol_ctrl.sv scripts/synth_ctrl.tcl scripts/ctrl_spice.py | $(PYTHON)
+build/ctrl/iricol_ctrl.spice: rtl/iricol_ctrl.sv $(wildcard flow/*) scripts/ctrl_flow.py scripts/ctrl_spice.py | $(PYTHON)
 	mkdir -p build/ctrl
-	CTRL_OUT=build/ctrl TMPDIR=/tmp yosys -q -l build/ctrl/synth.log -c scripts/synth_ctrl.tcl
-	$(PYTHON) scripts/ctrl_spice.py build/ctrl/iricol_ctrl.json $@
+	$(PYTHON) scripts/ctrl_flow.py build/flow
+	yosys -q -l build/ctrl/routed.log -p "read_liberty -lib $(KIT_TYPICAL_LIB); read_verilog $(CTRL_ROUTED)/6_final.v; hierarchy -top iricol_ctrl; write_json build/ctrl/iricol_ctrl_routed.json"
+	$(PYTHON) scripts/ctrl_spice.py build/ctrl/iricol_ctrl_routed.json $@ --spef $(CTRL_ROUTED)/6_final.spef
 
 # Drawn cells, through the kit's PCells
 # The PCell library writes its preprocessed modules under fixed names in the temporary
@@ -51,6 +56,13 @@ layout:
 plots: layout | $(PYTHON)
 	$(PYTHON) scripts/plot_layout.py build/gds/bitcell.gds doc/bitcell_layout.png
 	$(PYTHON) scripts/plot_layout.py build/gds/slice4.gds doc/slice4_layout.png
+
+# Datasheet curves from the last sign-off run, with a sweep of decision time against input
+# RUN names the sign-off run on every plot, for example RUN="CI run of commit abc1234".
+datasheet: | $(PYTHON)
+	$(if $(RUN),,$(error RUN must name the sign-off run in build/signoff/iricol))
+	$(SIGNOFF) sim $(CONFIG) sa_decide --corner tt,ss,ff,sf,fs --at vin=0.01,0.02,0.05,0.1,0.2 -j 2 --out build/datasheet/decide
+	$(PYTHON) scripts/plot_datasheet.py build/signoff/iricol build/datasheet/decide doc --label "$(RUN)"
 
 # Generated netlists and bench files
 generate: | $(PYTHON)

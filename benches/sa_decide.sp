@@ -6,8 +6,6 @@
 
 * write, untimed read of the other sign, timed read of this sign; 2 ns period, E0 at 0.5 ns
 .param vin=0.05 sign=1
-.param vlow1={vdd - 0.5*vin*(1+sign)} vlowb1={vdd - 0.5*vin*(1-sign)}
-.param vlow2={vdd - 0.5*vin*(1-sign)} vlowb2={vdd - 0.5*vin*(1+sign)}
 
 * clock edges E0 to E9
 Vclk clk_src 0 pulse(0 {vdd} 0.5n 20p 20p 0.98n 2n)
@@ -28,8 +26,9 @@ Vwl wl_src 0 pwl(0 0 0.8n 0 0.82n {vdd} 2.5n {vdd} 2.52n 0)
 * bitline levels during each read, E0 + 0.1 ns to E1
 Vlevel level_src 0 pwl(0 {vdd} 6.6n {vdd} 6.62n 0 8.5n 0 8.52n {vdd} 12.6n {vdd} 12.62n 0 14.5n 0 14.52n {vdd})
 Vdummy dummy_src 0 pwl(0 0 6.6n 0 6.62n {vdd} 8.5n {vdd} 8.52n 0 12.6n 0 12.62n {vdd} 14.5n {vdd} 14.52n 0)
-Vrefbl ref_bl 0 pwl(0 {vlow1} 11n {vlow1} 11.02n {vlow2})
-Vrefblb ref_blb 0 pwl(0 {vlowb1} 11n {vlowb1} 11.02n {vlowb2})
+* The levels are written out in each source, so that a sweep of vin reaches them.
+Vrefbl ref_bl 0 pwl(0 {vdd - 0.5*vin*(1+sign)} 11n {vdd - 0.5*vin*(1+sign)} 11.02n {vdd - 0.5*vin*(1-sign)})
+Vrefblb ref_blb 0 pwl(0 {vdd - 0.5*vin*(1-sign)} 11n {vdd - 0.5*vin*(1-sign)} 11.02n {vdd - 0.5*vin*(1+sign)})
 
 * cell holds 0 and SR latches hold BL above BLB at the start
 .ic v(xcell.q)=0 v(xdut.xsa0.sr)=0 v(xdut.xsa1.sr)=0 v(xdut.xsa2.sr)=0 v(xdut.xsa3.sr)=0

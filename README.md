@@ -93,6 +93,16 @@ The layout views are made by `make plots` (`scripts/plot_layout.py`) from the GD
 
 The first cut's README marked the offset row met at 6.29 mV. That figure came from an offset bench that could not fail (with SAE held low it printed the same figure for every seed) and that held the bitlines on stiff sources, so it showed nothing about the row. The column-bench note describes the repaired benches and the first cut's figures on them.
 
+## Model
+
+`make model` runs the model bench at one corner (`CORNER=typical` by default). It fits the bitline development of a read, dV(t) = (1/C_BL) times the integral of I_cell(V_WL, V_BL) from wordline rise, plus the charge that the rising wordline couples onto each bitline, from block simulations of the same run: a DC sweep and a wordline ramp of the bitcell, a charge measurement of the column, the decoder's wordline edge, eight fixed seeds of the four sense amplifiers, and `.noise` across the inputs at the trip point. The noise figure is an estimate, because ngspice has no periodic noise analysis. The read-failure probability of one bit is Phi(-dV(t) / sqrt(sigma_os^2 + sigma_n^2)) against sense-enable delay, and that of the array 1 - (1 - p)^256. The bench compares the model with a transient of the column 100 ps after the wordline crosses VDD/2 and prints `bl_dv_error_pct`, which model_agreement holds to 10 % at tt. It writes its curves to `model_curves.csv` in its run folder, and the model note gives its terms and how it was brought within the limit.
+
+## Controller
+
+`tb/` holds the controller's self-checking testbench. `scripts/ctrl_bench.py` compiles it in Icarus Verilog 13 with the kit's Verilog models of the clock gates and buffers, runs it and the reset test, and prints the failed checks of both as `failures = N` (the ctrl_bench row). The testbench replays the sram bench's accesses from `benches/sram_sequence.csv` and then 4,000 random accesses from a fixed seed, around a behavioural array in which a wrong order of WLEN, SAE, PRE_N and WDEN gives wrong or unknown data. It checks every read against the last write to its word and every control line against the access sequence after every edge. The reset test asserts RST_N with unknown and with random inputs and fails on any unknown output. Run it by hand with `python3 scripts/ctrl_bench.py`, which writes to `build/ctrl_bench`.
+
+`scripts/ctrl_flow.py FOLDER` runs the kit's stock OpenROAD flow on `rtl/iricol_ctrl.sv` with the settings in `flow/` (2 ns clock, CORNERS slow and fast, a 5 % derate on cells and nets, no port buffers, a buf_2 clock tree) and prints the worse of setup and hold slack at each Liberty corner and the detailed router's last violation count. The ctrl_flow bench runs it in its own folder, and `make ctrl` runs it into `build/flow` and writes the routed netlist to `build/ctrl/iricol_ctrl.spice`, with each net's extracted wire (OpenRCX) as the kit's `cparasitic`. The sram and standby benches simulate that netlist. The output constraints in `flow/constraint.sdc` give each column line the load of its 16 columns and the time by which it must arrive.
+
 ## Run time
 
 CI runs every bench at every corner, and each ngspice run uses one thread. The table gives the simulation time of each bench in the clean-clone CI run of commit ad45aeb on 8 cores with nothing else running, taken from each run's deck and log by `python3 scripts/bench_times.py build/signoff/CONFIG`. The whole `make test` took 149.9 core-minutes of simulation against a budget of 180, so a 2-core machine needs about 75 minutes for it and about 80 minutes for the whole of CI, within the 120 that CI allows. The run of commit d3c43ef took 139.8 core-minutes for the same benches, which gives an idea of how much the times vary from run to run.
@@ -117,11 +127,13 @@ You need the following on the machine:
 |---|---|
 | `signoff` | the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off |
 | ngspice 45 | every bench and the sizer |
-| Yosys with its built-in read_slang | synthesis of the controller to sg13g2 cells |
+| Yosys with its built-in read_slang | synthesis of the controller inside the stock flow, and reading its routed netlist back |
+| OpenROAD and OpenROAD-flow-scripts in `$FLOW_HOME` | the stock flow on the controller (`.ci/run` sets `FLOW_HOME=/opt/orfs/flow` when it is unset) |
+| Icarus Verilog 13 (`iverilog`) | the controller's testbench and reset test |
 | IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` | models, standard-cell netlists, PCells and the DRC deck |
 | KLayout | the layout scripts (`make layout`) and the kit's DRC deck |
 | Magic and Netgen | extraction and the layout match, which `signoff` runs |
-| Python 3 with venv | the measurement scripts, the sizer and the layout rule script (numpy, scipy, pytest and klayout are installed into `build/venv`) |
+| Python 3 with venv | the measurement scripts, the sizer and the layout rule script (numpy, scipy, pytest, klayout and matplotlib are installed into `build/venv`) |
 
 Two commands do the set-up on a fresh machine and run the design:
 
@@ -137,9 +149,10 @@ Other targets:
 | Target | Does |
 |---|---|
 | `make size BLOCK=senseamp` | sizes the column periphery on the column benches and writes `doc/sizing/` |
-| `make ctrl` | synthesises the controller and writes its SPICE netlist to `build/ctrl` |
+| `make ctrl` | runs the stock flow on the controller into `build/flow` and writes the routed netlist with its wire to `build/ctrl` |
 | `make layout` | draws slice4 and the bitcell into `build/gds` from `layout/*.py` |
 | `make plots` | renders the two layouts into `doc/*_layout.png` |
+| `make datasheet RUN="..."` | sweeps the decision time against input and plots the datasheet's curves into `doc/` from the last sign-off run in `build/signoff/iricol`, which RUN names |
 | `make generate` | types out the array netlist, the bench sequence files and the column benches' load |
 | `make model` | the bitline model and its check against the column transient at one corner (`CORNER=typical` by default) |
 | `make pytest` | the measurement, model and sizer tests alone |
@@ -150,6 +163,8 @@ Other targets:
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit per block; `array.spice` is typed out by `scripts/gen_array.py` |
 | `rtl/` | the controller |
+| `tb/` | the controller's Icarus testbench, behavioural array and reset test |
+| `flow/` | the stock flow's settings and constraints for the controller |
 | `layout/` | one klayout.db script per drawn cell (slice4, bitcell), placing the kit's PCells |
 | `benches/` | ngspice decks, one per bench of `signoff/iricol.toml`; `column.inc` is the shared front end of the two sense-amplifier decks |
 | `measure/` | scripts that turn the sram and standby waveforms into figures |
