@@ -30,6 +30,9 @@ Vdummy dummy_src 0 pwl(0 0 0.6n 0 0.62n {vdd} 1.5n {vdd} 1.52n 0)
 .control
 save v(vbench) v(xdut.xsa1.sr) v(q1)
 set tstop = 3.1n
+
+* Print every 20 ps, which also caps the internal step there. Against 10 ps, 14 of 16 samples
+* at ss and ff gave the same offset and two moved by one bisection step, in 71 % of the time.
 let vdd_value = @vrefbl[dc]
 
 * set the reference sources for an input $vin without reparsing the circuit
@@ -43,7 +46,7 @@ foreach end -0.06 0.06
   alter vrefbl dc = value
   let value = ref_blb($end)
   alter vrefblb dc = value
-  tran 10p $tstop
+  tran 20p $tstop
   let tend = time[length(time)-1]
   if tend < 3.09e-9
     echo "error: transient stopped at $&tend s"
@@ -76,7 +79,7 @@ if $ends_ok = 1
     alter vrefbl dc = value
     let value = ref_blb($middle)
     alter vrefblb dc = value
-    tran 10p $tstop
+    tran 20p $tstop
     let tend = time[length(time)-1]
     if tend < 3.09e-9
       echo "error: transient stopped at $&tend s"

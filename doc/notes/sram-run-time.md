@@ -104,3 +104,9 @@ The sram bench at ss first did not finish within its 60-minute time-out, and sf 
 An earlier tt run of the same bench, with the first senseamp, took 37.6 minutes. Short runs of the first 4 ns with `rusage everything` showed why ss was slow: ss took fewer time points and iterations than tt (311 against 378), but the Sparse solver spent 46 s factoring the matrix at ss against 5.8 s at tt, and the whole analysis took 110 s against 34 s. Adding gmin did not change it. KLU factored the same 4 ns at ss in 1.1 s, and the whole analysis took 34 s.
 
 Every simulation has used KLU since (`klu` in the sign-off options). With KLU and reltol 1e-4, ss alone took 31.5 minutes (`signoff sim signoff/iricol.toml sram --corner ss`, 2026-12-25), and in the clean-clone CI run of commit 984177f the five corners took 28 to 34 minutes each with every core busy. The whole CI run took 61 minutes on 8 cores, twice the 30 minutes that CI aims at. The 150 offset samples run first and take about 25 minutes of it, because signoff orders the runs itself.
+
+## Routed controller
+
+With the controller's routed netlist in place of the Yosys netlist, the five sram corners of the clean-clone CI run of commit dc970a1 took 19.1 to 23.4 minutes each, against 14.0 to 16.3 in that of commit ad45aeb, and the whole run took about 194 core-minutes, over the 180 of its budget. The first 40 ns of the bench at tt, run alone on one core, took 155 s with the Yosys netlist, 192 s with the routed cells and no wire, and 207 s with the wire as well. Most of the cost is the 21 cells that the flow adds (a clock tree of 14 buf_2, two clock dummies, reset buffers and the column drivers' repairs), whose edges are spread over the period and shorten the time steps.
+
+The offset deck therefore prints every 20 ps instead of 10 ps, which also caps its internal step there. On 8 fixed seeds at each of ss and ff, run side by side on two cores, 14 of the 16 samples gave the same offset as before and two moved by one bisection step (0.94 mV), and a sample took 16.3 s against 23.0 s.
