@@ -65,8 +65,11 @@ listed in ``signoff/pending`` and the table says so.
        finger on the wrong drain patches the layout script alone and was caught by lvs in the
        clean-clone CI run of commit e9604c4. The tail at ten times its length patches the
        layout script and the schematic, but it can catch nothing while slice4_decision fails
-       without it, so it is listed in ``signoff/pending``. The model's and the controller's
-       faults come with those parts and are listed too.
+       without it, so it is listed in ``signoff/pending``. ``signoff/iricol.toml`` plants the
+       model's fault (the equalizer gated by SAE, patched into the layout script and the
+       schematic, with ``build = "make layout"``) and the controller's (sense enable on the
+       wordline's edge, patched into the RTL). In the clean-clone CI run of commit 58e75b5 the
+       first was caught by model_agreement and the second by ctrl_bench.
    * - 5
      - The offset budget held only the threshold term. Length mismatch alone gives about 4 mV
        at ff for a minimum-length pair, and an 8-sample estimate near the limit lets the
@@ -119,10 +122,14 @@ listed in ``signoff/pending`` and the table says so.
        clock tree, port buffers and wire load. That changes the skew between A_q, WLEN and PRE_N
        and can add 0.3 pJ or more per read.
      - Risk to read_energy and readback
-     - The controller's SPICE netlist is to be written from the flow's routed netlist with its
-       wire capacitance, and used in the sram and standby benches.
-     - Not built yet: the controller's flow is pending, and so is this case
-       (``ctrl_routed_netlist`` in ``signoff/pending``).
+     - ``make ctrl`` runs the stock flow on the controller and writes its SPICE netlist from the
+       routed netlist, with each net's extracted wire as the kit's ``cparasitic``. The sram and
+       standby benches simulate that netlist.
+     - The sram and standby benches of the clean-clone CI run of commit 58e75b5, which
+       simulated the routed controller. Against the Yosys netlist (run of commit ad45aeb) the
+       access time at ss rose from 3.33 to 3.76 ns, E0 to the wordline at ss from 1.26 to
+       1.77 ns, and the read energy at tt from 3.52 to 4.24 pJ, of which the controller's
+       supply rose from 1.44 to 2.19 pJ.
    * - 11
      - At ss with a 50 mV input, a PMOS isolation pair gated by SAE cuts the input gates off
        the bitlines while the tail is still off. The gates then follow TAIL down by about

@@ -4,7 +4,7 @@ iricol is the read and write periphery of a 16-word by 16-bit single-port SRAM o
 
 The column periphery is sized by the project's own sizer (`make size BLOCK=senseamp`). It reads the netlists as a graph of devices and nets and finds differential pairs, cross-coupled pairs, mirrors and mirror-image halves by structure alone: the rails are the nets on bulk terminals, each channel is oriented from its rail, the cells are joined through slice4's instance lines, and series stacks are never tied. Each tie shares one width and one length, and the remaining widths are searched cell by cell with an additive Gaussian process. Candidates are simulated on the same column benches as the rows, feasibility first and read energy second.
 
-Every block exists as transistors and the whole circuit writes and reads its pattern at every corner. slice4 and the bitcell are drawn with the kit's PCells (`make layout`), pass the kit's DRC deck and the layout match, and are simulated extracted in every bench. The decision time, offset, read energy and several other rows of the specification are still open (see Results).
+Every block exists as transistors and the whole circuit writes and reads its pattern at every corner. slice4 and the bitcell are drawn with the kit's PCells (`make layout`), pass the kit's DRC deck and the layout match, and are simulated extracted in every bench. The controller passes its Icarus testbench and reset test and goes through the kit's stock OpenROAD flow, and the whole circuit simulates its routed netlist. A Python model of the bitline, offset and noise gives the read-failure probability against sense-enable delay (`make model`). The decision time, the offset and the read energy are still open (see Results), and the user's view of the IP is in the datasheet (`doc/datasheet.md`).
 
 ## Block diagram
 
@@ -50,38 +50,43 @@ An access takes three rising edges. The first registers the address and data, re
 
 ## Results
 
-The figures come from the clean-clone CI run of commit ad45aeb (`.ci/run` with an empty HOME, 2026-12-26), which ended SIGNOFF PASS for the bitcell and SIGNOFF OPEN for iricol and slice4. The run of commit d3c43ef gave the same figures, and that of e9604c4 the same for every row but standby, whose deck it could not run (see the slice4 layout note). slice4 and the bitcell are simulated as extracted from their layouts (capacitance only) in every bench, so every row below that uses them says "extracted". The decoder is still a schematic with estimated wire loads, the controller is its synthesised netlist of kit cells, and the array's bitline and wordline wire stays an estimate, because the array itself is not drawn. The model does not exist yet.
+The figures come from the clean-clone CI run of commit 58e75b5 (`.ci/run` with an empty HOME, 2026-12-26), which ended SIGNOFF PASS for the bitcell and SIGNOFF OPEN for iricol and slice4. slice4 and the bitcell are simulated as extracted from their layouts (capacitance only) in every bench, and the controller as its routed netlist from the stock flow with its extracted wire. The decoder is still a schematic with estimated wire loads, and the array's bitline and wordline wire stays an estimate, because the array itself is not drawn. The run of commit dc970a1 gave the same figures for every row but the offset, whose deck then printed every 10 ps (tt 11.22, ss 10.10, ff 13.81, sf 10.26, fs 12.34 mV).
 
 | Row | Limit | Figure | Worst corner | Netlist | Status |
 |---|---|---|---|---|---|
-| readback_typical | at least 320 bits | 320 bits | tt | extracted slice4 and bitcell | met |
-| readback | at least 320 bits at every corner | 320 bits at every corner | all | extracted slice4 and bitcell | met |
-| read_access | at most 5 ns | 3.33 ns | ss | extracted slice4 and bitcell | met |
-| write_flip | at most 2 ns | 1.03 ns | fs | extracted slice4 and bitcell | met |
-| read_energy | at most 2 pJ at tt | 3.52 pJ | tt | extracted slice4 and bitcell | open |
-| sa_offset_sigma | at most 8 mV, 30 samples | 13.81 mV | ff | extracted slice4 | open |
+| readback_typical | at least 320 bits | 320 bits | tt | extracted slice4 and bitcell, routed controller | met |
+| readback | at least 320 bits at every corner | 320 bits at every corner | all | extracted slice4 and bitcell, routed controller | met |
+| read_access | at most 5 ns | 3.76 ns | ss | extracted slice4 and bitcell, routed controller | met |
+| write_flip | at most 2 ns | 1.01 ns | fs | extracted slice4 and bitcell, routed controller | met |
+| read_energy | at most 2 pJ at tt | 4.24 pJ | tt | extracted slice4 and bitcell, routed controller | open |
+| sa_offset_sigma | at most 8 mV, 30 samples | 13.72 mV | ff | extracted slice4 | open |
 | sa_decision | at most 400 ps | 488.1 ps | ss | extracted slice4 | open |
-| standby_current (stretch) | at most 10 uA | 8.74 uA | ff, 125 C | extracted slice4 and bitcell | met |
-| sa_offset_sigma_stretch (stretch) | at most 5 mV | 13.81 mV | ff | extracted slice4 | missed |
-| model_agreement | at most 10 % | no model yet | | | open |
-| ctrl_bench, ctrl_slack_slow, ctrl_slack_fast, ctrl_route | see the limits file | no bench or flow yet | | | open |
-| wordline_unselected (own row) | at most 0.3 V | 0.009 V | ff | extracted slice4 and bitcell | met |
+| model_agreement | at most 10 % at tt | 3.85 % | tt | model against the extracted column | met |
+| ctrl_bench | no failure | 0 failures | | RTL in Icarus | met |
+| ctrl_slack_slow | at least 0 | 0.238 ns | slow Liberty | routed controller | met |
+| ctrl_slack_fast | at least 0 | 0.099 ns | fast Liberty | routed controller | met |
+| ctrl_route | no violation | 0 | | routed controller | met |
+| standby_current (stretch) | at most 10 uA | 9.53 uA | ff, 125 C | extracted slice4 and bitcell, routed controller | met |
+| sa_offset_sigma_stretch (stretch) | at most 5 mV | 13.72 mV | ff | extracted slice4 | missed |
+| wordline_unselected (own row) | at most 0.3 V | 0.008 V | ff | extracted slice4 and bitcell, routed controller | met |
 | slice4_decision (own row, slice4's configuration) | at most 400 ps | 489.8 ps | ss | extracted slice4 | open |
 | bitcell_flip (own row, the bitcell's configuration) | at most 2 ns | 0.89 ns | ff | extracted bitcell | met |
 | slice4_lu_b, bitcell_lu_b (own rows) | margin at least 0 | 7.497 um, 16.54 um | | drawn GDS | met |
 | slice4_m1_e (own row) | margin at least 0 | 0.14 um | | drawn GDS | met |
 
+All four planted faults were run. The equalizer gated by SAE was caught by model_agreement (478.3 %), sense enable on the wordline's edge by ctrl_bench (21,207 failures) and the input finger on the wrong drain by lvs. The tail at ten times its length cannot be caught while slice4_decision fails without it, and it is listed in `signoff/pending`.
+
 Per-corner figures:
 
 | Corner | Bits | Access (ns) | Flip (ns) | Read energy (pJ) | Bitline above VDD (mV) | Decision (ps) | Offset sigma (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 320 | 2.85 | 0.73 | 3.52 | 52 | 304.6 | 11.22 |
-| ss | 320 | 3.33 | 0.78 | 2.65 | 46 | 488.1 | 10.10 |
-| ff | 320 | 2.64 | 0.98 | 4.73 | 65 | 240.9 | 13.81 |
-| sf | 320 | 3.03 | 0.73 | 2.70 | 43 | 370.4 | 10.26 |
-| fs | 320 | 3.12 | 1.03 | 2.90 | 86 | 413.2 | 12.34 |
+| tt | 320 | 3.11 | 0.71 | 4.24 | 53 | 304.6 | 10.90 |
+| ss | 320 | 3.76 | 0.75 | 3.27 | 45 | 488.1 | 10.15 |
+| ff | 320 | 2.84 | 0.97 | 5.68 | 64 | 240.9 | 13.72 |
+| sf | 320 | 3.39 | 0.69 | 3.33 | 42 | 370.4 | 10.30 |
+| fs | 320 | 3.49 | 1.01 | 3.53 | 84 | 413.2 | 12.32 |
 
-Drawing the column cost speed and energy. On the schematic of commit 425fcb0 the decision took 371.6 ps at ss and a read 2.74 pJ at tt. The extracted wire of the first layout slowed the decision to 571 ps, and four recorded layout attempts brought it to 488 ps with a compact core, a second tail finger and a stronger output chain, which in turn raised the sense amplifiers' charge per read from 0.63 to 1.14 nC at tt. The slice4 layout note gives each attempt and what is left. The offset, energy and bitline figures were open before drawing, and the reasons are in `signoff/pending` and `doc/notes`. The corner crossings in the crossings note were run on the schematic before drawing.
+The routed controller made the whole circuit slower and costlier than the Yosys netlist of the run of commit ad45aeb. Its clock tree delays every control line, so E0 to the wordline at ss went from 1.26 to 1.77 ns and the access time from 3.33 to 3.76 ns, and the controller's supply now takes 2.19 pJ of the 4.24 pJ of a read at tt, against 1.44 of 3.52 pJ. The controller flow note gives the settings that were tried. Drawing the column cost speed and energy before that. On the schematic of commit 425fcb0 the decision took 371.6 ps at ss and a read 2.74 pJ at tt. The extracted wire of the first layout slowed the decision to 571 ps, and four recorded layout attempts brought it to 488 ps with a compact core, a second tail finger and a stronger output chain, which in turn raised the sense amplifiers' charge per read from 0.63 to 1.14 nC at tt. The slice4 layout note gives each attempt and what is left. The offset, energy and bitline figures were open before drawing, and the reasons are in `signoff/pending` and `doc/notes`.
 
 The drawn cells are 5.00 um wide, the column pitch. The bitcell is 5.00 by 3.645 um and slice4 20.00 by 46.03 um.
 
@@ -89,7 +94,7 @@ The drawn cells are 5.00 um wide, the column pitch. The bitcell is 5.00 by 3.645
 |---|---|
 | ![bitcell layout](doc/bitcell_layout.png) | ![slice4 layout](doc/slice4_layout.png) |
 
-The layout views are made by `make plots` (`scripts/plot_layout.py`) from the GDS that `make layout` writes.
+The layout views are made by `make plots` (`scripts/plot_layout.py`) from the GDS that `make layout` writes, and the datasheet's curves by `make datasheet`.
 
 The first cut's README marked the offset row met at 6.29 mV. That figure came from an offset bench that could not fail (with SAE held low it printed the same figure for every seed) and that held the bitlines on stiff sources, so it showed nothing about the row. The column-bench note describes the repaired benches and the first cut's figures on them.
 
@@ -105,19 +110,20 @@ The first cut's README marked the offset row met at 6.29 mV. That figure came fr
 
 ## Run time
 
-CI runs every bench at every corner, and each ngspice run uses one thread. The table gives the simulation time of each bench in the clean-clone CI run of commit ad45aeb on 8 cores with nothing else running, taken from each run's deck and log by `python3 scripts/bench_times.py build/signoff/CONFIG`. The whole `make test` took 149.9 core-minutes of simulation against a budget of 180, so a 2-core machine needs about 75 minutes for it and about 80 minutes for the whole of CI, within the 120 that CI allows. The run of commit d3c43ef took 139.8 core-minutes for the same benches, which gives an idea of how much the times vary from run to run.
+CI runs every bench at every corner, and each ngspice run uses one thread. The table gives the simulation time of each bench in the clean-clone CI run of commit 58e75b5 on 8 cores with nothing else running. The decks' times are taken from each run's deck and log by `python3 scripts/bench_times.py build/signoff/CONFIG`, and the model's from the ngspice time that it prints. The whole `make test` took 173.2 core-minutes of simulation against a budget of 180, so a 2-core machine needs about 87 minutes for it and about 95 minutes for the whole of CI, within the 120 that CI allows.
 
 | Configuration | Bench | Runs | Longest run (min) | Core-minutes |
 |---|---|---|---|---|
-| iricol | sa_decide | 5 | 0.6 | 2.7 |
-| iricol | sa_offset | 150 | 0.6 | 65.5 |
-| iricol | sram | 5 | 16.3 | 75.1 |
-| iricol | standby | 1 | 1.4 | 1.4 |
-| slice4 | sa_decide, with the tail fault's runs | 10 | 0.6 | 5.2 |
+| iricol | sa_decide | 5 | 0.7 | 3.3 |
+| iricol | sa_offset | 150 | 0.5 | 51.1 |
+| iricol | sram | 5 | 22.0 | 103.4 |
+| iricol | standby | 1 | 1.8 | 1.8 |
+| iricol | model, with the equalizer fault's run | 2 | 3.9 | 7.8 |
+| slice4 | sa_decide, with the tail fault's runs | 10 | 0.7 | 5.8 |
 | bitcell | bitcell_write | 5 | 0.0 | 0.1 |
-| all | | 176 | | 149.9 |
+| all | | 178 | | 173.2 |
 
-The offset samples took 65.5 core-minutes, over the 60 that the plan gives them, because the extracted slice carries more nodes than the schematic. The pytest tests add two short offset runs of their own, the layout scripts, DRC, the layout match and extraction take under a minute, and the whole `.ci/run` took 28.3 minutes.
+The routed controller made each sram corner about a third slower (19 to 22 minutes against 14 to 16), over the 20 minutes a corner that the plan gives it, so the offset deck now prints every 20 ps, which cut its samples from 68.6 to 51.1 core-minutes (see the sram run-time note). The controller's testbench takes seconds, and its flow about 2 minutes of wall time on two cores, once in `make ctrl` and once in its bench. The pytest tests add two short offset runs of their own, the layout scripts, DRC, the layout match and extraction take under a minute, and the whole `.ci/run` took 38.4 minutes.
 
 ## Getting started
 
@@ -172,5 +178,5 @@ Other targets:
 | `sizer/` | the structure-aware sizer, which simulates the column benches |
 | `scripts/` | synthesis, netlist writing and the generators of typed-out files |
 | `signoff/` | the sign-off configurations (`iricol.toml` for the rows of the specification, `slice4.toml` and `bitcell.toml` for the drawn cells), the locked limits and the pending list; `outside-ci/crossings.toml` holds the corner crossings, which CI does not run |
-| `doc/` | the design review table, the sizing record and one note per design failure |
+| `doc/` | the datasheet (`datasheet.md`) and its plots, the design review table, the sizing record and one note per design failure |
 | `tests/` | pytest tests and their cases; `tests/cases/faults/` holds the planted faults' patches |
