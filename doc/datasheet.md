@@ -56,6 +56,14 @@ An access takes three rising edges of CLK. You set CS, WE, A and D before a risi
 
 E3 can start the next access, so one access completes every three periods (6 ns at 500 MHz).
 
+The controller's flow times the inputs as the whole-circuit testbench drives them, changing 1.0 to 1.2 ns after a rising edge, with a 5 % derate at the slow and fast Liberty corners.
+
+| Timing at the pins | Value | Unit |
+|---|---|---|
+| CS, WE, A, D and RST_N release stable before the rising edge | 0.8 | ns |
+| the same held after the rising edge | 1.0 | ns |
+| READY valid after the rising edge | 1.6 | ns |
+
 ```
 edge           E0          E1          E2          E3
 CLK       ____/""""\______/""""\______/""""\______/""""\____
