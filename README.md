@@ -50,7 +50,7 @@ An access takes three rising edges. The first registers the address and data, re
 
 ## Results
 
-The figures come from the clean-clone CI run of commit 58e75b5 (`.ci/run` with an empty HOME, 2026-12-26), which ended SIGNOFF PASS for the bitcell and SIGNOFF OPEN for iricol and slice4. slice4 and the bitcell are simulated as extracted from their layouts (capacitance only) in every bench, and the controller as its routed netlist from the stock flow with its extracted wire. The decoder is still a schematic with estimated wire loads, and the array's bitline and wordline wire stays an estimate, because the array itself is not drawn. The run of commit dc970a1 gave the same figures for every row but the offset, whose deck then printed every 10 ps (tt 11.22, ss 10.10, ff 13.81, sf 10.26, fs 12.34 mV).
+The figures come from the clean-clone CI run of commit 58e75b5 (`.ci/run` with an empty HOME, 2026-12-26), and that of commit 2de50e5 gave the same figures. Both ended SIGNOFF PASS for the bitcell and SIGNOFF OPEN for iricol and slice4. slice4 and the bitcell are simulated as extracted from their layouts (capacitance only) in every bench, and the controller as its routed netlist from the stock flow with its extracted wire. The decoder is still a schematic with estimated wire loads, and the array's bitline and wordline wire stays an estimate, because the array itself is not drawn. The run of commit dc970a1 gave the same figures for every row but the offset, whose deck then printed every 10 ps (tt 11.22, ss 10.10, ff 13.81, sf 10.26, fs 12.34 mV).
 
 | Row | Limit | Figure | Worst corner | Netlist | Status |
 |---|---|---|---|---|---|
@@ -110,20 +110,20 @@ The first cut's README marked the offset row met at 6.29 mV. That figure came fr
 
 ## Run time
 
-CI runs every bench at every corner, and each ngspice run uses one thread. The table gives the simulation time of each bench in the clean-clone CI run of commit 58e75b5 on 8 cores with nothing else running. The decks' times are taken from each run's deck and log by `python3 scripts/bench_times.py build/signoff/CONFIG`, and the model's from the ngspice time that it prints. The whole `make test` took 173.2 core-minutes of simulation against a budget of 180, so a 2-core machine needs about 87 minutes for it and about 95 minutes for the whole of CI, within the 120 that CI allows.
+CI runs every bench at every corner, and each ngspice run uses one thread. The table gives the simulation time of each bench in the clean-clone CI run of commit 2de50e5 on 8 cores with nothing else running, whose figures were identical to those of the run of commit 58e75b5 above. The decks' times are taken from each run's deck and log by `python3 scripts/bench_times.py build/signoff/CONFIG`, and the model's from the ngspice time that it prints. The whole `make test` took 163.0 core-minutes of simulation against a budget of 180 (the run of commit 58e75b5 took 173.2), so a 2-core machine needs about 82 minutes for it and about 90 minutes for the whole of CI, within the 120 that CI allows.
 
 | Configuration | Bench | Runs | Longest run (min) | Core-minutes |
 |---|---|---|---|---|
-| iricol | sa_decide | 5 | 0.7 | 3.3 |
-| iricol | sa_offset | 150 | 0.5 | 51.1 |
-| iricol | sram | 5 | 22.0 | 103.4 |
-| iricol | standby | 1 | 1.8 | 1.8 |
-| iricol | model, with the equalizer fault's run | 2 | 3.9 | 7.8 |
+| iricol | sa_decide | 5 | 0.7 | 3.0 |
+| iricol | sa_offset | 150 | 0.5 | 45.9 |
+| iricol | sram | 5 | 21.3 | 99.6 |
+| iricol | standby | 1 | 1.7 | 1.7 |
+| iricol | model, with the equalizer fault's run | 2 | 3.6 | 7.0 |
 | slice4 | sa_decide, with the tail fault's runs | 10 | 0.7 | 5.8 |
 | bitcell | bitcell_write | 5 | 0.0 | 0.1 |
-| all | | 178 | | 173.2 |
+| all | | 178 | | 163.0 |
 
-The routed controller made each sram corner about a third slower (19 to 22 minutes against 14 to 16), over the 20 minutes a corner that the plan gives it, so the offset deck now prints every 20 ps, which cut its samples from 68.6 to 51.1 core-minutes (see the sram run-time note). The controller's testbench takes seconds, and its flow about 2 minutes of wall time on two cores, once in `make ctrl` and once in its bench. The pytest tests add two short offset runs of their own, the layout scripts, DRC, the layout match and extraction take under a minute, and the whole `.ci/run` took 38.4 minutes.
+The routed controller made each sram corner about a third slower (19 to 22 minutes against 14 to 16), over the 20 minutes a corner that the plan gives it, so the offset deck now prints every 20 ps, which cut its 150 samples from 68.6 core-minutes (run of commit dc970a1) to 51.1 and 45.9 in the runs of commits 58e75b5 and 2de50e5 (see the sram run-time note). The controller's testbench takes seconds, and its flow about 2 minutes of wall time on two cores, once in `make ctrl` and once in its bench. The pytest tests add two short offset runs of their own, the layout scripts, DRC, the layout match and extraction take under a minute, and the whole `.ci/run` took 36.8 minutes.
 
 ## Getting started
 
