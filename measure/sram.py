@@ -31,6 +31,8 @@ def read_sequence(path):
             raise WaveError(f"{path}: garbled access {row}") from error
         if accesses[-1]["kind"] not in ("read", "write"):
             raise WaveError(f"{path}: unknown access kind {row['kind']}")
+        if not 0 <= accesses[-1]["row"] < ROWS or not 0 <= accesses[-1]["data"] < 1 << COLUMNS:
+            raise WaveError(f"{path}: access out of range {row}")
     if not accesses:
         raise WaveError(f"{path}: no accesses")
     return accesses

@@ -2,7 +2,6 @@
 """Controller bench and reset test"""
 
 import argparse
-import csv
 import os
 import re
 import shutil
@@ -12,6 +11,11 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import sram  # noqa: E402
+from measure.waves import WaveError  # noqa: E402
+
 SEQUENCE = ROOT / "benches" / "sram_sequence.csv"
 RTL = ROOT / "rtl" / "iricol_ctrl.sv"
 KIT_CELLS = Path("libs.ref") / "sg13g2_stdcell" / "verilog"
@@ -38,25 +42,13 @@ def say(text):
 
 
 def read_sequence(path):
-    """Accesses of the sram bench as (write, row, data, edge in ps)."""
+    """Accesses of the sram bench as (write, row, data, edge in ps), read as its measurement reads them."""
     try:
-        with open(path, newline="") as handle:
-            rows = list(csv.DictReader(line for line in handle if not line.startswith("#")))
-    except OSError as error:
-        raise BenchError(f"cannot read {path}: {error}") from error
-    accesses = []
-    for row in rows:
-        try:
-            kind, word, data = row["kind"], int(row["row"]), int(row["data"], 16)
-            edge_ps = round(float(row["edge_ns"]) * 1000)
-        except (KeyError, TypeError, ValueError) as error:
-            raise BenchError(f"{path}: garbled access {row}") from error
-        if kind not in ("read", "write") or not 0 <= word < 16 or not 0 <= data <= 0xFFFF:
-            raise BenchError(f"{path}: access out of range {row}")
-        accesses.append((int(kind == "write"), word, data, edge_ps))
-    if not accesses:
-        raise BenchError(f"{path}: no accesses")
-    return accesses
+        accesses = sram.read_sequence(path)
+    except WaveError as error:
+        raise BenchError(str(error)) from error
+    return [(int(access["kind"] == "write"), access["row"], access["data"], round(access["edge"] * 1e12))
+            for access in accesses]
 
 
 def write_sequence(accesses, path):

@@ -322,6 +322,7 @@ def test_short_record_fails(tmp_path):
     ("sequence_unknown_kind.csv", "unknown access kind erase"),
     ("sequence_empty.csv", "no accesses"),
     ("sequence_no_edge_column.csv", "garbled access"),
+    ("sequence_row_out_of_range.csv", "out of range"),
 ])
 def test_garbled_sequence_fails(case, message):
     print(f"sram: {case} is refused")

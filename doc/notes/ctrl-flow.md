@@ -18,4 +18,4 @@ The first tree was built from buf_4. Against the Yosys netlist it raised the rea
 
 The flow buffers every input port by default, which added 23 buf_1 cells. Their leakage kept the standby current at ff at 10.17 uA, over the 10 uA stretch goal. The inputs come from the chip's own logic beside the macro, so the port buffers were removed (`DONT_BUFFER_PORTS = 1`). The standby current at ff came to 9.53 uA, and the slack to 0.2376 ns at slow and 0.0991 ns at fast.
 
-These figures come from `signoff sim` of the ctrl_flow, sram and standby benches on copies of the project on 2026-12-26, and the CI run named in the README gives the figures of the committed settings.
+These figures come from `signoff sim` of the ctrl_flow, sram and standby benches, run by hand on 2026-12-26 on the cells and RTL of commit f3993d0 with each setting named above. The committed settings gave 0.2376 ns, 0.0991 ns, 4.24 pJ and 9.53 uA in the clean-clone CI runs of commits 58e75b5 and 2de50e5.
