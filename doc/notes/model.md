@@ -26,7 +26,7 @@ The model_agreement row compares dV 100 ps after each wordline crosses VDD/2, th
 
 ## Results
 
-`signoff sim signoff/iricol.toml model --corner tt`, `--corner tt --schematic` and `--corner ss`, run by hand on 2026-12-26 on the cells of commit f3993d0, which this issue left unchanged. The tt column is also what the clean-clone CI runs of commits 58e75b5 and 2de50e5 printed:
+`signoff sim signoff/iricol.toml model --corner tt`, `--corner tt --schematic` and `--corner ss`, run by hand on 2026-12-26 on the cells of commit f3993d0, which this issue left unchanged. Apart from the ngspice time, the tt column is also what the clean-clone CI runs of commits 58e75b5 and 2de50e5 printed:
 
 | Figure | tt, extracted | tt, schematic | ss, extracted |
 |---|---|---|---|
