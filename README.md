@@ -110,7 +110,7 @@ The first cut's README marked the offset row met at 6.29 mV. That figure came fr
 
 ## Run time
 
-CI runs every bench at every corner, and each ngspice run uses one thread. The table gives the simulation time of each bench in the clean-clone CI run of commit 2de50e5 on 8 cores with nothing else running, whose figures were identical to those of the run of commit 58e75b5 above. The decks' times are taken from each run's deck and log by `python3 scripts/bench_times.py build/signoff/CONFIG`, and the model's from the ngspice time that it prints. The whole `make test` took 163.0 core-minutes of simulation against a budget of 180 (the run of commit 58e75b5 took 173.2), so a 2-core machine needs about 82 minutes for it and about 90 minutes for the whole of CI, within the 120 that CI allows.
+CI runs every bench at every corner, and each ngspice run uses one thread. The table gives the simulation time of each bench in the clean-clone CI run of commit 2de50e5 on 8 cores with nothing else running, whose figures were identical to those of the run of commit 58e75b5 above. The decks' times are taken from each run's deck and log by `python3 scripts/bench_times.py build/signoff/CONFIG`, and the model's from the ngspice time that it prints. The whole `make test` took 163.0 core-minutes of simulation against a budget of 180 (the run of commit 58e75b5 took 173.2, and the last one, of commit b36c5ee, took 161.9 with the same figures in 36.7 minutes), so a 2-core machine needs about 82 minutes for it and about 90 minutes for the whole of CI, within the 120 that CI allows.
 
 | Configuration | Bench | Runs | Longest run (min) | Core-minutes |
 |---|---|---|---|---|
