@@ -10,7 +10,7 @@ from pathlib import Path
 from .evaluate import OBJECTIVE, PROJECT, evaluate
 from .optimise import run
 from .report import status, write_summary, write_table
-from .space import SIZED_CELLS, DesignSpace
+from .space import SEARCH, SIZED_CELLS, DesignSpace
 
 # The senseamp's rows depend on the whole column, so its block sizes all three cells.
 BLOCKS = {"senseamp": SIZED_CELLS}
@@ -33,7 +33,7 @@ def main(argv=None):
     command = "python -m sizer " + " ".join(shlex.quote(str(word)) for word in words)
 
     # Read the column and find the ties
-    space = DesignSpace.from_slice(root / "cells" / "slice4.spice", BLOCKS[args.block])
+    space = DesignSpace.from_slice(root / "cells" / "slice4.spice", BLOCKS[args.block], SEARCH)
     print(f"sizer: {space.dimension} variables in {len(space.groups)} groups", flush=True)
     for tie in space.ties:
         print(f"sizer: tie {tie.kind} in {tie.cell}: {' '.join(tie.devices)}", flush=True)

@@ -17,7 +17,7 @@ from .netlist import rewrite
 PROJECT = Path(__file__).resolve().parents[1]
 DECKS = ("sa_decide", "sa_offset")
 OFFSET_SEEDS = tuple(range(101, 109))
-OFFSET_CORNERS = ("ss", "ff")
+OFFSET_CORNERS = ("ff", "fs")
 TIMEOUT_SECONDS = 3600
 WRONG_DECISION_PS = 9999.0
 DECIDE_FIGURES = ("t_decide_ps", "t_decide_pos_ps", "t_decide_neg_ps", "v_bl_min_v", "v_bl_max_v",
@@ -59,16 +59,17 @@ class Constraint:
     scale: str = "log"
 
 
-# The offset limit is 6 mV against the 8 mV row because an 8-sample sigma has about 27 % standard error.
+# Each constraint is a row with a stated margin, or the column's function, and nothing tighter.
+# The offset limit is 6 mV against the 8 mV row because an 8-sample sigma has about 27 % standard
+# error, and the decision limit 360 ps against the 400 ps row because the wire is an estimate.
 ALL_CORNERS = ("tt", "ss", "ff", "sf", "fs")
 CONSTRAINTS = (
-    Constraint("t_decide_ps", "t_decide_ps", 400.0, "ps", ALL_CORNERS),
-    Constraint("offset_sigma_ss_mv", "offset_sigma_mv", 6.0, "mV", ("ss",)),
+    Constraint("t_decide_ps", "t_decide_ps", 360.0, "ps", ALL_CORNERS),
     Constraint("offset_sigma_ff_mv", "offset_sigma_mv", 6.0, "mV", ("ff",)),
+    Constraint("offset_sigma_fs_mv", "offset_sigma_mv", 6.0, "mV", ("fs",)),
     Constraint("restore_mv", "restore_mv", 20.0, "mV", ("ss", "fs")),
     Constraint("equalize_mv", "equalize_mv", 2.0, "mV", ("ss", "fs")),
-    Constraint("t_flip_ps", "t_flip_ps", 600.0, "ps", ("sf",)),
-    Constraint("v_bl_over_v", "v_bl_over_v", 0.05, "V", ALL_CORNERS, "linear"),
+    Constraint("v_bl_over_v", "v_bl_over_v", 0.2, "V", ALL_CORNERS, "linear"),
 )
 OBJECTIVE = "e_column_fj"
 OBJECTIVE_CORNER = "tt"
@@ -167,8 +168,21 @@ def write_cells(folder, space, unit, root=PROJECT):
         shutil.copy(path, cells / path.name)
     sizes = space.sizes(unit)
     for name, subckt in space.subckts.items():
-        (cells / subckt.path.name).write_text(rewrite(subckt, sizes[name]))
+        (cells / subckt.path.name).write_text(with_wire(rewrite(subckt, sizes[name]), name, root))
     return cells
+
+
+def with_wire(text, cell, root=PROJECT):
+    """The cell's text with the drawn slice's wire on its inner nodes, where the sizer has it."""
+    path = Path(root) / "sizer" / f"{cell}_wire.spice"
+    if not path.exists():
+        return text
+    loads = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("*")]
+    lines = text.splitlines()
+    ends = [index for index, line in enumerate(lines) if line.strip().lower().startswith(".ends")]
+    if len(ends) != 1:
+        raise SimulationError(f"{cell}: expected one .ends, found {len(ends)}")
+    return "\n".join(lines[:ends[0]] + ["", "* wire of the drawn slice"] + loads + lines[ends[0]:]) + "\n"
 
 
 _INCLUDE = re.compile(r"^(\s*\.include\s+)(\S+)(.*)$", re.IGNORECASE)

@@ -77,6 +77,11 @@ class CircuitGraph:
                 distances[key] = _breadth_first(adjacency[channel.model], channel.bulk)
             distance = distances[key]
             first, second = (distance.get(end, float("inf")) for end in channel.ends)
+
+            # A gate capacitor has both ends on one net, so either end is its source
+            if channel.ends[0] == channel.ends[1]:
+                self.source[index] = self.drain[index] = channel.ends[0]
+                continue
             if first == second:
                 continue
             source, drain = channel.ends if first < second else channel.ends[::-1]
