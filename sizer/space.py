@@ -17,12 +17,11 @@ SIZED_CELLS = ("precharge", "senseamp", "writedrv")
 # model) and whether its length is searched too. A tie is searched when its devices are
 # listed. The precharge and write driver meet their budgets and are held.
 SENSEAMP_LEVELS = {
-    "driver": {"XSDN": False, "XSDP": False, "XSEN": False, "XSEP": False},
     "input": {"XTAIL1": False, "XTAIL2": False, "XINBL1": True, "XINBL2": True,
-              "XINBLB1": True, "XINBLB2": True, "XCMBL": False, "XCMBLB": False},
+              "XINBLB1": True, "XINBLB2": True, "XCMBL": True, "XCMBLB": True},
     "latch": {"XLNBL1": True, "XLNBL2": True, "XLNBLB1": True, "XLNBLB2": True,
               "XLPBL1": True, "XLPBL2": True, "XLPBLB1": True, "XLPBLB2": True,
-              "XRSOBL": False, "XRSOBLB": False},
+              "XRSOBL": True, "XRSOBLB": True, "XEQM": False},
     "output": {"XOBLP": False, "XOBLBP": False, "XRSTN": False, "XSETN": False,
                "XRSTP": False, "XSETP": False},
 }
