@@ -46,6 +46,7 @@ let equalize_mv = 0
 let v_bl_min_v = 99
 let v_bl_max_v = 0
 let e_sum_fj = 0
+let t_sae_rise_ps = 0
 
 foreach sign 1 -1
   alterparam sign = $sign
@@ -86,6 +87,12 @@ foreach sign 1 -1
 
   * timed read from E6: decision at the rails before SAE falls at E8
   meas tran t_sae when v(sae)=$&vhalf rise=2
+
+  * SAE edge at the tails, 10 to 90 %
+  let v_low = 0.1*vfull
+  let v_high = 0.9*vfull
+  meas tran sae_rise trig v(sae) val=$&v_low rise=2 targ v(sae) val=$&v_high rise=2
+  let t_sae_rise_ps = max(t_sae_rise_ps, 1e12*sae_rise)
   meas tran sr_end find v(xdut.xsa1.sr) at=16.45n
   meas tran q_end find v(q1) at=16.45n
   let decided = 0
@@ -126,7 +133,7 @@ end
 * report
 let t_decide_ps = max(t_decide_pos_ps, t_decide_neg_ps)
 let e_column_fj = e_sum_fj/2
-print t_decide_ps t_decide_pos_ps t_decide_neg_ps v_bl_min_v v_bl_max_v e_column_fj restore_mv equalize_mv t_flip_ps
+print t_decide_ps t_decide_pos_ps t_decide_neg_ps v_bl_min_v v_bl_max_v e_column_fj restore_mv equalize_mv t_flip_ps t_sae_rise_ps
 .endc
 
 .end

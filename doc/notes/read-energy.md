@@ -36,7 +36,7 @@ The reworked column (cells of commit aa16a5f) reads at 2.74 pJ at tt, from the s
 
 The bitline and write-driver lines are now close to the table, because the gated keepers draw nothing in a read and the kickback no longer lifts the bitlines far above VDD (45 mV at tt in the same run). The controller and the sense amplifiers hold most of the rest. The column's decision deck puts the PRE_N and SAE lines with their buffers at about 21 fJ a column (0.34 pJ for sixteen), so the controller's flops, clock gates and address lines take about 1.0 pJ against 0.55. The sense amplifier's 40 fJ a column against 28 is drawn by its output, MID and latch nodes and was not broken down further.
 
-The row stays open with its best figure. Three attempts are recorded: the first cut (6.76 pJ), the reworked column (2.74 pJ), and a sizer run on the reworked column with the column's read energy as its objective (12 candidates, none feasible, the lowest at 77.6 fJ a column against 85.4 for the cells kept, table in `doc/sizing`).
+The row stays open with its best figure. Three attempts are recorded: the first cut (6.76 pJ), the reworked column (2.74 pJ), and a sizer run on the reworked column with the column's read energy as its objective (12 candidates, none feasible, the lowest at 77.6 fJ a column against 85.4 for the cells kept, table in `doc/sizing/reworked-column`).
 
 ## After drawing
 
