@@ -100,9 +100,8 @@ class Scramble:
 
 def passing_figures(**changes):
     figures = {
-        "t_decide_ps": 200.0, "offset_sigma_ss_mv": 4.0, "offset_sigma_ff_mv": 4.0,
-        "restore_mv": 5.0, "equalize_mv": 0.5, "t_flip_ps": 300.0, "v_bl_over_v": 0.0,
-        "e_column_fj": 60.0,
+        "t_decide_ps": 200.0, "offset_sigma_ff_mv": 4.0, "offset_sigma_fs_mv": 4.0,
+        "restore_mv": 5.0, "equalize_mv": 0.5, "v_bl_over_v": 0.0, "e_column_fj": 60.0,
     }
     figures.update(changes)
     return figures

@@ -3,7 +3,7 @@
 import numpy as np
 
 from sizer.acquire import Acquisition, probability_feasible
-from sizer.evaluate import Outcome, judge
+from sizer.evaluate import CONSTRAINTS, Outcome, judge
 from sizer.gp import AdditiveGP
 from sizer.optimise import fit_models, incumbent, run
 from test_sizer_common import UnitSpace, passing_figures
@@ -57,12 +57,13 @@ def test_feasibility_product():
 # The energy's own minimum has x0 = 0.3, and the decision limit needs x0 >= 0.85, so the
 # constrained minimum is 0.3025 and the initial design holds infeasible points below it.
 EDGE = 0.85
+DECISION_LIMIT = next(constraint.limit for constraint in CONSTRAINTS if constraint.name == "t_decide_ps")
 CONSTRAINED_BEST = WEIGHTS[0] * (EDGE - CENTRES[0]) ** 2
 
 
 def _binding_evaluator(outcome):
     value = float(known(outcome.unit)[0])
-    decide = 400.0 * (1.0 + EDGE - outcome.unit[0])
+    decide = DECISION_LIMIT * (1.0 + EDGE - outcome.unit[0])
     outcome.figures = passing_figures(e_column_fj=value, t_decide_ps=decide)
     outcome.broken = judge(outcome.figures)
     return outcome
@@ -98,9 +99,9 @@ def test_acquisition_keeps_feasibility_factor():
     rng = np.random.default_rng(8)
     x = rng.random((60, 6))
     objective = AdditiveGP(GROUPS, seed=2).fit(x, known(x))
-    decide = AdditiveGP(GROUPS, seed=2).fit(x, np.log(400.0 * (1.0 + EDGE - x[:, 0])))
+    decide = AdditiveGP(GROUPS, seed=2).fit(x, np.log(DECISION_LIMIT * (1.0 + EDGE - x[:, 0])))
     best = float(known(x[x[:, 0] >= EDGE]).min())
-    acquisition = Acquisition(objective, [(decide, np.log(400.0))], best=best)
+    acquisition = Acquisition(objective, [(decide, np.log(DECISION_LIMIT))], best=best)
     infeasible, feasible = CENTRES.copy()[None, :], CENTRES.copy()[None, :]
     feasible[0, 0] = 0.95
     print(f"  infeasible {acquisition(infeasible)[0]:.3g}, feasible {acquisition(feasible)[0]:.3g}")

@@ -81,13 +81,31 @@ def test_restore_takes_worst_corner(monkeypatch, order):
     assert judge(figures) == ["restore_mv"]
 
 
-def test_corner_limits_apply_where_they_belong(monkeypatch):
-    print("checking: t_flip counts at sf alone, and a bitline above VDD + 50 mV counts at any corner")
-    figures, _, worst, _ = _simulate(monkeypatch, decide={"tt": {"t_flip_ps": 900.0},
-                                                          "sf": {"t_flip_ps": 500.0}})
-    assert figures["t_flip_ps"] == 500.0 and judge(figures) == []
-    figures, _, worst, _ = _simulate(monkeypatch, decide={"ff": {"v_bl_max_v": 1.32 + 0.06}})
-    assert worst["v_bl_over_v"] == "ff" and judge(figures) == ["v_bl_over_v"]
+@pytest.mark.parametrize("corner", ALL_CORNERS)
+@pytest.mark.parametrize("decide,accepted", [(370.0, False), (360.0, True)])
+def test_decision_limit_at_every_corner(monkeypatch, corner, decide, accepted):
+    print(f"checking: a decision of {decide:g} ps at {corner} alone is {'accepted' if accepted else 'rejected'}")
+    figures, _, worst, _ = _simulate(monkeypatch, decide={corner: {"t_decide_ps": decide}})
+    assert figures["t_decide_ps"] == decide and worst["t_decide_ps"] == corner
+    assert judge(figures) == ([] if accepted else ["t_decide_ps"])
+
+
+@pytest.mark.parametrize("corner", ALL_CORNERS)
+@pytest.mark.parametrize("over,accepted", [(0.15, True), (0.25, False)])
+def test_bitline_over_vdd_at_every_corner(monkeypatch, corner, over, accepted):
+    print(f"checking: a bitline {over:g} V above VDD at {corner} is {'accepted' if accepted else 'rejected'}")
+    vdd = CORNERS[corner].vdd
+    figures, _, worst, _ = _simulate(monkeypatch, decide={corner: {"v_bl_max_v": vdd + over}})
+    assert np.isclose(figures["v_bl_over_v"], over) and worst["v_bl_over_v"] == corner
+    assert judge(figures) == ([] if accepted else ["v_bl_over_v"])
+
+
+def test_flip_is_read_but_not_judged(monkeypatch):
+    print("checking: t_flip is still read at every corner, and a 900 ps flip at sf breaks nothing")
+    figures, per_corner, _, _ = _simulate(monkeypatch, decide={"sf": {"t_flip_ps": 900.0}})
+    assert per_corner["t_flip_ps@sf"] == 900.0 and per_corner["t_flip_ps@tt"] == 300.0
+    assert "t_flip_ps" not in figures
+    assert judge(figures) == []
 
 
 def test_objective_at_typical(monkeypatch):
@@ -103,11 +121,11 @@ def test_wrong_decision_is_infeasible(monkeypatch):
 
 
 # Offset rule
-@pytest.mark.parametrize("corner", ["ss", "ff"])
+@pytest.mark.parametrize("corner", ["ff", "fs"])
 @pytest.mark.parametrize("sigma,accepted", [(7.9, False), (6.0, True)])
 def test_offset_sigma_rule(monkeypatch, corner, sigma, accepted):
     print(f"checking: offset sigma {sigma} mV from 8 seeds at {corner} is {'accepted' if accepted else 'rejected'}")
-    other = "ff" if corner == "ss" else "ss"
+    other = "fs" if corner == "ff" else "ff"
     figures, _, _, _ = _simulate(monkeypatch, offsets={corner: _offsets(sigma), other: _offsets(2.0)})
     name = f"offset_sigma_{corner}_mv"
     assert np.isclose(figures[name], sigma)
@@ -115,9 +133,9 @@ def test_offset_sigma_rule(monkeypatch, corner, sigma, accepted):
     assert judge(figures) == ([] if accepted else [name])
 
 
-@pytest.mark.parametrize("corner", ["ss", "ff"])
+@pytest.mark.parametrize("corner", ["ff", "fs"])
 def test_unbracketed_sample_marks_its_corner_only(monkeypatch, corner):
-    other = "ff" if corner == "ss" else "ss"
+    other = "fs" if corner == "ff" else "ff"
     print(f"checking: an unbracketed seed at {corner} fails the {corner} offset and leaves {other} alone")
     figures, _, _, unbracketed = _simulate(monkeypatch, bracket={corner: (103,)},
                                            offsets={corner: _offsets(1.0), other: _offsets(2.0)})
@@ -236,7 +254,7 @@ def test_unbracketed_run_is_no_number(monkeypatch, tmp_path, pdk_root):
     print("  broken:", outcome.broken, "unbracketed:", outcome.unbracketed)
     assert not outcome.failed and not outcome.feasible
     assert outcome.broken == ["offset_sigma_ff_mv"] and outcome.unbracketed == {"ff": [105]}
-    assert np.isclose(outcome.figures["offset_sigma_ss_mv"], 2.0)
+    assert np.isclose(outcome.figures["offset_sigma_fs_mv"], 2.0)
 
 
 # Rendered decks
@@ -281,7 +299,8 @@ def test_candidate_folder_points_at_its_copies(monkeypatch, tmp_path, pdk_root):
     load = (folder / "benches" / "column_load.inc").read_text()
     assert f"XINBL MID_BL BL TAIL VSS sg13_lv_nmos w={width:.2f}u" in load
 
-    deck = (folder / "benches" / "sa_offset_ss_101.sp").read_text()
+    assert not (folder / "benches" / "sa_offset_ss_101.sp").exists()
+    deck = (folder / "benches" / "sa_offset_fs_101.sp").read_text()
     includes = [line.split()[1] for line in deck.splitlines() if line.startswith(".include")]
     print("  includes:", includes)
     assert str(folder / "cells" / "slice4.spice") in includes
@@ -289,7 +308,7 @@ def test_candidate_folder_points_at_its_copies(monkeypatch, tmp_path, pdk_root):
     assert str(folder / "benches" / "column.inc") in includes
     assert str(folder / "benches" / "column_load.inc") in includes
     assert any(path.endswith("sg13g2_stdcell.spice") for path in includes)
-    assert "mos_ss_mismatch" in deck and ".option seed=101 " in deck
+    assert "mos_fs_mismatch" in deck and ".option seed=101 " in deck
     assert (folder / "benches" / "sa_decide_tt.log").exists()
     assert "osdi" in (folder / "benches" / ".spiceinit").read_text()
     assert outcome.feasible, outcome.error or outcome.broken
