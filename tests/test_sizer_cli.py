@@ -5,9 +5,7 @@ import shutil
 
 import sizer.__main__ as cli
 from sizer.evaluate import judge
-from test_sizer_common import CELLS, PROJECT, passing_figures
-
-LIVE_CELLS = PROJECT.parents[3] / "cells"
+from test_sizer_common import CELLS, LIVE_CELLS, PROJECT, passing_figures
 
 
 def test_run_writes_table(monkeypatch, tmp_path):

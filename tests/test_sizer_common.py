@@ -7,6 +7,7 @@ import numpy as np
 CASES = Path(__file__).parent / "cases" / "sizer"
 PROJECT = CASES / "project"
 COLUMN = PROJECT / "cells" / "slice4.spice"
+LIVE_CELLS = CASES.parents[2] / "cells"
 CELLS = ("precharge", "senseamp", "writedrv")
 MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 

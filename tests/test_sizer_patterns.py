@@ -185,6 +185,22 @@ def test_rails_from_bulk_terminals():
     assert all(path == "" for path, _ in graph.rails)
 
 
+# Gate capacitors
+@pytest.mark.parametrize("scrambled", [False, True])
+def test_mid_capacitors_are_halves(tmp_path, scrambled):
+    print(f"checking: the MID gate capacitors XCMBL and XCMBLB are mirror-image halves "
+          f"({'renamed and reordered' if scrambled else 'as written'})")
+    source = _live_copy(tmp_path)
+    slice_path, names = source / "slice4.spice", {}
+    if scrambled:
+        scramble = Scramble(seed=13, swap=0.5)
+        slice_path, names = scramble.column(source, tmp_path / "scrambled"), scramble.devices
+    found = tie_set(_column_ties(slice_path))
+    expected = frozenset(names.get(("senseamp", name), name) for name in ("XCMBL", "XCMBLB"))
+    print("  expected", sorted(expected))
+    assert ("senseamp", "mirror-image", expected) in found
+
+
 # Mirrors
 def test_mirror_keeps_ratio(tmp_path):
     print("checking: a 2:1 mirror is one tie and stays 2:1 in every written candidate")

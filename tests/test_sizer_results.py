@@ -9,8 +9,10 @@ import pytest
 
 import sizer.evaluate as evaluate
 from sizer.evaluate import (ALL_CORNERS, OFFSET_SEEDS, Outcome, SimulationError, judge, load_corners,
-                            parse_figures, simulate, solver_options)
-from test_sizer_common import PROJECT, case_space, fake_kit, passing_figures
+                            parse_figures, simulate, solver_options, with_wire, write_cells)
+from sizer.netlist import read_subckt
+from sizer.space import SEARCH, DesignSpace
+from test_sizer_common import CELLS, LIVE_CELLS, PROJECT, case_space, fake_kit, passing_figures
 
 CORNERS = load_corners(PROJECT)
 OPTIONS = solver_options(PROJECT)
@@ -312,3 +314,36 @@ def test_candidate_folder_points_at_its_copies(monkeypatch, tmp_path, pdk_root):
     assert (folder / "benches" / "sa_decide_tt.log").exists()
     assert "osdi" in (folder / "benches" / ".spiceinit").read_text()
     assert outcome.feasible, outcome.error or outcome.broken
+
+
+# Estimated wire
+def test_wire_written_inside_the_senseamp(tmp_path):
+    print("checking: a candidate's senseamp carries every wire line inside its subcircuit, on the cell's own nets")
+
+    # Give the stand-in project the live cells and the wire estimate
+    root = _project(tmp_path)
+    (root / "sizer").mkdir()
+    shutil.copy(evaluate.PROJECT / "sizer" / "senseamp_wire.spice", root / "sizer")
+    for name in CELLS:
+        shutil.copy(LIVE_CELLS / f"{name}.spice", root / "cells")
+    space = DesignSpace.from_slice(root / "cells" / "slice4.spice", search=SEARCH)
+    cells = write_cells(tmp_path / "cand", space, space.snap(space.nominal_unit()), root)
+
+    # Read the wire back as instances of the written cell
+    wire = [line.split() for line in (root / "sizer" / "senseamp_wire.spice").read_text().splitlines()
+            if line.strip() and not line.startswith("*")]
+    written = read_subckt(cells / "senseamp.spice")
+    nets = {net for device in written.devices for net in (device.drain, device.gate, device.source)}
+    print(f"  {len(wire)} wire lines, {len(written.instances)} read back inside the subcircuit")
+    assert [(instance.name, instance.nets) for instance in written.instances] == [
+        (words[0], words[1:3]) for words in wire]
+    assert all(instance.nets[0] in nets for instance in written.instances)
+    assert len(written.devices) == len(space.subckts["senseamp"].devices)
+    assert not read_subckt(cells / "precharge.spice").instances
+
+
+def test_wire_refuses_two_ends():
+    print("checking: a cell text with two .ends gets no wire and fails")
+    text = (LIVE_CELLS / "senseamp.spice").read_text()
+    with pytest.raises(SimulationError, match="found 2"):
+        with_wire(text + ".subckt spare A\n.ends spare\n", "senseamp")
