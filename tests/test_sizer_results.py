@@ -9,8 +9,10 @@ import pytest
 
 import sizer.evaluate as evaluate
 from sizer.evaluate import (ALL_CORNERS, OFFSET_SEEDS, Outcome, SimulationError, judge, load_corners,
-                            parse_figures, simulate, solver_options)
-from test_sizer_common import PROJECT, case_space, fake_kit, passing_figures
+                            parse_figures, simulate, solver_options, with_wire, write_cells)
+from sizer.netlist import read_subckt
+from sizer.space import SEARCH, DesignSpace
+from test_sizer_common import CELLS, LIVE_CELLS, PROJECT, case_space, fake_kit, passing_figures
 
 CORNERS = load_corners(PROJECT)
 OPTIONS = solver_options(PROJECT)
@@ -81,13 +83,31 @@ def test_restore_takes_worst_corner(monkeypatch, order):
     assert judge(figures) == ["restore_mv"]
 
 
-def test_corner_limits_apply_where_they_belong(monkeypatch):
-    print("checking: t_flip counts at sf alone, and a bitline above VDD + 50 mV counts at any corner")
-    figures, _, worst, _ = _simulate(monkeypatch, decide={"tt": {"t_flip_ps": 900.0},
-                                                          "sf": {"t_flip_ps": 500.0}})
-    assert figures["t_flip_ps"] == 500.0 and judge(figures) == []
-    figures, _, worst, _ = _simulate(monkeypatch, decide={"ff": {"v_bl_max_v": 1.32 + 0.06}})
-    assert worst["v_bl_over_v"] == "ff" and judge(figures) == ["v_bl_over_v"]
+@pytest.mark.parametrize("corner", ALL_CORNERS)
+@pytest.mark.parametrize("decide,accepted", [(370.0, False), (360.0, True)])
+def test_decision_limit_at_every_corner(monkeypatch, corner, decide, accepted):
+    print(f"checking: a decision of {decide:g} ps at {corner} alone is {'accepted' if accepted else 'rejected'}")
+    figures, _, worst, _ = _simulate(monkeypatch, decide={corner: {"t_decide_ps": decide}})
+    assert figures["t_decide_ps"] == decide and worst["t_decide_ps"] == corner
+    assert judge(figures) == ([] if accepted else ["t_decide_ps"])
+
+
+@pytest.mark.parametrize("corner", ALL_CORNERS)
+@pytest.mark.parametrize("over,accepted", [(0.15, True), (0.25, False)])
+def test_bitline_over_vdd_at_every_corner(monkeypatch, corner, over, accepted):
+    print(f"checking: a bitline {over:g} V above VDD at {corner} is {'accepted' if accepted else 'rejected'}")
+    vdd = CORNERS[corner].vdd
+    figures, _, worst, _ = _simulate(monkeypatch, decide={corner: {"v_bl_max_v": vdd + over}})
+    assert np.isclose(figures["v_bl_over_v"], over) and worst["v_bl_over_v"] == corner
+    assert judge(figures) == ([] if accepted else ["v_bl_over_v"])
+
+
+def test_flip_is_read_but_not_judged(monkeypatch):
+    print("checking: t_flip is still read at every corner, and a 900 ps flip at sf breaks nothing")
+    figures, per_corner, _, _ = _simulate(monkeypatch, decide={"sf": {"t_flip_ps": 900.0}})
+    assert per_corner["t_flip_ps@sf"] == 900.0 and per_corner["t_flip_ps@tt"] == 300.0
+    assert "t_flip_ps" not in figures
+    assert judge(figures) == []
 
 
 def test_objective_at_typical(monkeypatch):
@@ -103,11 +123,11 @@ def test_wrong_decision_is_infeasible(monkeypatch):
 
 
 # Offset rule
-@pytest.mark.parametrize("corner", ["ss", "ff"])
+@pytest.mark.parametrize("corner", ["ff", "fs"])
 @pytest.mark.parametrize("sigma,accepted", [(7.9, False), (6.0, True)])
 def test_offset_sigma_rule(monkeypatch, corner, sigma, accepted):
     print(f"checking: offset sigma {sigma} mV from 8 seeds at {corner} is {'accepted' if accepted else 'rejected'}")
-    other = "ff" if corner == "ss" else "ss"
+    other = "fs" if corner == "ff" else "ff"
     figures, _, _, _ = _simulate(monkeypatch, offsets={corner: _offsets(sigma), other: _offsets(2.0)})
     name = f"offset_sigma_{corner}_mv"
     assert np.isclose(figures[name], sigma)
@@ -115,9 +135,9 @@ def test_offset_sigma_rule(monkeypatch, corner, sigma, accepted):
     assert judge(figures) == ([] if accepted else [name])
 
 
-@pytest.mark.parametrize("corner", ["ss", "ff"])
+@pytest.mark.parametrize("corner", ["ff", "fs"])
 def test_unbracketed_sample_marks_its_corner_only(monkeypatch, corner):
-    other = "ff" if corner == "ss" else "ss"
+    other = "fs" if corner == "ff" else "ff"
     print(f"checking: an unbracketed seed at {corner} fails the {corner} offset and leaves {other} alone")
     figures, _, _, unbracketed = _simulate(monkeypatch, bracket={corner: (103,)},
                                            offsets={corner: _offsets(1.0), other: _offsets(2.0)})
@@ -236,7 +256,7 @@ def test_unbracketed_run_is_no_number(monkeypatch, tmp_path, pdk_root):
     print("  broken:", outcome.broken, "unbracketed:", outcome.unbracketed)
     assert not outcome.failed and not outcome.feasible
     assert outcome.broken == ["offset_sigma_ff_mv"] and outcome.unbracketed == {"ff": [105]}
-    assert np.isclose(outcome.figures["offset_sigma_ss_mv"], 2.0)
+    assert np.isclose(outcome.figures["offset_sigma_fs_mv"], 2.0)
 
 
 # Rendered decks
@@ -281,7 +301,8 @@ def test_candidate_folder_points_at_its_copies(monkeypatch, tmp_path, pdk_root):
     load = (folder / "benches" / "column_load.inc").read_text()
     assert f"XINBL MID_BL BL TAIL VSS sg13_lv_nmos w={width:.2f}u" in load
 
-    deck = (folder / "benches" / "sa_offset_ss_101.sp").read_text()
+    assert not (folder / "benches" / "sa_offset_ss_101.sp").exists()
+    deck = (folder / "benches" / "sa_offset_fs_101.sp").read_text()
     includes = [line.split()[1] for line in deck.splitlines() if line.startswith(".include")]
     print("  includes:", includes)
     assert str(folder / "cells" / "slice4.spice") in includes
@@ -289,7 +310,40 @@ def test_candidate_folder_points_at_its_copies(monkeypatch, tmp_path, pdk_root):
     assert str(folder / "benches" / "column.inc") in includes
     assert str(folder / "benches" / "column_load.inc") in includes
     assert any(path.endswith("sg13g2_stdcell.spice") for path in includes)
-    assert "mos_ss_mismatch" in deck and ".option seed=101 " in deck
+    assert "mos_fs_mismatch" in deck and ".option seed=101 " in deck
     assert (folder / "benches" / "sa_decide_tt.log").exists()
     assert "osdi" in (folder / "benches" / ".spiceinit").read_text()
     assert outcome.feasible, outcome.error or outcome.broken
+
+
+# Estimated wire
+def test_wire_written_inside_the_senseamp(tmp_path):
+    print("checking: a candidate's senseamp carries every wire line inside its subcircuit, on the cell's own nets")
+
+    # Give the stand-in project the live cells and the wire estimate
+    root = _project(tmp_path)
+    (root / "sizer").mkdir()
+    shutil.copy(evaluate.PROJECT / "sizer" / "senseamp_wire.spice", root / "sizer")
+    for name in CELLS:
+        shutil.copy(LIVE_CELLS / f"{name}.spice", root / "cells")
+    space = DesignSpace.from_slice(root / "cells" / "slice4.spice", search=SEARCH)
+    cells = write_cells(tmp_path / "cand", space, space.snap(space.nominal_unit()), root)
+
+    # Read the wire back as instances of the written cell
+    wire = [line.split() for line in (root / "sizer" / "senseamp_wire.spice").read_text().splitlines()
+            if line.strip() and not line.startswith("*")]
+    written = read_subckt(cells / "senseamp.spice")
+    nets = {net for device in written.devices for net in (device.drain, device.gate, device.source)}
+    print(f"  {len(wire)} wire lines, {len(written.instances)} read back inside the subcircuit")
+    assert [(instance.name, instance.nets) for instance in written.instances] == [
+        (words[0], words[1:3]) for words in wire]
+    assert all(instance.nets[0] in nets for instance in written.instances)
+    assert len(written.devices) == len(space.subckts["senseamp"].devices)
+    assert not read_subckt(cells / "precharge.spice").instances
+
+
+def test_wire_refuses_two_ends():
+    print("checking: a cell text with two .ends gets no wire and fails")
+    text = (LIVE_CELLS / "senseamp.spice").read_text()
+    with pytest.raises(SimulationError, match="found 2"):
+        with_wire(text + ".subckt spare A\n.ends spare\n", "senseamp")
