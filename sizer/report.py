@@ -71,13 +71,15 @@ def write_summary(path, space, outcomes, chosen, wall_seconds, command, initial,
     lines = [
         "# Column periphery sizing",
         "",
-        "The sizer varies the transistors of the precharge, sense amplifier and write driver cells "
-        "with an additive Gaussian process, one kernel per cell, and a constrained acquisition, after "
+        "The sizer varies the sense amplifier's transistors with an additive Gaussian process, one "
+        f"kernel per level ({', '.join(space.groups)}), and a constrained acquisition, after "
         "MOSTAR (Multi-Stage Hierarchical Bayesian Optimization for Substructure-Aware High-Dimensional "
-        "Analog Circuit Sizing). Devices tied by symmetry share one width and one length, both searched, "
-        "and a mirror keeps its width ratio. Every other device has its own width at its drawn length. "
-        "Each candidate is simulated with the sa_decide deck at the five corners and with the sa_offset "
-        f"deck on seeds {OFFSET_SEEDS[0]} to {OFFSET_SEEDS[-1]} at ss and ff, and every constraint is "
+        "Analog Circuit Sizing). Devices tied by symmetry share one width, and one length where it is "
+        "searched, and a mirror keeps its width ratio. The devices that the search leaves out, and the "
+        "precharge and write driver, keep their drawn sizes. Each candidate carries the drawn slice's "
+        "wire on its inner nodes and is simulated with the sa_decide deck at the five corners and with "
+        f"the sa_offset deck on seeds {OFFSET_SEEDS[0]} to {OFFSET_SEEDS[-1]} at "
+        f"{' and '.join(OFFSET_CORNERS)}, and every constraint is "
         "judged at its worst corner. The sizer writes this page and `sizing.csv`, which lists every "
         "candidate and marks the chosen one in the column `chosen`.",
         "",
