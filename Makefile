@@ -19,7 +19,7 @@ SIM_CORNER = $(or $(corner_$(CORNER)),$(error CORNER must be typical, slow, fast
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all ctrl generate check-generated layout plots datasheet sim model size test pytest signoff clean
+.PHONY: all ctrl generate check-generated layout plots datasheet sim model sensitivity size test pytest signoff clean
 
 all: ctrl
 
@@ -80,6 +80,11 @@ sim: ctrl
 # Bitline model against the column transient at one corner
 model: layout | $(PYTHON)
 	$(SIGNOFF) sim $(CONFIG) model --corner $(SIM_CORNER)
+
+# Threshold sensitivity of each sense-amplifier pair and each column's nominal offset at every
+# corner; signoff run leaves the bench out, because no row uses it
+sensitivity: layout
+	$(SIGNOFF) sim $(CONFIG) sa_sensitivity --corner tt,ss,ff,sf,fs -j 2 $(if $(SCHEMATIC),--schematic)
 
 # Structure-aware sizing of the column periphery
 size: | $(PYTHON)

@@ -44,6 +44,11 @@ Rlevel level_src level_in 200
 Xlevelbuf level_n level_in vbench 0 sg13g2_buf_4
 Rdummy dummy_src dummy_in 200
 Xdummybuf dummy_n dummy_in vbench 0 sg13g2_buf_4
+* A deck that sets fixed_levels=0 after this file places its own level switches. The default
+* keeps these exact lines, so that the other decks simulate the same netlist with the same
+* mismatch draws.
+.param fixed_levels=1
+.if (fixed_levels == 1)
 Xlevelbl0 bl0 level_n ref_hi vbench sg13_lv_pmos w=2u l=0.13u
 Xdummybl0 bl0 dummy_n bl0 vbench sg13_lv_pmos w=1u l=0.13u
 Xlevelblb0 blb0 level_n ref_lo vbench sg13_lv_pmos w=2u l=0.13u
@@ -60,6 +65,7 @@ Xlevelbl3 bl3 level_n ref_hi vbench sg13_lv_pmos w=2u l=0.13u
 Xdummybl3 bl3 dummy_n bl3 vbench sg13_lv_pmos w=1u l=0.13u
 Xlevelblb3 blb3 level_n ref_lo vbench sg13_lv_pmos w=2u l=0.13u
 Xdummyblb3 blb3 dummy_n blb3 vbench sg13_lv_pmos w=1u l=0.13u
+.endif
 
 * slice under test
 Xdut bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 data data data data q0 q1 q2 q3 pre_n sae wden vpre vsa vwd 0 slice4

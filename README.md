@@ -161,7 +161,8 @@ Other targets:
 | `make datasheet RUN="..."` | sweeps the decision time against input and plots the datasheet's curves into `doc/` from the last sign-off run in `build/signoff/iricol`, which RUN names |
 | `make generate` | types out the array netlist, the bench sequence files and the column benches' load |
 | `make model` | the bitline model and its check against the column transient at one corner (`CORNER=typical` by default) |
-| `make pytest` | the pytest tests alone (measurement, model, controller bench and flow, layout rules, datasheet plots and sizer) |
+| `make sensitivity` | each sense-amplifier pair's input-referred threshold sensitivity and each column's nominal offset at every corner (`SCHEMATIC=1` for the cell netlists); `signoff run` does not run this bench, because no row uses it |
+| `make pytest` | the pytest tests alone (measurement, model, controller bench and flow, layout rules, datasheet plots, sense-amplifier device finder and sizer) |
 
 ## Layout of the project
 
@@ -172,7 +173,7 @@ Other targets:
 | `tb/` | the controller's Icarus testbench, behavioural array and reset test |
 | `flow/` | the stock flow's settings and constraints for the controller |
 | `layout/` | one klayout.db script per drawn cell (slice4, bitcell), placing the kit's PCells |
-| `benches/` | ngspice decks, one per bench of `signoff/iricol.toml`; `column.inc` is the shared front end of the two sense-amplifier decks |
+| `benches/` | ngspice decks, one per bench of `signoff/iricol.toml`; `column.inc` is the shared front end of the sense-amplifier decks |
 | `measure/` | scripts that turn the sram and standby waveforms into figures |
 | `model/` | the bitline and read-failure model, which runs the block decks of `benches/model/` |
 | `sizer/` | the structure-aware sizer, which simulates the column benches |
