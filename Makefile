@@ -81,10 +81,12 @@ sim: ctrl
 model: layout | $(PYTHON)
 	$(SIGNOFF) sim $(CONFIG) model --corner $(SIM_CORNER)
 
-# Threshold sensitivity of each sense-amplifier pair and each column's nominal offset at every
-# corner; signoff run leaves the bench out, because no row uses it
+# Threshold sensitivity of each sense-amplifier pair and each column's nominal offset at ss and
+# ff, where the offset row is closest to its limit; signoff run has the bench at tt alone, for
+# the column_offset row
+SENSITIVITY_CORNERS ?= ss,ff
 sensitivity: layout
-	$(SIGNOFF) sim $(CONFIG) sa_sensitivity --corner tt,ss,ff,sf,fs -j 2 $(if $(SCHEMATIC),--schematic)
+	$(SIGNOFF) sim $(CONFIG) sa_sensitivity --corner $(SENSITIVITY_CORNERS) -j 2 $(if $(SCHEMATIC),--schematic)
 
 # Structure-aware sizing of the column periphery
 size: | $(PYTHON)
@@ -99,7 +101,7 @@ signoff: ctrl layout
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
 
-test: check-generated pytest signoff
+test: check-generated pytest signoff sensitivity
 
 clean:
 	rm -rf build

@@ -179,6 +179,7 @@ let offset_col0_mv = checked(ok_0[0], offset_0[0])
 let offset_col1_mv = checked(ok_0[1], offset_0[1])
 let offset_col2_mv = checked(ok_0[2], offset_0[2])
 let offset_col3_mv = checked(ok_0[3], offset_0[3])
+let offset_col_max_mv = checked(vecmin(ok_0), vecmax(abs(offset_0)))
 
 * mV of offset per mV of threshold, against the same column's nominal offset
 let scale = 1/(1000*delta_vth)
@@ -189,7 +190,7 @@ let sens_reset = checked(ok_0[2]*ok_2[2], scale*(offset_2[2] - offset_0[2]))
 let sens_mid_load = checked(ok_0[1]*ok_3[1], scale*(offset_3[1] - offset_0[1]))
 let sens_stage = checked(ok_0[2]*ok_3[2], scale*(offset_3[2] - offset_0[2]))
 let bracket_ok = vecmin(ok_0)*vecmin(ok_1)*vecmin(ok_2)*vecmin(ok_3)
-print offset_nominal_mv offset_col0_mv offset_col1_mv offset_col2_mv offset_col3_mv
+print offset_nominal_mv offset_col0_mv offset_col1_mv offset_col2_mv offset_col3_mv offset_col_max_mv
 print sens_input sens_latch_n sens_latch_p sens_reset sens_mid_load sens_stage bracket_ok
 .endc
 

@@ -127,7 +127,11 @@ def groups_of_column(devices, column, side):
     # gate loads: the MID capacitor and the output stage's PMOS
     mid_load = [device for device in devices if device["kind"] == "nmos" and device["g"] == mid
                 and device["d"] == device["s"] and device["d"] != mid]
-    stage = [device for device in pmos if device["g"] == out and out_other not in channel(device)]
+    # The stage's PMOS shares its drain with an NMOS on the same OUT gate; the SR latch's set
+    # device on the other node is gated by OUT too, but its drain has no such partner.
+    inverted = set().union(*(channel(device) for device in nmos if device["g"] == out))
+    stage = [device for device in pmos if device["g"] == out and out_other not in channel(device)
+             and other_end(device, supply) in inverted]
 
     found = {"input": inputs, "latch_n": latch_n, "latch_p": latch_p, "reset": reset,
              "mid_load": mid_load, "stage": stage}
