@@ -4,6 +4,8 @@ import subprocess
 import time
 from pathlib import Path
 
+from subcircuits import read_text
+
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 
@@ -21,20 +23,8 @@ class ModelError(Exception):
 
 def flat_cells(netlist):
     """Subcircuits of the netlist that call no other subcircuit of it, as an extraction is."""
-    bodies, current = {}, None
-    for line in netlist.lower().split("\n"):
-        words = line.split()
-        if not words:
-            continue
-        if words[0] == ".subckt" and len(words) > 1:
-            current = words[1]
-            bodies[current] = []
-        elif words[0] == ".ends":
-            current = None
-        elif current and words[0].startswith("x"):
-            called = [word for word in words[1:] if "=" not in word]
-            bodies[current].append(called[-1] if called else "")
-    return {name for name, calls in bodies.items() if not set(calls) & set(bodies)}
+    cells = read_text(netlist.lower(), devices=False)
+    return {name for name, cell in cells.items() if not cell.calls & set(cells)}
 
 
 def flatten_paths(deck, flat, included=""):

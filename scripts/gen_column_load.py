@@ -2,10 +2,14 @@
 """Column load generator"""
 
 import argparse
-import re
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from subcircuits import read_text
+
 COLUMNS = 16
 SLICE_COLUMNS = 4
 ROWS = 16
@@ -23,55 +27,17 @@ SLICE_WIRE_FF = {"PRE_N": 4.3, "SAE": 17.3, "WDEN": 11.7}
 REAL_CELL_COLUMN = 1
 
 
-def subckts(text):
-    """Map each subcircuit name to its ports and element lines."""
-    found = {}
-    name = None
-    for raw in join_continuations(text):
-        words = raw.split()
-        if not words or words[0].startswith("*"):
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            name = words[1]
-            found[name] = {"ports": words[2:], "elements": []}
-        elif keyword == ".ends":
-            name = None
-        elif name and not keyword.startswith("."):
-            found[name]["elements"].append(words)
-    return found
-
-
-def join_continuations(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
-
-
-def mos(words):
-    """Terminals, model and parameters of a kit MOS line, or None."""
-    if len(words) < 6 or not words[5].startswith("sg13_"):
-        return None
-    params = dict(item.split("=", 1) for item in words[6:] if "=" in item)
-    return {"name": words[0], "d": words[1], "g": words[2], "s": words[3],
-            "b": words[4], "model": words[5], "params": params}
-
-
 def device_line(name, drain, gate, source, bulk, device, copies):
-    params = {key: value for key, value in device["params"].items() if key.lower() != "m"}
+    params = {key: value for key, value in device.params.items() if key.lower() != "m"}
     sizes = " ".join(f"{key}={value}" for key, value in params.items())
-    return f"{name} {drain} {gate} {source} {bulk} {device['model']} {sizes} m={copies}"
+    return f"{name} {drain} {gate} {source} {bulk} {device.model} {sizes} m={copies}"
 
 
 def slice_ports(slice_cell, cell_name):
     """Slice port on each port of the first instance of a cell."""
-    for words in slice_cell["elements"]:
-        if words[-1] == cell_name:
-            return words[1:-1]
+    for instance in slice_cell.instances:
+        if instance.cell == cell_name:
+            return instance.nets
     raise SystemExit(f"gen_column_load: slice4 has no instance of {cell_name}")
 
 
@@ -80,18 +46,15 @@ def control_gates(cells, slice_cell, copies):
     lines = []
     for cell_name in ("precharge", "senseamp", "writedrv"):
         cell = cells[cell_name]
-        outer = dict(zip(cell["ports"], slice_ports(slice_cell, cell_name)))
-        for words in cell["elements"]:
-            device = mos(words)
-            if device is None:
-                continue
-            line = outer.get(device["g"])
+        outer = dict(zip(cell.ports, slice_ports(slice_cell, cell_name)))
+        for device in cell.devices:
+            line = outer.get(device.gate)
             if line not in CONTROL_LINES:
                 continue
-            bulk = BENCH_NETS.get(outer.get(device["b"], ""))
+            bulk = BENCH_NETS.get(outer.get(device.bulk, ""))
             if bulk is None:
-                raise SystemExit(f"gen_column_load: {cell_name} {device['name']} has no rail on its bulk")
-            lines.append(device_line(f"Xload_{cell_name}_{device['name'][1:]}", bulk,
+                raise SystemExit(f"gen_column_load: {cell_name} {device.name} has no rail on its bulk")
+            lines.append(device_line(f"Xload_{cell_name}_{device.name[1:]}", bulk,
                                      BENCH_NETS[line], bulk, bulk, device, copies))
     return lines
 
@@ -100,7 +63,7 @@ def control_wires(top_text, slices):
     """Wire of the other slices and the top-level routing on each control line."""
     lines = []
     routing = {}
-    for words in subckts(top_text)["iricol"]["elements"]:
+    for words in read_text(top_text)["iricol"].elements:
         if words[-1].startswith("c=") and words[1] in CONTROL_LINES:
             routing[words[1]] = words[-1]
     for net in CONTROL_LINES:
@@ -112,17 +75,13 @@ def control_wires(top_text, slices):
 
 def bitline_loads(bitcell, array_text):
     """Wire and the unselected cells' access junctions on every bench bitline."""
-    access = []
-    for words in bitcell["elements"]:
-        device = mos(words)
-        if device and device["g"] == "WL" and "BL" in (device["d"], device["s"]):
-            access.append(device)
+    access = [device for device in bitcell.devices if device.gate == "WL" and "BL" in (device.drain, device.source)]
     if len(access) != 1:
         raise SystemExit("gen_column_load: expected one access device on BL in the bitcell")
     device = access[0]
 
     wire = None
-    for words in subckts(array_text)["array"]["elements"]:
+    for words in read_text(array_text)["array"].elements:
         if words[1] == "BL0" and words[3] == "cparasitic":
             wire = words[4]
     if wire is None:
@@ -144,7 +103,7 @@ def bitline_loads(bitcell, array_text):
 def wordline_load(bitcell, array_text, device):
     """Gates of the other 15 cells on the real cell's wordline, with its wire."""
     wire = None
-    for words in subckts(array_text)["array"]["elements"]:
+    for words in read_text(array_text)["array"].elements:
         if words[1] == "WL0" and words[3] == "cparasitic":
             wire = words[4]
     copies = COLUMNS - 1
@@ -159,7 +118,8 @@ def column_load_text(cells_dir):
     cells_dir = Path(cells_dir)
     cells = {}
     for name in ("precharge", "senseamp", "writedrv", "bitcell", "slice4"):
-        cells.update(subckts((cells_dir / f"{name}.spice").read_text()))
+        path = cells_dir / f"{name}.spice"
+        cells.update(read_text(path.read_text(), path))
     array_text = (ROOT / "cells" / "array.spice").read_text()
     top_text = (ROOT / "cells" / "iricol.spice").read_text()
     slice_cell = cells["slice4"]

@@ -4,8 +4,10 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from subcircuits import read_column
+
 from .graph import CircuitGraph, find_ties
-from .netlist import MIN_LENGTH_UM, MIN_WIDTH_UM, read_column, snap_length, snap_width
+from .netlist import MIN_LENGTH_UM, MIN_WIDTH_UM, snap_length, snap_width
 
 LOW_FACTOR = 0.4
 HIGH_FACTOR = 2.5

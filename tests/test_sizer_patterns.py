@@ -7,7 +7,7 @@ import pytest
 
 from sizer.evaluate import write_cells
 from sizer.graph import CircuitGraph, find_ties
-from sizer.netlist import read_column, read_subckt
+from subcircuits import read_column, read_subckt
 from sizer.space import DesignSpace
 from test_sizer_common import CASES, CELLS, COLUMN, PROJECT, Scramble, case_space, tie_set
 
