@@ -1,9 +1,19 @@
 # slice4 layout
 import os
+import sys
+from pathlib import Path
+
 import klayout.db as db
 
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from subcircuits import read_text
+
 WIDTH = 5.0
-TAIL_LENGTH = "0.13u"
+
+# Signal Metal1 keeps this far from a column side, clear of the boundary rail
+EDGE = 0.285
 
 layout = db.Layout()
 layout.technology_name = "sg13g2"
@@ -16,29 +26,65 @@ layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
 text_layer = {name: layout.layer(*number) for name, number in TEXTS.items()}
 
 column = layout.create_cell("slice4_column")
+rail_cell = layout.create_cell("slice4_rail")
 top = layout.create_cell("slice4")
 prototypes = {}
 
 
-def box(name, x0, y0, x1, y1):
+class LayoutError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# Sizes from the cell netlists
+
+def read_cell(name):
+    path = ROOT / "cells" / f"{name}.spice"
+    cells = read_text(path.read_text(), path)
+    if name not in cells:
+        raise LayoutError(f"{path} holds no subcircuit {name}")
+    return {device.name: device for device in cells[name].devices}
+
+
+CELLS = {name: read_cell(name) for name in ("precharge", "senseamp", "writedrv")}
+
+
+def device(cell, name):
+    found = CELLS[cell].get(name)
+    if found is None:
+        raise LayoutError(f"{cell}: the layout places {name}, which cells/{cell}.spice lacks")
+    return found
+
+
+def microns(value):
+    return f"{round(value, 3):g}u"
+
+
+# ---------------------------------------------------------------------------
+# Drawing primitives
+
+def box(name, x0, y0, x1, y1, cell=None):
     x0, x1 = sorted((x0, x1))
     y0, y1 = sorted((y0, y1))
-    column.shapes(layer[name]).insert(db.DBox(round(x0, 3), round(y0, 3), round(x1, 3), round(y1, 3)))
+    (cell or column).shapes(layer[name]).insert(db.DBox(round(x0, 3), round(y0, 3), round(x1, 3), round(y1, 3)))
 
 
 # Half sizes of a via's landing on each metal: Metal2 and Metal4 run up the column, Metal3 across
 LANDING = {"m1": (0.145, 0.105), "m2": (0.1, 0.145), "m3": (0.145, 0.1), "m4": (0.1, 0.145), "m5": (0.1, 0.145)}
 UPRIGHT_M1 = (0.105, 0.145)
+UPRIGHT_M3 = (0.1, 0.145)
+RAIL_M1 = (0.105, 0.145)
 
 # A Metal4 landing that no other Metal4 touches needs 0.144 um2
 ISOLATED_M4 = (0.1, 0.36)
 
 
-def via(level, x, y, lower=None):
-    box(f"via{level}", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+def via(level, x, y, lower=None, upper=None, cell=None):
+    x, y = round(x / 0.005) * 0.005, round(y / 0.005) * 0.005
+    box(f"via{level}", x - 0.095, y - 0.095, x + 0.095, y + 0.095, cell)
     for name, (half_x, half_y) in ((f"m{level}", lower or LANDING[f"m{level}"]),
-                                   (f"m{level + 1}", LANDING[f"m{level + 1}"])):
-        box(name, x - half_x, y - half_y, x + half_x, y + half_y)
+                                   (f"m{level + 1}", upper or LANDING[f"m{level + 1}"])):
+        box(name, x - half_x, y - half_y, x + half_x, y + half_y, cell)
 
 
 def m2_pad(x, y, down=0.36, up=0.36):
@@ -64,49 +110,32 @@ def m3h(x0, x1, y):
     box("m3", x0 - 0.145, y - 0.1, x1 + 0.145, y + 0.1)
 
 
-class Device:
-    def __init__(self, active, poly, strips):
-        self.active, self.poly, self.strips = active, poly, strips
+def poly_contact(x, y):
+    box("poly", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+    box("cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+    box("m1", x - 0.13, y - 0.13, x + 0.13, y + 0.13)
 
 
-def prototype(kind, w, l):
-    key = (kind, w, l)
-    if key not in prototypes:
-        cell = layout.create_cell(kind, "SG13_dev", {"w": w, "l": l, "ng": "1"})
-        shapes = lambda name: [shape.dbox for shape in cell.shapes(layer[name]).each()]
-        active = db.DBox()
-        for part in shapes("activ"):
-            active += part
-        poly = db.DBox()
-        for part in shapes("poly"):
-            poly += part
-        strips = sorted({(part.left, part.bottom, part.right, part.top) for part in shapes("m1")})
-        prototypes[key] = (cell, active, poly, [db.DBox(*strip) for strip in strips])
-    return prototypes[key]
+# Non-VSS Metal1 that crosses a column side, where the boundary rail must stop
+crossings = []
 
 
-def gate_offset(kind, w, l="0.13u"):
-    _, active, poly, _ = prototype(kind, w, l)
-    return poly.center().x - active.left
-
-
-def mos(kind, w, l, x, y, turned=False):
-    # place a PCell with its Activ corner at (x, y)
-    cell, active, poly, strips = prototype(kind, w, l)
-    turn = db.DCplxTrans(1, 90 if turned else 0, False, 0, 0)
-    shifted = turn * active
-    place = db.DCplxTrans(1, 90 if turned else 0, False, x - shifted.left, y - shifted.bottom)
-    column.insert(db.DCellInstArray(cell.cell_index(), place))
-    moved = sorted((place * strip for strip in strips), key=lambda strip: (strip.bottom, strip.left) if turned else (strip.left, strip.bottom))
-    return Device(place * active, place * poly, moved)
+def crossing(y0, y1):
+    crossings.append((min(y0, y1), max(y0, y1)))
 
 
 def ptap(y0):
     box("psd", 0.25, y0 - 0.05, WIDTH - 0.25, y0 + 0.41)
-    ntap(y0)
+    tap_row(y0)
+    vss_lines.append(y0 + 0.18)
 
 
 def ntap(y0):
+    tap_row(y0)
+    crossing(y0 + 0.03, y0 + 0.33)
+
+
+def tap_row(y0):
     # Taps stop short of the column's sides, where the slice's end would cut the well's enclosure.
     box("activ", 0.3, y0, WIDTH - 0.3, y0 + 0.36)
     box("m1", 0, y0 + 0.03, WIDTH, y0 + 0.33)
@@ -116,41 +145,633 @@ def ntap(y0):
         x += 0.4
 
 
-def turned_gate(device, side, reach):
-    # contact a turned gate beside the Activ
-    gate_y = device.poly.center().y
-    half = max(device.poly.height() / 2, 0.15)
-    edge = device.active.left if side == "left" else device.active.right
-    sign = -1 if side == "left" else 1
-    near, far = edge + sign * 0.19, edge + sign * 0.35
-    box("poly", edge, device.poly.bottom, near, device.poly.top)
-    box("poly", edge + sign * 0.12, gate_y - half, far + sign * 0.07, gate_y + half)
-    box("cont", near, gate_y - 0.08, far, gate_y + 0.08)
-    outer = far if reach is None else (min(far, reach - 0.145) if side == "left" else max(far, reach + 0.145))
-    reach_height = max(0.13, round(0.046 / abs(outer - near) + 0.005, 2))
-    box("m1", near, gate_y - reach_height, outer, gate_y + reach_height)
-    if reach is not None:
-        via(1, reach, gate_y)
-    return gate_y
-
-
-def bar(device, which, reach):
-    # run a source or drain bar to a track
-    strip = device.strips[0 if which == "bottom" else -1]
-    y = strip.center().y
-    box("m1", min(strip.left, reach - 0.145), strip.bottom, max(strip.right, reach + 0.145), strip.top)
-    via(1, reach, y)
-    return y
-
-
-def dummy_blob(device, x0, x1):
-    box("m1", x0, device.strips[0].bottom, x1, device.strips[-1].top)
+vss_lines = []
 
 
 # ---------------------------------------------------------------------------
-# Rows of NMOS and PMOS with three Metal1 levels between them
+# Kit devices
+
+class Placed:
+    def __init__(self, active, poly, strips, gates):
+        self.active, self.poly, self.strips, self.gates = active, poly, strips, gates
+
+
+def prototype(kind, w, l, ng=1):
+    key = (kind, w, l, ng)
+    if key not in prototypes:
+        cell = layout.create_cell(kind, "SG13_dev", {"w": w, "l": l, "ng": str(ng)})
+        shapes = lambda name: [shape.dbox for shape in cell.shapes(layer[name]).each()]
+        active = db.DBox()
+        for part in shapes("activ"):
+            active += part
+        poly = db.DBox()
+        for part in shapes("poly"):
+            poly += part
+        gates = sorted({(part.left, part.bottom, part.right, part.top) for part in shapes("poly")})
+        strips = sorted({(part.left, part.bottom, part.right, part.top) for part in shapes("m1")})
+        prototypes[key] = (cell, active, poly, [db.DBox(*strip) for strip in strips], [db.DBox(*gate) for gate in gates])
+    return prototypes[key]
+
+
+def gate_offset(kind, w, l="0.13u"):
+    _, active, poly, _, _ = prototype(kind, w, l)
+    return poly.center().x - active.left
+
+
+def mos(kind, w, l, x, y, turned=False, ng=1):
+    # place a PCell with its Activ corner at (x, y)
+    cell, active, poly, strips, gates = prototype(kind, w, l, ng)
+    turn = db.DCplxTrans(1, 90 if turned else 0, False, 0, 0)
+    shifted = turn * active
+    place = db.DCplxTrans(1, 90 if turned else 0, False, x - shifted.left, y - shifted.bottom)
+    column.insert(db.DCellInstArray(cell.cell_index(), place))
+    order = (lambda box: (box.bottom, box.left)) if turned else (lambda box: (box.left, box.bottom))
+    moved = sorted((place * strip for strip in strips), key=order)
+    return Placed(place * active, place * poly, moved, sorted((place * gate for gate in gates), key=order))
+
+
+def strip_via(placed, index):
+    strip = placed.strips[index]
+    via(1, strip.center().x, strip.center().y, lower=UPRIGHT_M1)
+    return strip.center().x
+
+
+# ---------------------------------------------------------------------------
+# Sense amplifier: one turned device a row, wired to vertical Metal2 tracks
+print("slice4: sense amplifier")
+
+SLOTS = {"L5": 0.45, "L4": 0.86, "L3": 1.27, "L2": 1.68, "L1": 2.09, "C": 2.5,
+         "R1": 2.91, "R2": 3.32, "R3": 3.73, "R4": 4.14, "R5": 4.55}
+CENTER = SLOTS["C"]
+BL_X, BLB_X = 0.5, 4.5
+
+# Metal2 track of each net; TAIL is joined through the bars that reach both of its tracks
+TRACKS = {
+    "BL": [BL_X], "BLB": [BLB_X],
+    "MID_BL": [SLOTS["R3"]], "MID_BLB": [SLOTS["L3"]],
+    "TAIL": [SLOTS["L2"], SLOTS["R2"]],
+    "OUT_BL": [SLOTS["L1"]], "OUT_BLB": [SLOTS["R1"]],
+    "SAE_L": [CENTER], "Q": [CENTER],
+    "X_BL": [SLOTS["L2"]], "X_BLB": [SLOTS["R2"]],
+    "SR": [SLOTS["L3"]], "SRB": [SLOTS["R3"]],
+}
+TRACK_HALF = {"BL": 0.15, "BLB": 0.15}
+JOINED = {"TAIL"}
+
+# SAE_B runs on Metal4 over the middle of the column, the global SAE on a Metal1 line
+METAL4_NETS = {"SAE_B": CENTER}
+LINE_NETS = {"SAE"}
+SUPPLY = "VDD"
+
+# Clearances of a turned device's gate contact, from the Activ and from bars on that side
+CONTACT_REACH = 0.40
+CONTACT_TO_BAR = 0.485
+ROW_GAP = 0.25
+TAP_GAP = 0.42
+WELL_GAP = 0.75
+TAP_HEIGHT = 0.36
+WELL_ENCLOSURE = 0.31
+PAD_HALF = 0.36
+
+
+class Part:
+    def __init__(self, source, dummy_rail=None):
+        self.device = source
+        self.name = source.name if dummy_rail is None else f"{source.name} dummy"
+        self.kind = "nmos" if source.polarity == "n" else "pmos"
+        self.ng = source.fingers
+        self.w = microns(source.width_um)
+        self.l = microns(source.length_um)
+        self.dummy = dummy_rail
+        _, active, poly, strips, gates = prototype(self.kind, self.w, self.l, self.ng)
+        if len(gates) != self.ng or len(strips) < self.ng + 1:
+            raise LayoutError(f"{self.name}: the {self.kind} PCell drew {len(gates)} gates for ng={self.ng}")
+        # Turned, the PCell's height becomes the row's width and its width the row's height.
+        self.across = active.height()
+        self.height = active.width()
+        if dummy_rail is not None:
+            self.gate, self.nets = dummy_rail, [dummy_rail] * (self.ng + 1)
+        else:
+            self.gate = source.gate
+            self.nets = [source.source if index % 2 == 0 else source.drain for index in range(self.ng + 1)]
+
+
+class Option:
+    def __init__(self, side, contact, kind, target, bars, cost):
+        self.side, self.contact, self.kind, self.target, self.bars, self.cost = side, contact, kind, target, bars, cost
+
 
 class Row:
+    def __init__(self, parts, well):
+        self.parts, self.well = parts, well
+        self.bottom = self.top = None
+
+
+# ---------------------------------------------------------------------------
+# Plan of the rows, from the bottom edge up
+
+def parts_of(*names):
+    return [Part(device("senseamp", name)) for name in names]
+
+
+def finger_stack(a_side, b_side, rail):
+    # D A B B A D: a dummy at each end, shorted on the rail
+    first = Part(device("senseamp", a_side[0]))
+    dummy = Part(device("senseamp", a_side[0]), dummy_rail=rail)
+    ends = Part(device("senseamp", a_side[0]), dummy_rail=rail)
+    middle = [first] + parts_of(b_side[0], b_side[1], a_side[1]) + [ends]
+    stack = [dummy] + middle
+    sizes = {(part.w, part.l, part.ng) for part in stack}
+    if len(sizes) != 1:
+        names = ", ".join(a_side + b_side)
+        raise LayoutError(f"{names}: the fingers of a common-centroid pair must share one W, L and ng")
+    return stack
+
+
+PLAN = [
+    ("tap", "n"),
+    ("rows", "p", ["XQP", "XKP", "XKBP"]),
+    ("tap", "p"),
+    ("rows", "n", ["XQN", "XKN", "XKBN", "XRSTN", "XSETN", "XOBLR", "XOBLBR", "XOBLN", "XOBLBN"]),
+    ("rows", "p", ["XOBLP", "XOBLBP", "XRSOBL", "XRSOBLB"]),
+    ("stack", "p", (("XLPBL1", "XLPBL2"), ("XLPBLB1", "XLPBLB2"))),
+    ("tap", "n"),
+    ("rows", "p", ["XEQM"]),
+    ("stack", "n", (("XLNBL1", "XLNBL2"), ("XLNBLB1", "XLNBLB2"))),
+    ("rows", "n", ["XCMBL", "XCMBLB"]),
+    ("tap", "p"),
+    ("stack", "n", (("XINBL1", "XINBL2"), ("XINBLB1", "XINBLB2"))),
+    ("rows", "n", ["XTAIL1", "XTAIL2", "XSEN", "XSDN"]),
+    ("line", "SAE"),
+    ("rows", "p", ["XSDP", "XSEP"]),
+    ("tap", "n"),
+]
+
+# The driver's own well, whose supply tracks sit where MID runs lower down
+UPPER_SUPPLY = [SLOTS["L3"], SLOTS["R3"]]
+LOWER_SUPPLY = [SLOTS["L5"], SLOTS["R5"]]
+
+items = []
+groups = []
+for entry in PLAN:
+    if entry[0] == "rows":
+        for name in entry[2]:
+            items.append(("row", Row([Part(device("senseamp", name))], entry[1])))
+    elif entry[0] == "stack":
+        rail = "VSS" if entry[1] == "n" else SUPPLY
+        stack = finger_stack([entry[2][0][0], entry[2][0][1]], [entry[2][1][0], entry[2][1][1]], rail)
+        rows = [Row([part], entry[1]) for part in stack]
+        groups.append(rows)
+        items += [("row", row) for row in rows]
+    else:
+        items.append(entry)
+
+drawn = {part.device.name for kind, row in items if kind == "row" for part in row.parts}
+missing = sorted(set(CELLS["senseamp"]) - drawn)
+if missing:
+    raise LayoutError(f"senseamp: the layout has no place for {', '.join(missing)}")
+for kind, row in items:
+    if kind == "row":
+        wrong = "p" if row.parts[0].kind == "pmos" else "n"
+        if wrong != row.well:
+            raise LayoutError(f"senseamp: {row.parts[0].name} is planned in the wrong well")
+
+
+# ---------------------------------------------------------------------------
+# Stack the rows: heights from the devices, gaps from the wells
+
+def well_of(item):
+    kind, value = item
+    if kind == "row":
+        return value.well
+    if kind == "tap":
+        return "p" if value == "n" else "n"
+    return None
+
+
+y = 0.05
+previous = None
+line_y = {}
+taps = []
+for item in items:
+    kind, value = item
+    well = well_of(item)
+    if previous is not None:
+        if kind == "line" or previous[0] == "line":
+            pass
+        elif well_of(previous) != well:
+            y += WELL_GAP
+        elif "tap" in (kind, previous[0]):
+            y += TAP_GAP
+        else:
+            y += ROW_GAP
+    if kind == "row":
+        value.bottom = y
+        value.top = y + max(part.height for part in value.parts)
+        y = value.top
+    elif kind == "tap":
+        taps.append((value, y))
+        y += TAP_HEIGHT
+    else:
+        line_y[value] = y + WELL_GAP / 2
+        y += WELL_GAP
+    previous = item
+sa_top = y
+
+rows = [value for kind, value in items if kind == "row"]
+region_of = {}
+for index, row in enumerate(rows):
+    upper = any(part.device.name in ("XSDP", "XSEP") for part in row.parts)
+    region_of[id(row)] = "upper" if upper else "lower"
+
+
+def supply_tracks(row):
+    return UPPER_SUPPLY if region_of[id(row)] == "upper" else LOWER_SUPPLY
+
+
+def tracks_of(net, row):
+    if net == SUPPLY:
+        return supply_tracks(row)
+    return TRACKS.get(net, [])
+
+
+# ---------------------------------------------------------------------------
+# Metal2 in use, first as each net's whole span, then as drawn pads
+
+span = {}
+for row in rows:
+    for part in row.parts:
+        for net in set(part.nets) | {part.gate}:
+            for x in tracks_of(net, row):
+                low, high = span.get((net, x), (row.bottom, row.top))
+                span[(net, x)] = (min(low, row.bottom), max(high, row.top))
+bl_low = min(row.bottom for row in rows if any(part.gate in ("BL", "BLB") for part in row.parts))
+for net, x in (("BL", BL_X), ("BLB", BLB_X)):
+    span[(net, x)] = (bl_low, 1e3)
+span[("Q", CENTER)] = (0, span[("Q", CENTER)][1])
+for net in (SUPPLY,):
+    for x in LOWER_SUPPLY:
+        low, high = span[(net, x)]
+        span[(net, x)] = (0, max(high, taps[2][1] + TAP_HEIGHT))
+
+pads = []
+
+
+def metal2_free(x, y0, y1, net=None):
+    for (other, track_x), (low, high) in span.items():
+        half = TRACK_HALF.get(other, 0.1)
+        if other != net and abs(track_x - x) < 0.1 + half + 0.21 and low - 0.21 < y1 and high + 0.21 > y0:
+            return False
+    for pad_x, low, high, other in pads:
+        if other != net and abs(pad_x - x) < 0.41 and low - 0.21 < y1 and high + 0.21 > y0:
+            return False
+    return True
+
+
+def free_slots(y_center, net):
+    return [x for x in SLOTS.values() if metal2_free(x, y_center - PAD_HALF, y_center + PAD_HALF, net)]
+
+
+# ---------------------------------------------------------------------------
+# Choose each device's place, gate side and contacts
+
+def bar_targets(net, row, side, contact, low, high, y_center):
+    """Where a bar on net can end, for a gate on side with its contact at contact."""
+    if net == "VSS":
+        return [("edge", WIDTH if side == "left" else 0.0)]
+    if net in METAL4_NETS:
+        candidates = free_slots(y_center, net)
+        kind = "stack"
+    else:
+        candidates = tracks_of(net, row)
+        kind = "track"
+    found = []
+    for x in candidates:
+        if x - 0.145 < EDGE or x + 0.145 > WIDTH - EDGE:
+            continue
+        if side == "left" and x < contact + CONTACT_TO_BAR:
+            continue
+        if side == "right" and x > contact - CONTACT_TO_BAR:
+            continue
+        found.append((kind, x))
+    return found
+
+
+def contact_choices(part, row, side, low, high, gate_y):
+    reach = low - CONTACT_REACH if side == "left" else high + CONTACT_REACH
+    beyond = (lambda x: x <= reach) if side == "left" else (lambda x: x >= reach)
+    inside = lambda x: EDGE + 0.16 <= x <= WIDTH - EDGE - 0.16
+    net = part.gate
+    choices = []
+    if net in LINE_NETS:
+        if inside(reach):
+            choices.append((reach, "line", line_y[net], 0))
+        return choices
+    if net in METAL4_NETS:
+        for x in free_slots(gate_y, net):
+            if beyond(x) and inside(x):
+                choices.append((x, "stack", METAL4_NETS[net], 2 + abs(x - reach)))
+        return choices
+    for x in tracks_of(net, row):
+        if beyond(x) and inside(x):
+            choices.append((x, "direct", x, abs(x - reach) * 0.3))
+    for target in tracks_of(net, row):
+        for x in free_slots(gate_y, net):
+            if beyond(x) and inside(x):
+                choices.append((x, "jog", target, 2 + abs(x - reach) * 0.3 + abs(target - x) * 0.1))
+    return choices
+
+
+def options(part, row, low):
+    high = low + part.across
+    if low < EDGE or high > WIDTH - EDGE:
+        return []
+    gate_y, strip_ys = row_geometry(part, row)
+    found = []
+    if part.dummy is not None:
+        return [Option("left" if low - CONTACT_REACH - 0.16 >= EDGE else "right", None, "dummy", None, [], 0)]
+    for side in ("left", "right"):
+        for contact, kind, target, cost in contact_choices(part, row, side, low, high, gate_y):
+            bars = []
+            for net, strip_y in zip(part.nets, strip_ys):
+                targets = bar_targets(net, row, side, contact, low, high, strip_y)
+                if not targets:
+                    break
+                if net not in JOINED:
+                    targets = [min(targets, key=lambda target: outside(target[1], low, high))]
+                bars.append(targets)
+            else:
+                extension = sum(outside(x, low, high) for targets in bars for _, x in targets if _ != "edge")
+                total = cost + extension * 0.2 + abs((low + high) / 2 - CENTER) * 0.5
+                found.append(Option(side, contact, kind, target, bars, total))
+    return found
+
+
+def outside(x, low, high):
+    return max(0.0, low - x, x - high)
+
+
+def row_geometry(part, row):
+    _, active, _, strips, gates = prototype(part.kind, part.w, part.l, part.ng)
+    # Turned 90 degrees, the PCell's x becomes the row's y
+    strip_ys = sorted({round(row.bottom + strip.center().x - active.left, 4) for strip in strips})
+    gate_ys = [row.bottom + gate.center().x - active.left for gate in gates]
+    return sum(gate_ys) / len(gate_ys), strip_ys
+
+
+def grid(low, high, step=0.01):
+    count = int(round((high - low) / step))
+    return [round(low + index * step, 3) for index in range(count + 1)]
+
+
+def best_option(part, row, low):
+    choices = options(part, row, low)
+    return min(choices, key=lambda choice: choice.cost) if choices else None
+
+
+def place_group(group_rows):
+    parts = [row.parts[0] for row in group_rows]
+    across = parts[0].across
+    best = None
+    for low in grid(EDGE, WIDTH - EDGE - across):
+        chosen = [best_option(part, row, low) for part, row in zip(parts, group_rows)]
+        if any(choice is None for choice in chosen):
+            continue
+        cost = sum(choice.cost for choice in chosen)
+        if best is None or cost < best[0]:
+            best = (cost, low, chosen)
+    if best is None:
+        names = ", ".join(part.name for part in parts if part.dummy is None)
+        raise LayoutError(f"{names}: fingers of W {parts[0].w}, L {parts[0].l} do not fit the "
+                          f"{WIDTH:.2f} um column with their gate contacts on one common place")
+    return best[1], best[2]
+
+
+def place_single(row):
+    part = row.parts[0]
+    best = None
+    for low in grid(EDGE, WIDTH - EDGE - part.across):
+        choice = best_option(part, row, low)
+        if choice is not None and (best is None or choice.cost < best[1].cost):
+            best = (low, choice)
+    if best is None:
+        raise LayoutError(f"{part.name}: W {part.w}, L {part.l}, ng {part.ng} does not fit the {WIDTH:.2f} um column")
+    return best
+
+
+# ---------------------------------------------------------------------------
+# Draw the rows
+
+points = {}
+metal4_points = {}
+labels = {}
+
+
+def connect(net, x, y):
+    points.setdefault((net, x), []).append(y)
+
+
+def stack_up(x, y, top_level, target_x, net):
+    # via stack from a Metal1 landing up to a stub on the target layer
+    via(1, x, y)
+    m2_pad(x, y)
+    pads.append((x, y - PAD_HALF, y + PAD_HALF, net))
+    # The Metal3 landing stands upright, clear of the boundary rail beside the outer slots.
+    via(2, x, y, upper=UPRIGHT_M3)
+    if top_level == 3:
+        direction = 1 if target_x >= x else -1
+        far = target_x + direction * 0.145
+        if abs(far - x) < 0.62:
+            far = x + direction * 0.62
+        box("m3", x, y - 0.1, far, y + 0.1)
+        via(2, target_x, y)
+        connect(net, target_x, y)
+        return
+    box("m3", x - 0.1, y - PAD_HALF, x + 0.1, y + PAD_HALF)
+    via(3, x, y, lower=UPRIGHT_M3)
+    box("m4", min(x, target_x) - 0.1, y - 0.1, max(x, target_x) + 0.1, y + 0.1)
+    metal4_points.setdefault(net, []).append(y)
+
+
+def draw_part(part, row, low, choice):
+    placed = mos(part.kind, part.w, part.l, low, row.bottom, turned=True, ng=part.ng)
+    high = low + part.across
+    gate_y, strip_ys = row_geometry(part, row)
+    side = choice.side
+    sign = -1 if side == "left" else 1
+    edge = low if side == "left" else high
+
+    if part.dummy is not None:
+        contact = edge + sign * CONTACT_REACH
+        gate_contact(placed, contact, edge, gate_y)
+        rail_x = 0.0 if side == "left" else WIDTH
+        if part.dummy == "VSS":
+            box("m1", rail_x, row.bottom, high if side == "left" else low, row.top)
+        else:
+            track = min(supply_tracks(row), key=lambda x: abs(x - contact))
+            box("m1", min(track - 0.145, low, contact - 0.16), row.bottom + 0.02,
+                max(track + 0.145, high, contact + 0.16), row.top - 0.02)
+            via(1, track, (row.bottom + row.top) / 2)
+            connect(part.dummy, track, (row.bottom + row.top) / 2)
+        return
+
+    # contact the gate and reach its net
+    contact = choice.contact
+    gate_contact(placed, contact, edge, gate_y)
+    if choice.kind == "direct":
+        via(1, contact, gate_y)
+        connect(part.gate, contact, gate_y)
+    elif choice.kind == "jog":
+        stack_up(contact, gate_y, 3, choice.target, part.gate)
+    elif choice.kind == "stack":
+        stack_up(contact, gate_y, 4, choice.target, part.gate)
+    else:
+        box("m1", contact - 0.13, min(gate_y, choice.target), contact + 0.13, max(gate_y, choice.target))
+
+    # run each source and drain bar to its tracks
+    for strip, targets, net in zip(placed.strips, choice.bars, part.nets):
+        strip_y = strip.center().y
+        for kind, x in targets:
+            if kind == "edge":
+                box("m1", min(strip.left, x), strip.bottom, max(strip.right, x), strip.top)
+                continue
+            left, right = min(strip.left, x - 0.145), max(strip.right, x + 0.145)
+            if right - left < 0.6:
+                # A lone bar of a narrow device needs 0.09 um2, so it grows away from its gate.
+                if side == "left":
+                    right = left + 0.6
+                else:
+                    left = right - 0.6
+                shift = max(0.0, EDGE - left) - max(0.0, right - (WIDTH - EDGE))
+                left, right = left + shift, right + shift
+            box("m1", left, strip.bottom, right, strip.top)
+            if kind == "track":
+                via(1, x, strip_y)
+                connect(net, x, strip_y)
+            else:
+                stack_up(x, strip_y, 4, METAL4_NETS[net], net)
+
+
+def gate_contact(placed, contact, edge, gate_y):
+    # extend every gate to a contact beside the Activ
+    for gate in placed.gates:
+        box("poly", contact, gate.bottom, edge, gate.top)
+    low = min(gate.bottom for gate in placed.gates)
+    high = max(gate.top for gate in placed.gates)
+    box("poly", contact - 0.15, min(low, gate_y - 0.15), contact + 0.15, max(high, gate_y + 0.15))
+    box("cont", contact - 0.08, gate_y - 0.08, contact + 0.08, gate_y + 0.08)
+    box("m1", contact - 0.16, gate_y - 0.15, contact + 0.16, gate_y + 0.15)
+
+
+placements = {}
+for group in groups:
+    low, chosen = place_group(group)
+    for row, choice in zip(group, chosen):
+        placements[id(row)] = (low, choice)
+        if choice.kind in ("jog", "stack"):
+            gate_y, _ = row_geometry(row.parts[0], row)
+            pads.append((choice.contact, gate_y - PAD_HALF, gate_y + PAD_HALF, row.parts[0].gate))
+for row in rows:
+    if id(row) not in placements:
+        placements[id(row)] = place_single(row)
+        low, choice = placements[id(row)]
+        if choice.kind in ("jog", "stack"):
+            gate_y, _ = row_geometry(row.parts[0], row)
+            pads.append((choice.contact, gate_y - PAD_HALF, gate_y + PAD_HALF, row.parts[0].gate))
+        for targets, (net, strip_y) in zip(choice.bars, zip(row.parts[0].nets, row_geometry(row.parts[0], row)[1])):
+            for kind, x in targets:
+                if kind == "stack":
+                    pads.append((x, strip_y - PAD_HALF, strip_y + PAD_HALF, net))
+
+pads.clear()
+for row in rows:
+    low, choice = placements[id(row)]
+    part = row.parts[0]
+    draw_part(part, row, low, choice)
+    side = choice.side
+    note = "dummy" if part.dummy is not None else f"gate {side} {choice.kind}"
+    print(f"slice4: {part.name:14s} W {part.w:>6s} L {part.l:>6s} ng {part.ng} at x {low:.2f} to "
+          f"{low + part.across:.2f}, y {row.bottom:.2f} to {row.top:.2f}, {note}")
+
+# draw taps and wells
+for kind, tap_y in taps:
+    if kind == "n":
+        ntap(tap_y)
+    else:
+        ptap(tap_y)
+well_rows = [(row.bottom, row.top) for row in rows if row.well == "p"] + \
+            [(tap_y, tap_y + TAP_HEIGHT) for kind, tap_y in taps if kind == "n"]
+well_rows.sort()
+runs = []
+for bottom, top_y in well_rows:
+    if runs and bottom - runs[-1][1] < WELL_GAP:
+        runs[-1][1] = max(runs[-1][1], top_y)
+    else:
+        runs.append([bottom, top_y])
+for bottom, top_y in runs:
+    box("nwell", 0, bottom - WELL_ENCLOSURE, WIDTH, top_y + WELL_ENCLOSURE)
+
+# cover each PMOS row with one implant across the column, so that no notch is left between rows
+for row in rows:
+    if row.well == "p":
+        box("psd", 0, row.bottom - 0.18, WIDTH, row.top + 0.18)
+
+# run the global SAE line and join the supply taps
+sae_y = line_y["SAE"]
+box("m1", 0, sae_y - 0.13, WIDTH, sae_y + 0.13)
+crossing(sae_y - 0.13, sae_y + 0.13)
+n_taps = [tap_y + 0.18 for kind, tap_y in taps if kind == "n"]
+for tap_y in n_taps[:2]:
+    for x in LOWER_SUPPLY:
+        via(1, x, tap_y)
+        connect(SUPPLY, x, tap_y)
+for x in UPPER_SUPPLY:
+    via(1, x, n_taps[2])
+    connect(SUPPLY, x, n_taps[2])
+
+# The upper well's supply reaches the lower ones on Metal4 beside the column's right side.
+STRAP_X = SLOTS["R5"]
+for x, tap_y in ((STRAP_X, n_taps[1]), (SLOTS["R3"], n_taps[2])):
+    via(2, x, tap_y, upper=UPRIGHT_M3)
+    box("m3", x - 0.1, tap_y - PAD_HALF, x + 0.1, tap_y + PAD_HALF)
+    via(3, x, tap_y, lower=UPRIGHT_M3)
+box("m4", STRAP_X - 0.1, n_taps[1] - 0.145, STRAP_X + 0.1, n_taps[2] + 0.1)
+box("m4", SLOTS["R3"] - 0.1, n_taps[2] - 0.1, STRAP_X + 0.1, n_taps[2] + 0.1)
+
+# draw the Metal4 SAE_B spine
+for net, x in METAL4_NETS.items():
+    ys = metal4_points.get(net, [])
+    if ys:
+        box("m4", x - 0.1, min(ys) - 0.145, x + 0.1, max(ys) + 0.145)
+
+# label the probed nets of each column on their tracks
+for net in ("SR", "SRB", "SAE_L", "OUT_BL", "OUT_BLB", "X_BL", "X_BLB"):
+    x = TRACKS[net][0]
+    labels[net] = (x, min(points[(net, x)]))
+
+
+# ---------------------------------------------------------------------------
+# N and P rows of upright devices with three Metal1 levels between them
+
+def upright(cell, name, limit=0.2):
+    found = device(cell, name)
+    if found.fingers != 1:
+        raise LayoutError(f"{cell}: {name} has ng={found.fingers}, and the {cell} rows draw one finger a device")
+    if found.length_um > limit + 1e-9:
+        raise LayoutError(f"{cell}: {name} at L {found.length_um:.2f} um does not fit its 1.10 um slot (L at most {limit:.2f} um)")
+    return found
+
+
+def upright_height(cell, names):
+    heights = []
+    for name in names:
+        found = upright(cell, name)
+        kind = "nmos" if found.polarity == "n" else "pmos"
+        heights.append(prototype(kind, microns(found.width_um), microns(found.length_um))[1].height())
+    return max(heights)
+
+
+class PairRow:
     def __init__(self, base, flipped, n_height=0.3, p_height=0.3):
         self.base, self.flipped = base, flipped
         self.n0 = 0.72
@@ -169,19 +790,22 @@ class Row:
     def at(self, name):
         return self.y(self.level[name])
 
-    def place(self, kind, w, center):
-        height = prototype(kind, w, "0.13u")[1].height()
+    def place(self, cell, name, center):
+        found = upright(cell, name)
+        kind = "nmos" if found.polarity == "n" else "pmos"
+        w, l = microns(found.width_um), microns(found.length_um)
+        height = prototype(kind, w, l)[1].height()
         start, end = (self.n0, self.n0 + height) if kind == "nmos" else (self.p1 - height, self.p1)
-        return mos(kind, w, "0.13u", center - gate_offset(kind, w), min(self.y(start), self.y(end)))
+        return mos(kind, w, l, center - gate_offset(kind, w, l), min(self.y(start), self.y(end)))
 
-    def neck(self, device, level):
+    def neck(self, placed, level):
         # extend the gate to its contact level
-        edge = device.active.top if self.towards_channel(device) > 0 else device.active.bottom
-        box("poly", device.poly.left, edge, device.poly.right, self.at(level))
+        edge = placed.active.top if self.towards_channel(placed) > 0 else placed.active.bottom
+        box("poly", placed.poly.left, edge, placed.poly.right, self.at(level))
 
-    def towards_channel(self, device):
+    def towards_channel(self, placed):
         middle = self.at("m")
-        return 1 if device.active.center().y < middle else -1
+        return 1 if placed.active.center().y < middle else -1
 
     def contact(self, x, level, to_metal2=False):
         y = self.at(level)
@@ -195,12 +819,12 @@ class Row:
             box("m1", x - 0.08, y - 0.13, x + 0.08, y + 0.13)
         return y
 
-    def gate(self, device, gate_x, level, to_metal2=False):
-        self.neck(device, level)
+    def gate(self, placed, gate_x, level, to_metal2=False):
+        self.neck(placed, level)
         return self.contact(gate_x, level, to_metal2)
 
-    def to_rail(self, device, strip_index, rail):
-        strip = device.strips[strip_index]
+    def to_rail(self, placed, strip_index, rail):
+        strip = placed.strips[strip_index]
         rail_y = self.y(0.18) if rail == "n" else self.y(self.rail + 0.18)
         box("m1", strip.left, strip.center().y, strip.right, rail_y)
 
@@ -208,419 +832,58 @@ class Row:
         low, high = sorted((n_device.strips[strip_index], p_device.strips[strip_index]), key=lambda strip: strip.bottom)
         box("m1", low.left, low.bottom, low.right, high.top)
 
-def strip_via(device, index):
-    strip = device.strips[index]
-    via(1, strip.center().x, strip.center().y, lower=UPRIGHT_M1)
-    return strip.center().x
 
-
-# ---------------------------------------------------------------------------
-# Sense amplifier
-print("slice4: sense amplifier")
-
-SLOT = [0.83, 1.92, 3.08, 4.17]
-row3 = Row(0.05, False)
-row2 = Row(row3.y(row3.rail), True, n_height=0.6, p_height=0.6)
-row1 = Row(row2.base + row2.rail, False, n_height=0.6, p_height=0.6)
-
-
-def drains(row, n_device, p_device, drain_index, joined):
-    # join the drains on Metal1, or on Metal2 where a channel wire passes
-    if joined:
-        row.joined(n_device, p_device, drain_index)
-        return
-    x = strip_via(n_device, drain_index)
-    strip_via(p_device, drain_index)
-    m2v(x, n_device.active.center().y, p_device.active.center().y)
-    # widen narrow drains outward
-    for device in (n_device, p_device):
-        middle = device.active.center().y
-        outward = 0.3 if middle > row.at("m") else -0.3
-        box("m1", x - 0.105, middle, x + 0.105, middle + outward)
-
-
-def inverter(row, center, drain, level, gate_via=False, n_w="0.15u", p_w="0.3u", joined=True):
-    n_device = row.place("nmos", n_w, center)
-    p_device = row.place("pmos", p_w, center)
+def inverter(row, center, drain, level, n_name, p_name):
+    n_device = row.place("writedrv", n_name, center)
+    p_device = row.place("writedrv", p_name, center)
     drain_index = 0 if drain == "left" else -1
     source_index = -1 - drain_index
     row.to_rail(n_device, source_index, "n")
     row.to_rail(p_device, source_index, "p")
-    drains(row, n_device, p_device, drain_index, joined)
-    bottom, top = sorted((n_device, p_device), key=lambda device: device.active.bottom)
-    box("poly", bottom.poly.left, bottom.active.top, bottom.poly.right, top.active.bottom)
+    row.joined(n_device, p_device, drain_index)
+    bottom, top_device = sorted((n_device, p_device), key=lambda placed: placed.active.bottom)
+    box("poly", bottom.poly.left, bottom.active.top, bottom.poly.right, top_device.active.bottom)
     gate_x = center + (0.155 if drain == "left" else -0.155)
-    row.contact(gate_x, level, gate_via)
+    row.contact(gate_x, level)
     return n_device, p_device, gate_x
 
-
-def split(row, center, drain, n_level, p_level, n_w="0.3u", p_w="0.3u", joined=True):
-    n_device = row.place("nmos", n_w, center)
-    p_device = row.place("pmos", p_w, center)
-    drain_index = 0 if drain == "left" else -1
-    source_index = -1 - drain_index
-    row.to_rail(n_device, source_index, "n")
-    row.to_rail(p_device, source_index, "p")
-    drains(row, n_device, p_device, drain_index, joined)
-    gate_x = center + (0.155 if drain == "left" else -0.155)
-    row.gate(n_device, gate_x, n_level)
-    row.gate(p_device, gate_x, p_level)
-    return n_device, p_device, gate_x
-
-
-# draw taps and wells of the latch rows
-ptap(row3.y(0))
-ntap(row3.y(row3.rail))
-ptap(row1.y(0))
-ntap(row1.y(row1.rail))
-box("nwell", 0, row3.y(row3.p0) - 0.31, WIDTH, row2.y(row2.p0) + 0.31)
-box("psd", 0, row3.y(row3.p0) - 0.25, WIDTH, row3.y(row3.p1) + 0.2)
-box("psd", 0, row2.y(row2.p1) - 0.2, WIDTH, row2.y(row2.p0) + 0.25)
-
-
-# place row 1: buffers, SR pull-up and pull-down
-# Both buffers of each side sit beside the SR pair, so that OUT_BLB_N, IN_S and OUT_BL_N
-# stay on Metal1 within the row.
-b1b = inverter(row1, SLOT[0], "right", "p", gate_via=True, n_w="0.15u", p_w="0.6u")
-b2b = inverter(row1, SLOT[1], "right", "m", n_w="0.3u", p_w="0.3u")
-sr_pair = split(row1, SLOT[2], "left", "n", "p", n_w="0.6u", p_w="0.6u", joined=False)
-b1 = inverter(row1, SLOT[3], "left", "p", gate_via=True, n_w="0.15u", p_w="0.6u")
-m1h(b1b[0].strips[-1].left, b2b[2] + 0.08, row1.at("m"))
-m1h(b2b[0].strips[-1].left, sr_pair[2] + 0.08, row1.at("p"))
-m1h(sr_pair[2] - 0.08, b1[0].strips[0].right, row1.at("n"))
-sr_x = sr_pair[0].strips[0].center().x
-
-# place row 2: SRB pair, keepers, IN_R buffer
-srb_pair = split(row2, SLOT[0], "left", "n", "p", n_w="0.6u", p_w="0.6u")
-keeper = inverter(row2, SLOT[1], "right", "m", n_w="0.15u", p_w="0.15u", joined=False)
-keeper_b = inverter(row2, SLOT[2], "right", "n", n_w="0.15u", p_w="0.15u", joined=False)
-b2 = inverter(row2, SLOT[3], "right", "n", n_w="0.3u", p_w="0.3u")
-keeper_x = keeper[0].strips[-1].center().x
-keeper_b_x = keeper_b[0].strips[-1].center().x
-# wire SRB
-m1h(srb_pair[0].strips[0].left, keeper_b_x + 0.145, row2.at("m"))
-via(1, keeper_b_x, row2.at("m"))
-# wire SR
-sr_y = row2.at("n")
-m1h(keeper_x - 0.145, keeper_b[2] + 0.08, sr_y)
-via(1, keeper_x, sr_y)
-via(1, sr_x, sr_y)
-# wire IN_R
-m1h(srb_pair[2] - 0.08, b2[0].strips[-1].right, row2.at("p"))
-
-# bring OUT_BLB_N and OUT_BL_N to row 2
-# OUT_BLB_N leaves from its NMOS drain, the shortest drop to the set device in row 2.
-blb_n_x = b1b[0].strips[-1].center().x
-blb_n_y = b1b[0].active.center().y
-via(1, blb_n_x, blb_n_y, lower=UPRIGHT_M1)
-m2v(blb_n_x, blb_n_y, row2.at("n"))
-via(1, blb_n_x, row2.at("n"))
-m1h(srb_pair[2] - 0.08, blb_n_x + 0.25, row2.at("n"))
-x = b1[0].strips[0].center().x
-via(1, x, row1.at("n"))
-m2v(x, row1.at("n"), row2.at("n"))
-via(1, x, row2.at("n"))
-m1h(x - 0.245, b2[2] + 0.08, row2.at("n"))
-
-# place the output inverter, run Q to the bottom edge
-q_inverter = inverter(row3, SLOT[1], "left", "p")
-m2v(sr_x, sr_pair[0].active.center().y, row3.at("p"))
-via(1, sr_x, row3.at("p"))
-m1h(q_inverter[2] - 0.08, sr_x + 0.145, row3.at("p"))
-q_x = q_inverter[0].strips[0].center().x
-via(1, q_x, row3.at("n"))
-m2v(q_x, 0.145, row3.at("n"))
-
-# place the core of the amplifier
-# Both cross-coupled pairs are drawn A B over B A. Each half row is one two-finger device
-# whose outer finger is the dummy, shorted on its own source, so every inner drain faces
-# the middle of the column and the OUT nets stay inside a band about 1.1 um wide.
-MID_BLB_X, MID_BL_X = 1.28, 3.72
-BLOB_LEFT, BLOB_RIGHT = 0.935, 4.065
-STRAP_X = 1.08
-INNER_LEFT, INNER_RIGHT = 1.95, 3.05
-DOWN_BL_X = 3.6
-VSA_EDGE_X = 4.83
-
-
-def fingers(kind, w, l, count, x, y):
-    # place a multi-finger PCell with its Activ corner at (x, y)
-    key = (kind, w, l, count)
-    if key not in prototypes:
-        prototypes[key] = layout.create_cell(kind, "SG13_dev", {"w": w, "l": l, "ng": str(count)})
-    cell = prototypes[key]
-    area = db.DBox()
-    for part in cell.shapes(layer["activ"]).each():
-        area += part.dbox
-    column.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x - area.left, y - area.bottom)))
-
-
-def poly_contact(x, y):
-    box("poly", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
-    box("cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-    box("m1", x - 0.13, y - 0.13, x + 0.13, y + 0.13)
-
-
-core_rail = row1.y(row1.total)
-
-# place the output reset pair and its SAE line
-sae_y = core_rail + 0.35
-reset_y = sae_y + 0.32
-fingers("pmos", "0.6u", "0.3u", 1, 1.12, reset_y)
-fingers("pmos", "0.6u", "0.3u", 1, 2.90, reset_y)
-for gate_x in (1.61, 3.39):
-    box("poly", gate_x - 0.15, sae_y, gate_x + 0.15, reset_y)
-    poly_contact(gate_x, sae_y)
-box("m1", 1.48, sae_y - 0.13, 3.52, sae_y + 0.13)
-via(1, 2.5, sae_y)
-via(2, 2.5, sae_y)
-m2_pad(2.5, sae_y, down=0.145, up=0.575)
-m3_pad(2.5, sae_y)
-via(3, 2.5, sae_y)
-
-# place the cross-coupled PMOS rows
-p1_y = core_rail + 1.74
-p1_top = p1_y + 0.3
-fingers("pmos", "0.3u", "0.13u", 2, 0.66, p1_y)
-fingers("pmos", "0.3u", "0.13u", 2, 2.90, p1_y)
-y_bl = p1_top + 0.32
-y_blb = y_bl + 0.5
-p2_y = round(y_blb + 0.44, 3)
-p2_top = p2_y + 0.3
-fingers("pmos", "0.3u", "0.13u", 2, 0.66, p2_y)
-fingers("pmos", "0.3u", "0.13u", 2, 2.90, p2_y)
-
-# join reset drains and sources to the first row
-for x in (1.95, 3.05):
-    box("m1", x - 0.08, reset_y, x + 0.08, p1_y + 0.28)
-box("m1", 1.19, reset_y, 1.46, p1_y + 0.28)
-box("m1", 3.54, reset_y, 3.81, p1_y + 0.28)
-
-# tie the PMOS dummies and sources to VSA
-for gate_x, outer_x, inner_x in ((1.095, 0.81, 1.38), (3.905, 4.19, 3.62)):
-    box("poly", gate_x - 0.065, p1_top, gate_x + 0.065, p2_y)
-    poly_contact(gate_x, y_blb)
-    box("m1", outer_x - 0.08, core_rail - 0.1, outer_x + 0.08, p2_y + 0.28)
-    box("m1", min(gate_x, outer_x) - 0.08, y_blb - 0.13, max(gate_x, outer_x) + 0.08, y_blb + 0.13)
-    for row_y in (p1_y, p2_y):
-        box("m1", min(outer_x, inner_x) - 0.08, row_y + 0.02, max(outer_x, inner_x) + 0.08, row_y + 0.28)
-box("m1", 4.11, y_blb - 0.13, VSA_EDGE_X + 0.145, y_blb + 0.13)
-via(1, VSA_EDGE_X, y_blb)
-
-# wire OUT_BL between the PMOS rows
-box("m1", 1.87, p1_y + 0.02, 2.03, y_bl + 0.13)
-box("m1", 2.97, y_bl - 0.13, 3.13, p2_y + 0.28)
-box("poly", 3.27, p1_top, 3.40, y_bl)
-poly_contact(3.335, y_bl)
-box("m1", 1.87, y_bl - 0.13, DOWN_BL_X, y_bl + 0.13)
-via(1, DOWN_BL_X, y_bl)
-
-# wire OUT_BLB between the PMOS rows
-# OUT_BLB climbs in the middle of the gap, clear of the OUT_BL drain below P2.
-via(1, 3.05, p1_y + 0.15, lower=UPRIGHT_M1)
-box("m2", 2.4, p1_y + 0.05, 3.15, p1_y + 0.25)
-m2v(2.5, p1_y + 0.15, y_blb)
-box("m2", b1b[2] - 0.1, y_blb - 0.1, 2.6, y_blb + 0.1)
-box("m1", 1.87, y_blb - 0.13, 2.03, p2_y + 0.28)
-box("poly", 1.60, p1_top, 1.73, y_blb)
-poly_contact(1.665, y_blb)
-box("m1", 1.535, y_blb - 0.13, 2.03, y_blb + 0.13)
-via(1, 1.95, y_blb)
-
-# drop OUT to the first buffers
-# Each drop runs down the column's own side, so neither passes beside the other output.
-box("m2", DOWN_BL_X, y_bl - 0.1, b1[2] + 0.1, y_bl + 0.1)
-m2v(b1[2], row1.at("p"), y_bl)
-m2v(b1b[2], row1.at("p"), y_blb)
-
-# share the gates of the upper PMOS row with the lower NMOS row
-n2_y = round(p2_top + 1.14, 3)
-n2_top = n2_y + 0.5
-for left, right in ((1.60, 1.73), (3.27, 3.40)):
-    box("poly", left, p2_top, right, n2_y)
-fingers("nmos", "1u", "0.3u", 2, 0.44, n2_y)
-fingers("nmos", "1u", "0.3u", 2, 2.90, n2_y)
-for x in (INNER_LEFT, INNER_RIGHT):
-    box("m1", x - 0.08, p2_y + 0.02, x + 0.08, n2_y + 0.25)
-
-# cross the shared gates over to the opposite drains
-# The gate poly runs under the other drain's Metal1, which keeps both crossings on one layer.
-stub_bl = p2_top + 0.32
-stub_blb = stub_bl + 0.5
-box("poly", 1.60, stub_bl - 0.15, 2.55, stub_bl + 0.15)
-poly_contact(2.4, stub_bl)
-box("m1", 2.27, stub_bl - 0.13, 3.13, stub_bl + 0.13)
-box("poly", 2.45, stub_blb - 0.15, 3.40, stub_blb + 0.15)
-poly_contact(2.6, stub_blb)
-box("m1", 1.87, stub_blb - 0.13, 2.73, stub_blb + 0.13)
-nwell_edge = p2_top + 0.57
-
-# tie the lower NMOS row's dummies to its MID blobs
-for gate_x, outer_x, inner_x in ((0.93, 0.59, 1.27), (4.07, 4.41, 3.73)):
-    box("poly", gate_x - 0.15, n2_y - 0.32, gate_x + 0.15, n2_y)
-    poly_contact(gate_x, n2_y - 0.32)
-    box("m1", min(outer_x, inner_x) - 0.08, n2_y, max(outer_x, inner_x) + 0.08, n2_top)
-    box("m1", gate_x - 0.13, n2_y - 0.45, gate_x + 0.13, n2_y)
-
-# place the upper NMOS row
-y_blb_n = n2_top + 0.51
-y_bl_n = y_blb_n + 0.5
-n1_y = round(y_bl_n + 0.32, 3)
-n1_top = n1_y + 0.5
-fingers("nmos", "1u", "0.3u", 2, 0.44, n1_y)
-fingers("nmos", "1u", "0.3u", 2, 2.90, n1_y)
-
-# wire OUT_BL between the NMOS rows
-box("m1", 1.87, y_bl_n - 0.13, 2.03, n1_y + 0.5)
-box("m1", 2.97, n2_y, 3.13, y_bl_n + 0.13)
-box("poly", 3.24, y_bl_n, 3.54, n1_y)
-poly_contact(3.39, y_bl_n)
-box("m1", 1.87, y_bl_n - 0.13, 3.52, y_bl_n + 0.13)
-
-# wire OUT_BLB between the NMOS rows
-via(1, 3.05, n1_y + 0.25, lower=UPRIGHT_M1)
-box("m2", 2.4, n1_y + 0.15, 3.15, n1_y + 0.35)
-m2v(2.5, y_blb_n, n1_y + 0.25)
-box("m2", 1.95, y_blb_n - 0.1, 2.6, y_blb_n + 0.1)
-box("m1", 1.87, n2_y, 2.03, y_blb_n)
-box("poly", 1.46, y_blb_n, 1.76, n1_y)
-poly_contact(1.61, y_blb_n)
-box("m1", 1.48, y_blb_n - 0.13, 2.03, y_blb_n + 0.13)
-via(1, 1.95, y_blb_n)
-
-# tie the upper NMOS row's dummies to its MID blobs
-for gate_x, outer_x, inner_x in ((0.93, 0.59, 1.27), (4.07, 4.41, 3.73)):
-    box("poly", gate_x - 0.15, n1_y - 0.32, gate_x + 0.15, n1_y)
-    poly_contact(gate_x, n1_y - 0.32)
-    box("m1", min(outer_x, inner_x) - 0.15, n1_y, max(outer_x, inner_x) + 0.15, n1_top + 0.12)
-    box("m1", gate_x - 0.13, n1_y - 0.45, gate_x + 0.13, n1_y)
-
-# join the MID nodes of both NMOS rows
-# MID_BL sits on the left of the upper row and on the right of the lower one, so each
-# side crosses once on Metal3.
-mid_blb_cross = n1_y + 0.105
-mid_bl_cross = mid_blb_cross + 0.41
-for x, y, track in ((0.59, mid_bl_cross, MID_BL_X), (4.41, mid_blb_cross, MID_BLB_X)):
-    via(1, x, y)
-    via(2, x, y)
-    m2_pad(x, y)
-    m3h(x, track, y)
-    via(2, track, y)
-
-# place the MID equalizer in its own well
-island_bottom = n1_top + 0.31
-island_tap = island_bottom + 0.3
-ntap(island_tap)
-m2v(VSA_EDGE_X, y_blb, island_tap + 0.18)
-via(1, VSA_EDGE_X, island_tap + 0.18)
-eqm = mos("pmos", "0.3u", "0.13u", 2.5 - gate_offset("pmos", "0.3u"), island_tap + 0.36 + 0.42)
-eqm_y = eqm.active.center().y
-eqm_gate_y = eqm.active.top + 0.32
-box("poly", eqm.poly.left, eqm.active.top, eqm.poly.right, eqm_gate_y)
-poly_contact(2.5, eqm_gate_y)
-box("m1", 2.3, eqm_gate_y - 0.13, 2.7, eqm_gate_y + 0.13)
-box("m1", MID_BLB_X - 0.145, eqm_y - 0.105, eqm.strips[0].right, eqm_y + 0.105)
-box("m1", eqm.strips[-1].left, eqm_y - 0.105, MID_BL_X + 0.145, eqm_y + 0.105)
-via(1, MID_BLB_X, eqm_y)
-via(1, MID_BL_X, eqm_y)
-via(1, 2.5, eqm_gate_y)
-via(2, 2.5, eqm_gate_y)
-m2_pad(2.5, eqm_gate_y)
-m3_pad(2.5, eqm_gate_y)
-via(3, 2.5, eqm_gate_y)
-island_top = eqm.active.top + 0.31
-
-# draw wells and implants of the core
-box("nwell", 0, row1.y(row1.p0) - 0.31, WIDTH, nwell_edge)
-box("psd", 0, row1.y(row1.p0) - 0.25, WIDTH, row1.y(row1.p1) + 0.2)
-box("psd", 0, reset_y - 0.25, WIDTH, p2_top + 0.25)
-box("nwell", 0, island_bottom, WIDTH, island_top)
-box("psd", 0, eqm.active.bottom - 0.25, WIDTH, eqm.active.top + 0.25)
-
-# place the input pair, ABBA
-in_base = eqm_gate_y + 0.34
-inputs = []
-for index, role in enumerate("DABBAD"):
-    device = mos("nmos", "2u", "0.8u", 1.5, in_base + 1.7 * index, turned=True)
-    inputs.append(device)
-    if role == "D":
-        turned_gate(device, "left", None)
-        dummy_blob(device, BLOB_LEFT, BLOB_RIGHT)
-    elif role == "A":
-        turned_gate(device, "left", 0.5)
-        bar(device, "bottom", MID_BL_X)
-        bar(device, "top", 2.5)
-    else:
-        turned_gate(device, "right", 4.5)
-        bar(device, "bottom", MID_BLB_X)
-        bar(device, "top", 2.5)
-
-# tie the lower input dummy to the VSS strap
-dummy_y = inputs[0].active.center().y
-box("m1", 0.555, inputs[0].strips[0].bottom, BLOB_LEFT, inputs[0].strips[-1].top)
-via(1, 0.7, dummy_y)
-via(2, 0.7, dummy_y)
-m2_pad(0.7, dummy_y)
-box("m3", 0.7 - 0.36, dummy_y - 0.1, STRAP_X + 0.36, dummy_y + 0.1)
-via(3, STRAP_X, dummy_y)
-
-# run the MID tracks up to the input pair
-mid_high = inputs[4].strips[0].center().y
-for x, row_y in ((MID_BLB_X, n2_y), (MID_BL_X, n2_y)):
-    via(1, x, row_y + 0.25, lower=UPRIGHT_M1)
-    m2v(x, row_y + 0.25, mid_high)
-
-# place the tail
-tail = mos("nmos", "1.5u", TAIL_LENGTH, 1.75, inputs[-1].active.top + 0.3, turned=True)
-tail_gate_y = turned_gate(tail, "left", 1.4)
-via(2, 1.4, tail_gate_y)
-m2_pad(1.4, tail_gate_y)
-box("m3", 0, tail_gate_y - 0.1, WIDTH, tail_gate_y + 0.1)
-via(3, 2.5, tail_gate_y)
-box("m4", 2.4, sae_y - 0.145, 2.6, tail_gate_y + 0.145)
-tail_y = bar(tail, "bottom", 2.5)
-
-# stack the second tail device on the shared source
-tail_b = mos("nmos", "1.5u", TAIL_LENGTH, 1.75, tail.active.top + 0.3, turned=True)
-tail_b_gate_y = turned_gate(tail_b, "left", 1.4)
-m2v(1.4, tail_gate_y, tail_b_gate_y)
-tail_b_y = bar(tail_b, "top", 2.5)
-m2v(2.5, inputs[1].strips[-1].center().y, tail_b_y)
-box("m1", tail.active.left, tail.strips[-1].bottom, 3.9, tail_b.strips[0].top)
-sa_top = max(tail_b.active.top, tail_b.poly.top) + 0.3
-ptap(sa_top)
-box("m1", 3.6, inputs[-1].strips[0].bottom, 3.9, sa_top + 0.2)
 
 # ---------------------------------------------------------------------------
 # Write driver
 print("slice4: write driver")
 
 WD_SLOT = [0.85, 1.95, 3.05, 4.15]
-wa = Row(sa_top, False, n_height=1.2, p_height=0.3)
-wb = Row(wa.y(wa.rail), True, n_height=0.3, p_height=0.6)
+wd_base = sa_top + 0.6
+wa = PairRow(wd_base, False, n_height=upright_height("writedrv", ["XENBL", "XDABL", "XDABLB", "XENBLB"]),
+             p_height=upright_height("writedrv", ["XKPBL", "XHDR", "XKPBLB"]))
+wb = PairRow(wa.y(wa.rail), True, n_height=upright_height("writedrv", ["XDBN", "XENN"]),
+             p_height=upright_height("writedrv", ["XDBP", "XENP"]))
+ptap(wd_base)
 ntap(wa.y(wa.rail))
 ptap(wb.y(0.36))
 box("nwell", 0, wa.y(wa.p0) - 0.31, WIDTH, wb.y(wb.p0) + 0.31)
 box("psd", 0, wa.y(wa.p0) - 0.25, WIDTH, wa.y(wa.p1) + 0.2)
 box("psd", 0, wb.y(wb.p1) - 0.2, WIDTH, wb.y(wb.p0) + 0.25)
 
-enbl = wa.place("nmos", "0.8u", WD_SLOT[0])
-dabl = wa.place("nmos", "1.2u", WD_SLOT[1])
-dablb = wa.place("nmos", "1.2u", WD_SLOT[2])
-enblb = wa.place("nmos", "0.8u", WD_SLOT[3])
-kpbl = wa.place("pmos", "0.15u", WD_SLOT[0])
-hdr = wa.place("pmos", "0.3u", WD_SLOT[2])
-kpblb = wa.place("pmos", "0.15u", WD_SLOT[3])
+enbl = wa.place("writedrv", "XENBL", WD_SLOT[0])
+dabl = wa.place("writedrv", "XDABL", WD_SLOT[1])
+dablb = wa.place("writedrv", "XDABLB", WD_SLOT[2])
+enblb = wa.place("writedrv", "XENBLB", WD_SLOT[3])
+kpbl = wa.place("writedrv", "XKPBL", WD_SLOT[0])
+hdr = wa.place("writedrv", "XHDR", WD_SLOT[2])
+kpblb = wa.place("writedrv", "XKPBLB", WD_SLOT[3])
 
 # connect bitline drains
-for device in (enbl, kpbl):
-    middle = device.active.center().y
-    box("m1", 0.395, min(device.strips[0].bottom, middle - 0.145), device.strips[0].right, max(device.strips[0].top, middle + 0.3))
-    via(1, 0.5, middle, lower=UPRIGHT_M1)
-for device in (enblb, kpblb):
-    middle = device.active.center().y
-    box("m1", device.strips[-1].left, min(device.strips[-1].bottom, middle - 0.145), 4.605, max(device.strips[-1].top, middle + 0.3))
-    via(1, 4.5, middle, lower=UPRIGHT_M1)
+for placed in (enbl, kpbl):
+    middle = placed.active.center().y
+    box("m1", 0.395, min(placed.strips[0].bottom, middle - 0.145), placed.strips[0].right, max(placed.strips[0].top, middle + 0.3))
+    via(1, BL_X, middle, lower=UPRIGHT_M1)
+    connect("BL", BL_X, middle)
+for placed in (enblb, kpblb):
+    middle = placed.active.center().y
+    box("m1", placed.strips[-1].left, min(placed.strips[-1].bottom, middle - 0.145), 4.605, max(placed.strips[-1].top, middle + 0.3))
+    via(1, BLB_X, middle, lower=UPRIGHT_M1)
+    connect("BLB", BLB_X, middle)
 
 # join pull-down feet, ground sources
 foot_y = enbl.active.center().y
@@ -645,6 +908,7 @@ wden_y = wa.at("n")
 wa.gate(enbl, WD_SLOT[0] + 0.155, "n")
 wa.gate(enblb, WD_SLOT[3] - 0.155, "n")
 box("m1", 0, wden_y - 0.13, WIDTH, wden_y + 0.13)
+crossing(wden_y - 0.13, wden_y + 0.13)
 
 # connect DB and D to the pull-downs
 db_x = 2.105
@@ -661,22 +925,22 @@ via(4, 3.32, wa.at("m"), lower=ISOLATED_M4)
 wa.gate(kpbl, WD_SLOT[0] + 0.155, "p", to_metal2=True)
 m2v(WD_SLOT[0] + 0.155, wa.at("n"), wa.at("p"))
 via(2, WD_SLOT[0] + 0.155, wa.at("n"))
-m3h(WD_SLOT[0] + 0.155, 4.5, wa.at("n"))
-via(2, 4.5, wa.at("n"))
+m3h(WD_SLOT[0] + 0.155, BLB_X, wa.at("n"))
+via(2, BLB_X, wa.at("n"))
 kpblb_gate = WD_SLOT[3] - 0.155
 wa.gate(kpblb, kpblb_gate, "p", to_metal2=True)
 via(2, kpblb_gate, wa.at("p"))
 m2_pad(kpblb_gate, wa.at("p"), down=0.575, up=0.145)
-m3h(0.5, kpblb_gate, wa.at("p"))
-via(2, 0.5, wa.at("p"))
+m3h(BL_X, kpblb_gate, wa.at("p"))
+via(2, BL_X, wa.at("p"))
 
 # contact the header gate
 hdr_gate = WD_SLOT[2] + 0.155
 wa.gate(hdr, hdr_gate, "p", to_metal2=True)
 
 # place data and enable inverters
-db_inverter = inverter(wb, WD_SLOT[1], "right", "m", n_w="0.3u", p_w="0.6u")
-en_inverter = inverter(wb, WD_SLOT[2], "right", "n", n_w="0.15u", p_w="0.3u")
+db_inverter = inverter(wb, WD_SLOT[1], "right", "m", "XDBN", "XDBP")
+en_inverter = inverter(wb, WD_SLOT[2], "right", "n", "XENN", "XENP")
 # wire DB
 m2v(db_x, wa.at("m"), wb.at("p"))
 via(1, db_x, wb.at("p"))
@@ -711,71 +975,100 @@ pre_rail = wd_top + 0.6
 nwell_bottom = pre_rail - 0.3
 ntap(pre_rail)
 pre_y = pre_rail + 0.36 + 0.42
-pbl = mos("pmos", "0.2u", "0.13u", 0.85 - 0.435, pre_y)
-peq = mos("pmos", "0.2u", "0.13u", 2.5 - 0.435, pre_y)
-pblb = mos("pmos", "0.2u", "0.13u", 4.15 - 0.435, pre_y)
-pre_n_y = pbl.active.top + 0.34
-for device, gate_x in ((pbl, 1.005), (peq, 2.655), (pblb, 3.995)):
-    box("poly", device.poly.left, device.active.top, device.poly.right, pre_n_y)
+precharge = {}
+for name, center in (("XPBL", 0.85), ("XPEQ", 2.5), ("XPBLB", 4.15)):
+    found = upright("precharge", name)
+    w, l = microns(found.width_um), microns(found.length_um)
+    precharge[name] = mos("pmos", w, l, center - gate_offset("pmos", w, l), pre_y)
+pbl, peq, pblb = precharge["XPBL"], precharge["XPEQ"], precharge["XPBLB"]
+pre_top = max(placed.active.top for placed in precharge.values())
+pre_n_y = pre_top + 0.34
+for placed, gate_x in ((pbl, 1.005), (peq, 2.655), (pblb, 3.995)):
+    box("poly", placed.poly.left, placed.active.top, placed.poly.right, pre_n_y)
     box("poly", gate_x - 0.15, pre_n_y - 0.15, gate_x + 0.15, pre_n_y + 0.15)
     box("cont", gate_x - 0.08, pre_n_y - 0.08, gate_x + 0.08, pre_n_y + 0.08)
 box("m1", 0, pre_n_y - 0.13, WIDTH, pre_n_y + 0.13)
+crossing(pre_n_y - 0.13, pre_n_y + 0.13)
 for strip in (pbl.strips[-1], pblb.strips[0]):
     box("m1", strip.left, pre_rail + 0.18, strip.right, strip.center().y)
-pre_mid = pbl.active.center().y
-box("m1", 0.395, pre_mid - 0.3, pbl.strips[0].right, pre_mid + 0.145)
-via(1, 0.5, pre_mid, lower=UPRIGHT_M1)
-box("m1", pblb.strips[-1].left, pre_mid - 0.3, 4.605, pre_mid + 0.145)
-via(1, 4.5, pre_mid, lower=UPRIGHT_M1)
-for strip, x_end in ((peq.strips[0], 0.5), (peq.strips[-1], 4.5)):
+for placed, strip, x in ((pbl, pbl.strips[0], BL_X), (pblb, pblb.strips[-1], BLB_X)):
+    middle = placed.active.center().y
+    box("m1", min(strip.left, x - 0.105), middle - 0.3, max(strip.right, x + 0.105), middle + 0.145)
+    via(1, x, middle, lower=UPRIGHT_M1)
+    connect("BL" if x == BL_X else "BLB", x, middle)
+eq_middle = peq.active.center().y
+for strip, x_end in ((peq.strips[0], BL_X), (peq.strips[-1], BLB_X)):
     x = strip.center().x
-    box("m1", x - 0.105, pre_mid - 0.3, x + 0.105, pre_mid + 0.145)
-    via(1, x, pre_mid, lower=UPRIGHT_M1)
-    box("m2", min(x, x_end) - 0.1, pre_mid - 0.1, max(x, x_end) + 0.1, pre_mid + 0.1)
-nwell_top_pre = pbl.active.top + 0.31
+    box("m1", x - 0.105, eq_middle - 0.3, x + 0.105, eq_middle + 0.145)
+    via(1, x, eq_middle, lower=UPRIGHT_M1)
+    box("m2", min(x, x_end) - 0.1, eq_middle - 0.1, max(x, x_end) + 0.1, eq_middle + 0.1)
+    connect("BL" if x_end == BL_X else "BLB", x_end, eq_middle)
+nwell_top_pre = pre_top + 0.31
 box("nwell", 0, nwell_bottom, WIDTH, nwell_top_pre)
-box("psd", 0, pre_y - 0.25, WIDTH, pbl.active.top + 0.2)
+box("psd", 0, pre_y - 0.25, WIDTH, pre_top + 0.2)
 height = round(nwell_top_pre + 1.85, 2)
 
-# run bitlines down to the input pair
-box("m2", 0.35, inputs[1].poly.center().y - 0.145, 0.65, height)
-box("m2", 4.35, inputs[1].poly.center().y - 0.145, 4.65, height)
+# ---------------------------------------------------------------------------
+# Metal2 tracks
+print("slice4: tracks")
+
+connect("Q", CENTER, 0.145)
+connect("BL", BL_X, height - 0.145)
+connect("BLB", BLB_X, height - 0.145)
+tracks = []
+for (net, x), ys in sorted(points.items()):
+    half = TRACK_HALF.get(net, 0.1)
+    low, high = min(ys) - 0.145, max(ys) + 0.145
+    # A short track needs 0.144 um2 of Metal2.
+    if high - low < 0.72:
+        low, high = (low + high) / 2 - 0.36, (low + high) / 2 + 0.36
+    box("m2", x - half, low, x + half, high)
+    tracks.append((net, x - half, x + half, low, high))
+
+# refuse two nets whose Metal2 comes closer than the spacing rule
+for index, (net, left, right, low, high) in enumerate(tracks):
+    for other, other_left, other_right, other_low, other_high in tracks[index + 1:]:
+        if net == other:
+            continue
+        apart_x = max(other_left - right, left - other_right)
+        apart_y = max(other_low - high, low - other_high)
+        if apart_x < 0.2099 and apart_y < 0.2099:
+            raise LayoutError(f"Metal2 tracks of {net} and {other} meet near x {max(left, other_left):.2f}, "
+                              f"y {max(low, other_low):.2f} to {min(high, other_high):.2f}")
+    for pad_x, pad_low, pad_high, pad_net in pads:
+        if pad_net == net:
+            continue
+        apart_x = max(pad_x - 0.1 - right, left - pad_x - 0.1)
+        apart_y = max(pad_low - high, low - pad_high)
+        if apart_x < 0.2099 and apart_y < 0.2099:
+            raise LayoutError(f"the {pad_net} via stack at x {pad_x:.2f}, y {pad_low + PAD_HALF:.2f} meets the {net} track")
 
 # ---------------------------------------------------------------------------
-# Supply straps on Metal4
+# Column boundary rails
+# Every column side carries VSS on Metal1, Metal2 and Metal3, so that each column sees the
+# same grounded neighbour whatever lies beyond it.
+print("slice4: boundary rails")
 
-# join every substrate tie to VSS
-LATCH_STRAP = 0.7
-for rail in (row3.y(0), row1.y(0), sa_top, wb.y(0.36)):
-    y = rail + 0.18
-    x = LATCH_STRAP if rail < core_rail else STRAP_X
-    # OUT_BLB_N drops past the row 1 tie at the strap's x, so that tie's vias sit further out.
-    low_x = 0.45 if rail == row1.y(0) else x
-    via(1, low_x, y)
-    via(2, low_x, y)
-    m2_pad(low_x, y, down=0.145, up=0.575)
-    box("m3", min(low_x, x) - 0.36, y - 0.1, max(low_x, x) + 0.36, y + 0.1)
-    via(3, x, y)
-strap_step = core_rail + 1.0
-box("m4", LATCH_STRAP - 0.1, 0, LATCH_STRAP + 0.1, strap_step)
-box("m4", LATCH_STRAP - 0.1, strap_step - 0.2, STRAP_X + 0.1, strap_step)
-box("m4", STRAP_X - 0.1, strap_step - 0.2, STRAP_X + 0.1, wb.y(0.36) + 0.18 + 0.145)
-# join the two latch wells
-# SR crosses the middle of the lower VSA rail, so the strap steps over on Metal3 in row 2.
-vsa_low, vsa_high = row3.y(row3.rail) + 0.18, row1.y(row1.rail) + 0.18
-vsa_step = row2.at("m")
-# The upper stack's pad points down, away from the SAE drop above the rail.
-for x, y, down, up in ((4.6, vsa_low, 0.145, 0.575), (2.5, vsa_high, 0.575, 0.145)):
-    via(1, x, y)
-    via(2, x, y)
-    m2_pad(x, y, down=down, up=up)
-    m3_pad(x, y)
-    via(3, x, y)
-box("m4", 4.5, vsa_low - 0.145, 4.7, vsa_step + 0.145)
-via(3, 4.6, vsa_step)
-m3h(2.5, 4.6, vsa_step)
-via(3, 2.5, vsa_step)
-box("m4", 2.4, vsa_step - 0.145, 2.6, vsa_high + 0.145)
+box("m2", -0.1, 0, 0.1, height, rail_cell)
+box("m3", -0.1, 0, 0.1, height - 0.3, rail_cell)
+cuts = sorted(crossings)
+start = 0.0
+pieces = []
+for low, high in cuts + [(height + 0.18, height + 0.18)]:
+    end = low - 0.18
+    if end - start >= 0.5:
+        pieces.append((start, end))
+    start = max(start, high + 0.18)
+for low, high in pieces:
+    box("m1", -0.105, low, 0.105, high, rail_cell)
+    if not any(low <= line <= high for line in vss_lines):
+        via(1, 0, (low + high) / 2, lower=RAIL_M1, cell=rail_cell)
+for line in vss_lines:
+    via(1, 0, line, lower=RAIL_M1, cell=rail_cell)
+y_via = 1.0
+while y_via < height - 1.0:
+    via(2, 0, y_via, lower=(0.1, 0.145), upper=UPRIGHT_M3, cell=rail_cell)
+    y_via += 2.0
 
 # ---------------------------------------------------------------------------
 # Four columns and the labels of the ports
@@ -783,6 +1076,8 @@ print("slice4: columns and labels")
 
 for index in range(4):
     top.insert(db.DCellInstArray(column.cell_index(), db.DTrans(WIDTH * index, 0)))
+for index in range(5):
+    top.insert(db.DCellInstArray(rail_cell.cell_index(), db.DTrans(WIDTH * index, 0)))
 
 
 def label(name, metal, x, y):
@@ -791,18 +1086,19 @@ def label(name, metal, x, y):
 
 for index in range(4):
     x = WIDTH * index
-    label(f"BL{index}", "m2", x + 0.5, height - 0.2)
-    label(f"BLB{index}", "m2", x + 4.5, height - 0.2)
+    label(f"BL{index}", "m2", x + BL_X, height - 0.2)
+    label(f"BLB{index}", "m2", x + BLB_X, height - 0.2)
     label(f"D{index}", "m5", x + 3.32, 0.1)
-    label(f"Q{index}", "m2", x + q_x, 0.1)
-    label(f"xsa{index}_sr", "m1", x + 2.5, sr_y)
+    label(f"Q{index}", "m2", x + CENTER, 0.1)
+    for net, (net_x, net_y) in labels.items():
+        label(f"xsa{index}_{net.lower()}", "m2", x + net_x, net_y)
 label("PRE_N", "m1", 1.0, pre_n_y)
-label("SAE", "m3", 1.0, tail_gate_y)
+label("SAE", "m1", 1.0, sae_y)
 label("WDEN", "m1", 1.0, wden_y)
 label("VPRE", "m1", 1.0, pre_rail + 0.18)
-label("VSA", "m1", 1.0, row1.y(row1.rail) + 0.18)
+label("VSA", "m1", 1.0, n_taps[0])
 label("VWD", "m1", 1.0, wa.y(wa.rail) + 0.18)
-label("VSS", "m1", 1.0, sa_top + 0.18)
+label("VSS", "m1", 1.0, vss_lines[0])
 
 os.makedirs("build/gds", exist_ok=True)
 layout.write("build/gds/slice4.gds")
