@@ -197,7 +197,7 @@ def strip_via(placed, index):
 
 
 # ---------------------------------------------------------------------------
-# Sense amplifier: one turned device a row, wired to vertical Metal2 tracks
+# Sense amplifier: turned devices in rows, wired to vertical Metal2 tracks
 print("slice4: sense amplifier")
 
 SLOTS = {"L5": 0.45, "L4": 0.86, "L3": 1.27, "L2": 1.68, "L1": 2.09, "C": 2.5,
@@ -211,36 +211,42 @@ TRACKS = {
     "MID_BL": [SLOTS["R3"]], "MID_BLB": [SLOTS["L3"]],
     "TAIL": [SLOTS["L2"], SLOTS["R2"]],
     "OUT_BL": [SLOTS["L1"]], "OUT_BLB": [SLOTS["R1"]],
-    "SAE_L": [CENTER], "Q": [CENTER],
-    "X_BL": [SLOTS["L2"]], "X_BLB": [SLOTS["R2"]],
-    "SR": [SLOTS["L3"]], "SRB": [SLOTS["R3"]],
+    "Q": [CENTER],
+    "X_BL": [SLOTS["L3"]], "X_BLB": [SLOTS["R3"]],
+    "SR": [SLOTS["L2"]], "SRB": [SLOTS["R2"]],
 }
 TRACK_HALF = {"BL": 0.15, "BLB": 0.15}
 JOINED = {"TAIL"}
 
-# SAE_B runs on Metal4 over the middle of the column, the global SAE on a Metal1 line
-METAL4_NETS = {"SAE_B": CENTER}
+# SAE_L and SAE_B run on Metal4, off the OUT tracks' Metal2, and the global SAE on a Metal1 line
+METAL4_NETS = {"SAE_B": SLOTS["L4"], "SAE_L": CENTER}
 LINE_NETS = {"SAE"}
 SUPPLY = "VDD"
 
 # Clearances of a turned device's gate contact, from the Activ and from bars on that side
 CONTACT_REACH = 0.40
 CONTACT_TO_BAR = 0.485
-ROW_GAP = 0.25
+ROW_GAP = 0.22
 TAP_GAP = 0.42
-WELL_GAP = 0.75
+WELL_GAP = 0.65
 TAP_HEIGHT = 0.36
 WELL_ENCLOSURE = 0.31
 PAD_HALF = 0.36
 
+# Each half of a row that holds two devices keeps its Metal1 and Metal2 to its own side of the middle
+HALVES = {"left": (EDGE, CENTER - 0.09, CENTER - 0.205), "right": (CENTER + 0.09, WIDTH - EDGE, CENTER + 0.205)}
+
 
 class Part:
-    def __init__(self, source, dummy_rail=None):
+    def __init__(self, source, partner=None, dummy_rail=None):
         self.device = source
-        self.name = source.name if dummy_rail is None else f"{source.name} dummy"
+        self.names = [source.name] + ([partner.name] if partner is not None else [])
+        self.name = "/".join(self.names) if dummy_rail is None else f"{source.name} dummy"
         self.kind = "nmos" if source.polarity == "n" else "pmos"
-        self.ng = source.fingers
-        self.w = microns(source.width_um)
+        self.finger_w, self.finger_l = source.width_um / source.fingers, source.length_um
+        # Two fingers of one device, drawn as one PCell around their shared drain
+        self.ng = source.fingers if partner is None else 2
+        self.w = microns(source.width_um if partner is None else source.width_um + partner.width_um)
         self.l = microns(source.length_um)
         self.dummy = dummy_rail
         _, active, poly, strips, gates = prototype(self.kind, self.w, self.l, self.ng)
@@ -270,21 +276,23 @@ class Row:
 # ---------------------------------------------------------------------------
 # Plan of the rows, from the bottom edge up
 
-def parts_of(*names):
-    return [Part(device("senseamp", name)) for name in names]
+def sense(name):
+    return device("senseamp", name)
 
 
 def finger_stack(a_side, b_side, rail):
-    # D A B B A D: a dummy at each end, shorted on the rail
-    first = Part(device("senseamp", a_side[0]))
-    dummy = Part(device("senseamp", a_side[0]), dummy_rail=rail)
-    ends = Part(device("senseamp", a_side[0]), dummy_rail=rail)
-    middle = [first] + parts_of(b_side[0], b_side[1], a_side[1]) + [ends]
-    stack = [dummy] + middle
-    sizes = {(part.w, part.l, part.ng) for part in stack}
-    if len(sizes) != 1:
-        names = ", ".join(a_side + b_side)
-        raise LayoutError(f"{names}: the fingers of a common-centroid pair must share one W, L and ng")
+    # D A BB A D: a dummy at each end, shorted on the rail, and the two B fingers as one PCell
+    first, last = sense(a_side[0]), sense(a_side[1])
+    middle = Part(sense(b_side[0]), partner=sense(b_side[1]))
+    if (middle.device.drain, middle.device.gate, middle.device.source) != \
+            (sense(b_side[1]).drain, sense(b_side[1]).gate, sense(b_side[1]).source):
+        raise LayoutError(f"{b_side[0]}, {b_side[1]}: two fingers of one device must share their nets")
+    stack = [Part(first, dummy_rail=rail), Part(first), middle, Part(last), Part(first, dummy_rail=rail)]
+    fingers = {(round(found.width_um, 4), round(found.length_um, 4), found.fingers)
+               for found in map(sense, a_side + b_side)}
+    if len(fingers) != 1 or next(iter(fingers))[2] != 1:
+        raise LayoutError(f"{', '.join(a_side + b_side)}: the fingers of a common-centroid pair must share "
+                          f"one W and L, with ng=1")
     return stack
 
 
@@ -292,13 +300,15 @@ PLAN = [
     ("tap", "n"),
     ("rows", "p", ["XQP", "XKP", "XKBP"]),
     ("tap", "p"),
-    ("rows", "n", ["XQN", "XKN", "XKBN", "XRSTN", "XSETN", "XOBLR", "XOBLBR", "XOBLN", "XOBLBN"]),
-    ("rows", "p", ["XOBLP", "XOBLBP", "XRSOBL", "XRSOBLB"]),
+    ("rows", "n", ["XQN", "XKN", "XKBN", "XRSTN", "XSETN", "XOBLR", "XOBLBR"]),
+    ("pair", "n", ("XOBLN", "XOBLBN")),
+    ("pair", "p", ("XOBLP", "XOBLBP")),
+    ("rows", "p", ["XRSOBL", "XRSOBLB"]),
     ("stack", "p", (("XLPBL1", "XLPBL2"), ("XLPBLB1", "XLPBLB2"))),
     ("tap", "n"),
     ("rows", "p", ["XEQM"]),
     ("stack", "n", (("XLNBL1", "XLNBL2"), ("XLNBLB1", "XLNBLB2"))),
-    ("rows", "n", ["XCMBL", "XCMBLB"]),
+    ("pair", "n", ("XCMBLB", "XCMBL")),
     ("tap", "p"),
     ("stack", "n", (("XINBL1", "XINBL2"), ("XINBLB1", "XINBLB2"))),
     ("rows", "n", ["XTAIL1", "XTAIL2", "XSEN", "XSDN"]),
@@ -311,82 +321,10 @@ PLAN = [
 UPPER_SUPPLY = [SLOTS["L3"], SLOTS["R3"]]
 LOWER_SUPPLY = [SLOTS["L5"], SLOTS["R5"]]
 
-items = []
-groups = []
-for entry in PLAN:
-    if entry[0] == "rows":
-        for name in entry[2]:
-            items.append(("row", Row([Part(device("senseamp", name))], entry[1])))
-    elif entry[0] == "stack":
-        rail = "VSS" if entry[1] == "n" else SUPPLY
-        stack = finger_stack([entry[2][0][0], entry[2][0][1]], [entry[2][1][0], entry[2][1][1]], rail)
-        rows = [Row([part], entry[1]) for part in stack]
-        groups.append(rows)
-        items += [("row", row) for row in rows]
-    else:
-        items.append(entry)
-
-drawn = {part.device.name for kind, row in items if kind == "row" for part in row.parts}
-missing = sorted(set(CELLS["senseamp"]) - drawn)
-if missing:
-    raise LayoutError(f"senseamp: the layout has no place for {', '.join(missing)}")
-for kind, row in items:
-    if kind == "row":
-        wrong = "p" if row.parts[0].kind == "pmos" else "n"
-        if wrong != row.well:
-            raise LayoutError(f"senseamp: {row.parts[0].name} is planned in the wrong well")
-
-
-# ---------------------------------------------------------------------------
-# Stack the rows: heights from the devices, gaps from the wells
-
-def well_of(item):
-    kind, value = item
-    if kind == "row":
-        return value.well
-    if kind == "tap":
-        return "p" if value == "n" else "n"
-    return None
-
-
-y = 0.05
-previous = None
-line_y = {}
-taps = []
-for item in items:
-    kind, value = item
-    well = well_of(item)
-    if previous is not None:
-        if kind == "line" or previous[0] == "line":
-            pass
-        elif well_of(previous) != well:
-            y += WELL_GAP
-        elif "tap" in (kind, previous[0]):
-            y += TAP_GAP
-        else:
-            y += ROW_GAP
-    if kind == "row":
-        value.bottom = y
-        value.top = y + max(part.height for part in value.parts)
-        y = value.top
-    elif kind == "tap":
-        taps.append((value, y))
-        y += TAP_HEIGHT
-    else:
-        line_y[value] = y + WELL_GAP / 2
-        y += WELL_GAP
-    previous = item
-sa_top = y
-
-rows = [value for kind, value in items if kind == "row"]
-region_of = {}
-for index, row in enumerate(rows):
-    upper = any(part.device.name in ("XSDP", "XSEP") for part in row.parts)
-    region_of[id(row)] = "upper" if upper else "lower"
-
 
 def supply_tracks(row):
-    return UPPER_SUPPLY if region_of[id(row)] == "upper" else LOWER_SUPPLY
+    upper = any(part.device.name in ("XSDP", "XSEP") for part in row.parts)
+    return UPPER_SUPPLY if upper else LOWER_SUPPLY
 
 
 def tracks_of(net, row):
@@ -396,34 +334,20 @@ def tracks_of(net, row):
 
 
 # ---------------------------------------------------------------------------
-# Metal2 in use, first as each net's whole span, then as drawn pads
+# Choose each device's place, gate side and contacts
 
 span = {}
-for row in rows:
-    for part in row.parts:
-        for net in set(part.nets) | {part.gate}:
-            for x in tracks_of(net, row):
-                low, high = span.get((net, x), (row.bottom, row.top))
-                span[(net, x)] = (min(low, row.bottom), max(high, row.top))
-bl_low = min(row.bottom for row in rows if any(part.gate in ("BL", "BLB") for part in row.parts))
-for net, x in (("BL", BL_X), ("BLB", BLB_X)):
-    span[(net, x)] = (bl_low, 1e3)
-span[("Q", CENTER)] = (0, span[("Q", CENTER)][1])
-for net in (SUPPLY,):
-    for x in LOWER_SUPPLY:
-        low, high = span[(net, x)]
-        span[(net, x)] = (0, max(high, taps[2][1] + TAP_HEIGHT))
-
 pads = []
+line_y = {}
 
 
 def metal2_free(x, y0, y1, net=None):
     for (other, track_x), (low, high) in span.items():
         half = TRACK_HALF.get(other, 0.1)
-        if other != net and abs(track_x - x) < 0.1 + half + 0.21 and low - 0.21 < y1 and high + 0.21 > y0:
+        if other != net and abs(track_x - x) < 0.1 + half + 0.2099 and low - 0.21 < y1 and high + 0.21 > y0:
             return False
     for pad_x, low, high, other in pads:
-        if other != net and abs(pad_x - x) < 0.41 and low - 0.21 < y1 and high + 0.21 > y0:
+        if other != net and abs(pad_x - x) < 0.4099 and low - 0.21 < y1 and high + 0.21 > y0:
             return False
     return True
 
@@ -432,22 +356,25 @@ def free_slots(y_center, net):
     return [x for x in SLOTS.values() if metal2_free(x, y_center - PAD_HALF, y_center + PAD_HALF, net)]
 
 
-# ---------------------------------------------------------------------------
-# Choose each device's place, gate side and contacts
-
-def bar_targets(net, row, side, contact, low, high, y_center):
+def bar_targets(net, row, side, contact, y_center, half):
     """Where a bar on net can end, for a gate on side with its contact at contact."""
+    low_m1, high_m1, via_limit = HALVES[half] if half else (EDGE, WIDTH - EDGE, None)
     if net == "VSS":
-        return [("edge", WIDTH if side == "left" else 0.0)]
+        edge = WIDTH if side == "left" else 0.0
+        if half and (edge == 0.0) != (half == "left"):
+            return []
+        return [("edge", edge)]
     if net in METAL4_NETS:
-        candidates = free_slots(y_center, net)
-        kind = "stack"
+        if half:
+            return []
+        candidates, kind = free_slots(y_center, net), "stack"
     else:
-        candidates = tracks_of(net, row)
-        kind = "track"
+        candidates, kind = tracks_of(net, row), "track"
     found = []
     for x in candidates:
-        if x - 0.145 < EDGE or x + 0.145 > WIDTH - EDGE:
+        if x - 0.145 < low_m1 or x + 0.145 > high_m1:
+            continue
+        if half and (x > via_limit if half == "left" else x < via_limit):
             continue
         if side == "left" and x < contact + CONTACT_TO_BAR:
             continue
@@ -457,24 +384,29 @@ def bar_targets(net, row, side, contact, low, high, y_center):
     return found
 
 
-def contact_choices(part, row, side, low, high, gate_y):
+def contact_choices(part, row, side, low, high, gate_y, half):
     reach = low - CONTACT_REACH if side == "left" else high + CONTACT_REACH
     beyond = (lambda x: x <= reach) if side == "left" else (lambda x: x >= reach)
-    inside = lambda x: EDGE + 0.16 <= x <= WIDTH - EDGE - 0.16
+    low_m1, high_m1, via_limit = HALVES[half] if half else (EDGE, WIDTH - EDGE, None)
+    inside = lambda x: low_m1 + 0.16 <= x <= high_m1 - 0.16
     net = part.gate
     choices = []
     if net in LINE_NETS:
         if inside(reach):
-            choices.append((reach, "line", line_y[net], 0))
+            choices.append((reach, "line", line_y.get(net), 0))
         return choices
     if net in METAL4_NETS:
+        if half:
+            return []
         for x in free_slots(gate_y, net):
             if beyond(x) and inside(x):
-                choices.append((x, "stack", METAL4_NETS[net], 2 + abs(x - reach)))
+                choices.append((x, "stack", METAL4_NETS[net], 2 + abs(x - reach) * 0.3))
         return choices
     for x in tracks_of(net, row):
-        if beyond(x) and inside(x):
+        if beyond(x) and inside(x) and not (half and (x > via_limit if half == "left" else x < via_limit)):
             choices.append((x, "direct", x, abs(x - reach) * 0.3))
+    if half:
+        return choices
     for target in tracks_of(net, row):
         for x in free_slots(gate_y, net):
             if beyond(x) and inside(x):
@@ -482,26 +414,51 @@ def contact_choices(part, row, side, low, high, gate_y):
     return choices
 
 
-def options(part, row, low):
+def metal3_stub(x, target):
+    # A Metal3 stub runs from the stack to its target and is at least 0.62 um long
+    direction = 1 if target >= x else -1
+    far = target + direction * 0.145
+    if abs(far - x) < 0.62:
+        far = x + direction * 0.62
+    return min(x - 0.1, far), max(x + 0.1, far)
+
+
+def stubs_clash(stubs):
+    for index, (y_one, left_one, right_one) in enumerate(stubs):
+        for y_two, left_two, right_two in stubs[index + 1:]:
+            if abs(y_one - y_two) < 0.41 and left_one < right_two + 0.21 and left_two < right_one + 0.21:
+                return True
+    return False
+
+
+def options(part, row, low, half=None):
     high = low + part.across
-    if low < EDGE or high > WIDTH - EDGE:
+    low_m1, high_m1, _ = HALVES[half] if half else (EDGE, WIDTH - EDGE, None)
+    if low < low_m1 or high > high_m1:
         return []
     gate_y, strip_ys = row_geometry(part, row)
     found = []
     if part.dummy is not None:
         return [Option("left" if low - CONTACT_REACH - 0.16 >= EDGE else "right", None, "dummy", None, [], 0)]
     for side in ("left", "right"):
-        for contact, kind, target, cost in contact_choices(part, row, side, low, high, gate_y):
+        for contact, kind, target, cost in contact_choices(part, row, side, low, high, gate_y, half):
+            stubs = [(gate_y, *metal3_stub(contact, target))] if kind in ("jog", "stack") else []
             bars = []
             for net, strip_y in zip(part.nets, strip_ys):
-                targets = bar_targets(net, row, side, contact, low, high, strip_y)
+                targets = bar_targets(net, row, side, contact, strip_y, half)
+                if net in METAL4_NETS:
+                    targets = [target for target in targets
+                               if not stubs_clash(stubs + [(strip_y, *metal3_stub(target[1], METAL4_NETS[net]))])]
                 if not targets:
                     break
                 if net not in JOINED:
                     targets = [min(targets, key=lambda target: outside(target[1], low, high))]
+                for kind_of_bar, x in targets:
+                    if kind_of_bar == "stack":
+                        stubs.append((strip_y, *metal3_stub(x, METAL4_NETS[net])))
                 bars.append(targets)
             else:
-                extension = sum(outside(x, low, high) for targets in bars for _, x in targets if _ != "edge")
+                extension = sum(outside(x, low, high) for targets in bars for what, x in targets if what != "edge")
                 total = cost + extension * 0.2 + abs((low + high) / 2 - CENTER) * 0.5
                 found.append(Option(side, contact, kind, target, bars, total))
     return found
@@ -524,16 +481,17 @@ def grid(low, high, step=0.01):
     return [round(low + index * step, 3) for index in range(count + 1)]
 
 
-def best_option(part, row, low):
-    choices = options(part, row, low)
+def best_option(part, row, low, half=None):
+    choices = options(part, row, low, half)
     return min(choices, key=lambda choice: choice.cost) if choices else None
 
 
 def place_group(group_rows):
     parts = [row.parts[0] for row in group_rows]
-    across = parts[0].across
+    across = max(part.across for part in parts)
     best = None
     for low in grid(EDGE, WIDTH - EDGE - across):
+        # The middle PCell holds two fingers, so its Activ is as wide as the others'.
         chosen = [best_option(part, row, low) for part, row in zip(parts, group_rows)]
         if any(choice is None for choice in chosen):
             continue
@@ -542,22 +500,145 @@ def place_group(group_rows):
             best = (cost, low, chosen)
     if best is None:
         names = ", ".join(part.name for part in parts if part.dummy is None)
-        raise LayoutError(f"{names}: fingers of W {parts[0].w}, L {parts[0].l} do not fit the "
+        raise LayoutError(f"{names}: fingers of W {parts[0].finger_w:.2f} um, L {parts[0].l} do not fit the "
                           f"{WIDTH:.2f} um column with their gate contacts on one common place")
     return best[1], best[2]
 
 
-def place_single(row):
-    part = row.parts[0]
+def place_single(part, row, half=None):
     best = None
-    for low in grid(EDGE, WIDTH - EDGE - part.across):
-        choice = best_option(part, row, low)
+    low_m1, high_m1, _ = HALVES[half] if half else (EDGE, WIDTH - EDGE, None)
+    for low in grid(low_m1, high_m1 - part.across):
+        choice = best_option(part, row, low, half)
         if choice is not None and (best is None or choice.cost < best[1].cost):
             best = (low, choice)
-    if best is None:
+    if best is None and half is None:
         raise LayoutError(f"{part.name}: W {part.w}, L {part.l}, ng {part.ng} does not fit the {WIDTH:.2f} um column")
     return best
 
+
+# ---------------------------------------------------------------------------
+# Build the rows; a mirror pair shares one row where both halves fit
+
+items = []
+groups = []
+for entry in PLAN:
+    if entry[0] == "rows":
+        for name in entry[2]:
+            items.append(("row", Row([Part(sense(name))], entry[1])))
+    elif entry[0] == "pair":
+        row = Row([Part(sense(name)) for name in entry[2]], entry[1])
+        row.bottom = 0.0
+        if all(place_single(part, row, half) for part, half in zip(row.parts, ("left", "right"))):
+            items.append(("row", row))
+        else:
+            print(f"slice4: {' and '.join(entry[2])} take a row each, as they do not fit side by side")
+            items += [("row", Row([part], entry[1])) for part in row.parts]
+    elif entry[0] == "stack":
+        rail = "VSS" if entry[1] == "n" else SUPPLY
+        stack = finger_stack(list(entry[2][0]), list(entry[2][1]), rail)
+        group = [Row([part], entry[1]) for part in stack]
+        groups.append(group)
+        items += [("row", row) for row in group]
+    else:
+        items.append(entry)
+
+drawn = {name for kind, row in items if kind == "row" for part in row.parts if part.dummy is None for name in part.names}
+missing = sorted(set(CELLS["senseamp"]) - drawn)
+if missing:
+    raise LayoutError(f"senseamp: the layout has no place for {', '.join(missing)}")
+for kind, row in items:
+    if kind == "row":
+        for part in row.parts:
+            if ("p" if part.kind == "pmos" else "n") != row.well:
+                raise LayoutError(f"senseamp: {part.name} is planned in the wrong well")
+
+
+# ---------------------------------------------------------------------------
+# Stack the rows: heights from the devices, gaps from the wells
+
+def well_of(item):
+    kind, value = item
+    if kind == "row":
+        return value.well
+    if kind == "tap":
+        return "p" if value == "n" else "n"
+    return None
+
+
+y = 0.05
+previous = None
+taps = []
+for item in items:
+    kind, value = item
+    well = well_of(item)
+    if previous is not None and kind != "line" and previous[0] != "line":
+        if well_of(previous) != well:
+            y += WELL_GAP
+        elif "tap" in (kind, previous[0]):
+            y += TAP_GAP
+        else:
+            y += ROW_GAP
+    if kind == "row":
+        value.bottom = y
+        value.top = y + max(part.height for part in value.parts)
+        y = value.top
+    elif kind == "tap":
+        taps.append((value, y))
+        y += TAP_HEIGHT
+    else:
+        line_y[value] = y + (WELL_GAP + 0.1) / 2
+        y += WELL_GAP + 0.1
+    previous = item
+sa_top = y
+
+rows = [value for kind, value in items if kind == "row"]
+n_taps = [tap_y + 0.18 for kind, tap_y in taps if kind == "n"]
+
+# ---------------------------------------------------------------------------
+# Metal2 in use, first as each net's whole span, then as drawn pads
+
+for row in rows:
+    for part in row.parts:
+        for net in set(part.nets) | {part.gate}:
+            for x in tracks_of(net, row):
+                low, high = span.get((net, x), (row.bottom, row.top))
+                span[(net, x)] = (min(low, row.bottom), max(high, row.top))
+bl_low = min(row.bottom for row in rows if any(part.gate in ("BL", "BLB") for part in row.parts))
+for net, x in (("BL", BL_X), ("BLB", BLB_X)):
+    span[(net, x)] = (bl_low, 1e3)
+span[("Q", CENTER)] = (0, span[("Q", CENTER)][1])
+for x in LOWER_SUPPLY:
+    low, high = span[(SUPPLY, x)]
+    span[(SUPPLY, x)] = (0, max(high, n_taps[1] + 0.18))
+for x in UPPER_SUPPLY:
+    low, high = span[(SUPPLY, x)]
+    span[(SUPPLY, x)] = (low, max(high, n_taps[2] + 0.18))
+
+placements = {}
+
+
+def reserve(part, row, choice):
+    gate_y, strip_ys = row_geometry(part, row)
+    if choice.kind in ("jog", "stack"):
+        pads.append((choice.contact, gate_y - PAD_HALF, gate_y + PAD_HALF, part.gate))
+    for targets, net, strip_y in zip(choice.bars, part.nets, strip_ys):
+        for kind, x in targets:
+            if kind == "stack":
+                pads.append((x, strip_y - PAD_HALF, strip_y + PAD_HALF, net))
+
+
+for group in groups:
+    low, chosen = place_group(group)
+    for row, choice in zip(group, chosen):
+        placements[(id(row), 0)] = (low, choice)
+        reserve(row.parts[0], row, choice)
+for row in rows:
+    for index, part in enumerate(row.parts):
+        if (id(row), index) not in placements:
+            half = None if len(row.parts) == 1 else ("left", "right")[index]
+            placements[(id(row), index)] = place_single(part, row, half)
+            reserve(part, row, placements[(id(row), index)][1])
 
 # ---------------------------------------------------------------------------
 # Draw the rows
@@ -571,26 +652,32 @@ def connect(net, x, y):
     points.setdefault((net, x), []).append(y)
 
 
-def stack_up(x, y, top_level, target_x, net):
-    # via stack from a Metal1 landing up to a stub on the target layer
+def stack_up(x, y, target_x, net, metal4):
+    # via stack from a Metal1 landing to a Metal3 stub, which lands on a Metal2 track or a Metal4 spine
     via(1, x, y)
     m2_pad(x, y)
     pads.append((x, y - PAD_HALF, y + PAD_HALF, net))
     # The Metal3 landing stands upright, clear of the boundary rail beside the outer slots.
     via(2, x, y, upper=UPRIGHT_M3)
-    if top_level == 3:
-        direction = 1 if target_x >= x else -1
-        far = target_x + direction * 0.145
-        if abs(far - x) < 0.62:
-            far = x + direction * 0.62
-        box("m3", x, y - 0.1, far, y + 0.1)
+    left, right = metal3_stub(x, target_x)
+    box("m3", left, y - 0.1, right, y + 0.1)
+    if metal4:
+        via(3, target_x, y, lower=UPRIGHT_M3)
+        metal4_points.setdefault(net, []).append(y)
+    else:
         via(2, target_x, y)
         connect(net, target_x, y)
-        return
-    box("m3", x - 0.1, y - PAD_HALF, x + 0.1, y + PAD_HALF)
-    via(3, x, y, lower=UPRIGHT_M3)
-    box("m4", min(x, target_x) - 0.1, y - 0.1, max(x, target_x) + 0.1, y + 0.1)
-    metal4_points.setdefault(net, []).append(y)
+
+
+def gate_contact(placed, contact, edge, gate_y):
+    # extend every gate to a contact beside the Activ
+    for gate in placed.gates:
+        box("poly", contact, gate.bottom, edge, gate.top)
+    low = min(gate.bottom for gate in placed.gates)
+    high = max(gate.top for gate in placed.gates)
+    box("poly", contact - 0.15, min(low, gate_y - 0.15), contact + 0.15, max(high, gate_y + 0.15))
+    box("cont", contact - 0.08, gate_y - 0.08, contact + 0.08, gate_y + 0.08)
+    box("m1", contact - 0.16, gate_y - 0.15, contact + 0.16, gate_y + 0.15)
 
 
 def draw_part(part, row, low, choice):
@@ -604,9 +691,8 @@ def draw_part(part, row, low, choice):
     if part.dummy is not None:
         contact = edge + sign * CONTACT_REACH
         gate_contact(placed, contact, edge, gate_y)
-        rail_x = 0.0 if side == "left" else WIDTH
         if part.dummy == "VSS":
-            box("m1", rail_x, row.bottom, high if side == "left" else low, row.top)
+            box("m1", 0.0 if side == "left" else WIDTH, row.bottom, high if side == "left" else low, row.top)
         else:
             track = min(supply_tracks(row), key=lambda x: abs(x - contact))
             box("m1", min(track - 0.145, low, contact - 0.16), row.bottom + 0.02,
@@ -621,10 +707,8 @@ def draw_part(part, row, low, choice):
     if choice.kind == "direct":
         via(1, contact, gate_y)
         connect(part.gate, contact, gate_y)
-    elif choice.kind == "jog":
-        stack_up(contact, gate_y, 3, choice.target, part.gate)
-    elif choice.kind == "stack":
-        stack_up(contact, gate_y, 4, choice.target, part.gate)
+    elif choice.kind in ("jog", "stack"):
+        stack_up(contact, gate_y, choice.target, part.gate, choice.kind == "stack")
     else:
         box("m1", contact - 0.13, min(gate_y, choice.target), contact + 0.13, max(gate_y, choice.target))
 
@@ -649,49 +733,17 @@ def draw_part(part, row, low, choice):
                 via(1, x, strip_y)
                 connect(net, x, strip_y)
             else:
-                stack_up(x, strip_y, 4, METAL4_NETS[net], net)
+                stack_up(x, strip_y, METAL4_NETS[net], net, True)
 
-
-def gate_contact(placed, contact, edge, gate_y):
-    # extend every gate to a contact beside the Activ
-    for gate in placed.gates:
-        box("poly", contact, gate.bottom, edge, gate.top)
-    low = min(gate.bottom for gate in placed.gates)
-    high = max(gate.top for gate in placed.gates)
-    box("poly", contact - 0.15, min(low, gate_y - 0.15), contact + 0.15, max(high, gate_y + 0.15))
-    box("cont", contact - 0.08, gate_y - 0.08, contact + 0.08, gate_y + 0.08)
-    box("m1", contact - 0.16, gate_y - 0.15, contact + 0.16, gate_y + 0.15)
-
-
-placements = {}
-for group in groups:
-    low, chosen = place_group(group)
-    for row, choice in zip(group, chosen):
-        placements[id(row)] = (low, choice)
-        if choice.kind in ("jog", "stack"):
-            gate_y, _ = row_geometry(row.parts[0], row)
-            pads.append((choice.contact, gate_y - PAD_HALF, gate_y + PAD_HALF, row.parts[0].gate))
-for row in rows:
-    if id(row) not in placements:
-        placements[id(row)] = place_single(row)
-        low, choice = placements[id(row)]
-        if choice.kind in ("jog", "stack"):
-            gate_y, _ = row_geometry(row.parts[0], row)
-            pads.append((choice.contact, gate_y - PAD_HALF, gate_y + PAD_HALF, row.parts[0].gate))
-        for targets, (net, strip_y) in zip(choice.bars, zip(row.parts[0].nets, row_geometry(row.parts[0], row)[1])):
-            for kind, x in targets:
-                if kind == "stack":
-                    pads.append((x, strip_y - PAD_HALF, strip_y + PAD_HALF, net))
 
 pads.clear()
 for row in rows:
-    low, choice = placements[id(row)]
-    part = row.parts[0]
-    draw_part(part, row, low, choice)
-    side = choice.side
-    note = "dummy" if part.dummy is not None else f"gate {side} {choice.kind}"
-    print(f"slice4: {part.name:14s} W {part.w:>6s} L {part.l:>6s} ng {part.ng} at x {low:.2f} to "
-          f"{low + part.across:.2f}, y {row.bottom:.2f} to {row.top:.2f}, {note}")
+    for index, part in enumerate(row.parts):
+        low, choice = placements[(id(row), index)]
+        draw_part(part, row, low, choice)
+        note = "dummy" if part.dummy is not None else f"gate {choice.side} {choice.kind}"
+        print(f"slice4: {part.name:16s} W {part.w:>6s} L {part.l:>6s} ng {part.ng} at x {low:.2f} to "
+              f"{low + part.across:.2f}, y {row.bottom:.2f} to {row.top:.2f}, {note}")
 
 # draw taps and wells
 for kind, tap_y in taps:
@@ -720,7 +772,6 @@ for row in rows:
 sae_y = line_y["SAE"]
 box("m1", 0, sae_y - 0.13, WIDTH, sae_y + 0.13)
 crossing(sae_y - 0.13, sae_y + 0.13)
-n_taps = [tap_y + 0.18 for kind, tap_y in taps if kind == "n"]
 for tap_y in n_taps[:2]:
     for x in LOWER_SUPPLY:
         via(1, x, tap_y)
@@ -738,16 +789,17 @@ for x, tap_y in ((STRAP_X, n_taps[1]), (SLOTS["R3"], n_taps[2])):
 box("m4", STRAP_X - 0.1, n_taps[1] - 0.145, STRAP_X + 0.1, n_taps[2] + 0.1)
 box("m4", SLOTS["R3"] - 0.1, n_taps[2] - 0.1, STRAP_X + 0.1, n_taps[2] + 0.1)
 
-# draw the Metal4 SAE_B spine
+# draw the Metal4 spines
 for net, x in METAL4_NETS.items():
     ys = metal4_points.get(net, [])
     if ys:
         box("m4", x - 0.1, min(ys) - 0.145, x + 0.1, max(ys) + 0.145)
+        labels[net] = ("m4", x, min(ys))
 
 # label the probed nets of each column on their tracks
-for net in ("SR", "SRB", "SAE_L", "OUT_BL", "OUT_BLB", "X_BL", "X_BLB"):
+for net in ("SR", "SRB", "OUT_BL", "OUT_BLB", "X_BL", "X_BLB"):
     x = TRACKS[net][0]
-    labels[net] = (x, min(points[(net, x)]))
+    labels[net] = ("m2", x, min(points[(net, x)]))
 
 
 # ---------------------------------------------------------------------------
@@ -1090,8 +1142,8 @@ for index in range(4):
     label(f"BLB{index}", "m2", x + BLB_X, height - 0.2)
     label(f"D{index}", "m5", x + 3.32, 0.1)
     label(f"Q{index}", "m2", x + CENTER, 0.1)
-    for net, (net_x, net_y) in labels.items():
-        label(f"xsa{index}_{net.lower()}", "m2", x + net_x, net_y)
+    for net, (metal, net_x, net_y) in labels.items():
+        label(f"xsa{index}_{net.lower()}", metal, x + net_x, net_y)
 label("PRE_N", "m1", 1.0, pre_n_y)
 label("SAE", "m1", 1.0, sae_y)
 label("WDEN", "m1", 1.0, wden_y)
