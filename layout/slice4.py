@@ -310,8 +310,9 @@ PLAN = [
     ("stack", "n", (("XLNBL1", "XLNBL2"), ("XLNBLB1", "XLNBLB2"))),
     ("pair", "n", ("XCMBLB", "XCMBL")),
     ("tap", "p"),
+    ("rows", "n", ["XTAIL1", "XTAIL2"]),
     ("stack", "n", (("XINBL1", "XINBL2"), ("XINBLB1", "XINBLB2"))),
-    ("rows", "n", ["XTAIL1", "XTAIL2", "XSEN", "XSDN"]),
+    ("rows", "n", ["XSEN", "XSDN"]),
     ("line", "SAE"),
     ("rows", "p", ["XSDP", "XSEP"]),
     ("tap", "n"),
@@ -499,10 +500,13 @@ def place_group(group_rows):
         if best is None or cost < best[0]:
             best = (cost, low, chosen)
     if best is None:
+        # Wide fingers whose gates leave on opposite sides cannot share one place, so each
+        # finger shifts on its own and the two sides' centroids part by the shift.
         names = ", ".join(part.name for part in parts if part.dummy is None)
-        raise LayoutError(f"{names}: fingers of W {parts[0].finger_w:.2f} um, L {parts[0].l} do not fit the "
-                          f"{WIDTH:.2f} um column with their gate contacts on one common place")
-    return best[1], best[2]
+        print(f"slice4: {names} take a place each, as no common place fits fingers of W {parts[0].finger_w:.2f} um")
+        placed = [place_single(part, row) for part, row in zip(parts, group_rows)]
+        return [low for low, _ in placed], [choice for _, choice in placed]
+    return [best[1]] * len(parts), best[2]
 
 
 def place_single(part, row, half=None):
@@ -629,8 +633,8 @@ def reserve(part, row, choice):
 
 
 for group in groups:
-    low, chosen = place_group(group)
-    for row, choice in zip(group, chosen):
+    lows, chosen = place_group(group)
+    for row, low, choice in zip(group, lows, chosen):
         placements[(id(row), 0)] = (low, choice)
         reserve(row.parts[0], row, choice)
 for row in rows:
@@ -695,9 +699,10 @@ def draw_part(part, row, low, choice):
             box("m1", 0.0 if side == "left" else WIDTH, row.bottom, high if side == "left" else low, row.top)
         else:
             track = min(supply_tracks(row), key=lambda x: abs(x - contact))
-            box("m1", min(track - 0.145, low, contact - 0.16), row.bottom + 0.02,
-                max(track + 0.145, high, contact + 0.16), row.top - 0.02)
-            via(1, track, (row.bottom + row.top) / 2)
+            # The blob keeps 0.22 um from the boundary rail, which it runs beside for over 1 um.
+            box("m1", min(track - 0.105, low, contact - 0.16), row.bottom + 0.02,
+                max(track + 0.105, high, contact + 0.16), row.top - 0.02)
+            via(1, track, (row.bottom + row.top) / 2, lower=UPRIGHT_M1)
             connect(part.dummy, track, (row.bottom + row.top) / 2)
         return
 
