@@ -219,7 +219,7 @@ TRACK_HALF = {"BL": 0.15, "BLB": 0.15}
 JOINED = {"TAIL"}
 
 # SAE_L and SAE_B run on Metal4, off the OUT tracks' Metal2, and the global SAE on a Metal1 line
-METAL4_NETS = {"SAE_B": SLOTS["L4"], "SAE_L": CENTER}
+METAL4_NETS = {"SAE_B": SLOTS["R4"], "SAE_L": CENTER}
 LINE_NETS = {"SAE"}
 SUPPLY = "VDD"
 
@@ -271,6 +271,7 @@ class Row:
     def __init__(self, parts, well):
         self.parts, self.well = parts, well
         self.bottom = self.top = None
+        self.upper = False
 
 
 # ---------------------------------------------------------------------------
@@ -310,22 +311,23 @@ PLAN = [
     ("stack", "n", (("XLNBL1", "XLNBL2"), ("XLNBLB1", "XLNBLB2"))),
     ("pair", "n", ("XCMBLB", "XCMBL")),
     ("tap", "p"),
-    ("rows", "n", ["XTAIL1", "XTAIL2"]),
-    ("stack", "n", (("XINBL1", "XINBL2"), ("XINBLB1", "XINBLB2"))),
     ("rows", "n", ["XSEN", "XSDN"]),
     ("line", "SAE"),
     ("rows", "p", ["XSDP", "XSEP"]),
     ("tap", "n"),
+    ("tap", "p"),
+    ("rows", "n", ["XTAIL1", "XTAIL2"]),
+    ("stack", "n", (("XINBL1", "XINBL2"), ("XINBLB1", "XINBLB2"))),
 ]
 
-# The driver's own well, whose supply tracks sit where MID runs lower down
-UPPER_SUPPLY = [SLOTS["L3"], SLOTS["R3"]]
-LOWER_SUPPLY = [SLOTS["L5"], SLOTS["R5"]]
+# PMOS sources reach the supply taps on tracks beside the column's sides. Above the OUT
+# stage's tap only the left one runs on, so that XEQM's gate can leave on the right.
+SUPPLY_TRACKS = [SLOTS["L5"], SLOTS["R5"]]
+UPPER_SUPPLY = [SLOTS["L5"]]
 
 
 def supply_tracks(row):
-    upper = any(part.device.name in ("XSDP", "XSEP") for part in row.parts)
-    return UPPER_SUPPLY if upper else LOWER_SUPPLY
+    return UPPER_SUPPLY if row.upper else SUPPLY_TRACKS
 
 
 def tracks_of(net, row):
@@ -416,12 +418,15 @@ def contact_choices(part, row, side, low, high, gate_y, half):
 
 
 def metal3_stub(x, target):
-    # A Metal3 stub runs from the stack to its target and is at least 0.62 um long
-    direction = 1 if target >= x else -1
-    far = target + direction * 0.145
-    if abs(far - x) < 0.62:
-        far = x + direction * 0.62
-    return min(x - 0.1, far), max(x + 0.1, far)
+    # A Metal3 stub runs from the stack to its target and is at least 0.62 um long, growing
+    # towards the middle of the column, away from the boundary rails.
+    left, right = min(x - 0.1, target - 0.145), max(x + 0.1, target + 0.145)
+    if right - left < 0.72:
+        if (left + right) / 2 < CENTER:
+            right = left + 0.72
+        else:
+            left = right - 0.72
+    return left, right
 
 
 def stubs_clash(stubs):
@@ -547,6 +552,13 @@ for entry in PLAN:
     else:
         items.append(entry)
 
+n_taps_seen = 0
+for kind, value in items:
+    if kind == "tap" and value == "n":
+        n_taps_seen += 1
+    elif kind == "row":
+        value.upper = n_taps_seen >= 2
+
 drawn = {name for kind, row in items if kind == "row" for part in row.parts if part.dummy is None for name in part.names}
 missing = sorted(set(CELLS["senseamp"]) - drawn)
 if missing:
@@ -612,12 +624,9 @@ bl_low = min(row.bottom for row in rows if any(part.gate in ("BL", "BLB") for pa
 for net, x in (("BL", BL_X), ("BLB", BLB_X)):
     span[(net, x)] = (bl_low, 1e3)
 span[("Q", CENTER)] = (0, span[("Q", CENTER)][1])
-for x in LOWER_SUPPLY:
+for x in SUPPLY_TRACKS:
     low, high = span[(SUPPLY, x)]
-    span[(SUPPLY, x)] = (0, max(high, n_taps[1] + 0.18))
-for x in UPPER_SUPPLY:
-    low, high = span[(SUPPLY, x)]
-    span[(SUPPLY, x)] = (low, max(high, n_taps[2] + 0.18))
+    span[(SUPPLY, x)] = (0, max(high, n_taps[-1 if x in UPPER_SUPPLY else 1] + 0.18))
 
 placements = {}
 
@@ -777,22 +786,10 @@ for row in rows:
 sae_y = line_y["SAE"]
 box("m1", 0, sae_y - 0.13, WIDTH, sae_y + 0.13)
 crossing(sae_y - 0.13, sae_y + 0.13)
-for tap_y in n_taps[:2]:
-    for x in LOWER_SUPPLY:
+for index, tap_y in enumerate(n_taps):
+    for x in SUPPLY_TRACKS if index < 2 else UPPER_SUPPLY:
         via(1, x, tap_y)
         connect(SUPPLY, x, tap_y)
-for x in UPPER_SUPPLY:
-    via(1, x, n_taps[2])
-    connect(SUPPLY, x, n_taps[2])
-
-# The upper well's supply reaches the lower ones on Metal4 beside the column's right side.
-STRAP_X = SLOTS["R5"]
-for x, tap_y in ((STRAP_X, n_taps[1]), (SLOTS["R3"], n_taps[2])):
-    via(2, x, tap_y, upper=UPRIGHT_M3)
-    box("m3", x - 0.1, tap_y - PAD_HALF, x + 0.1, tap_y + PAD_HALF)
-    via(3, x, tap_y, lower=UPRIGHT_M3)
-box("m4", STRAP_X - 0.1, n_taps[1] - 0.145, STRAP_X + 0.1, n_taps[2] + 0.1)
-box("m4", SLOTS["R3"] - 0.1, n_taps[2] - 0.1, STRAP_X + 0.1, n_taps[2] + 0.1)
 
 # draw the Metal4 spines
 for net, x in METAL4_NETS.items():
