@@ -218,8 +218,13 @@ TRACKS = {
 TRACK_HALF = {"BL": 0.15, "BLB": 0.15}
 JOINED = {"TAIL"}
 
-# SAE_L and SAE_B run on Metal4, off the OUT tracks' Metal2, and the global SAE on a Metal1 line
-METAL4_NETS = {"SAE_B": SLOTS["R4"], "SAE_L": CENTER}
+# SAE_L and SAE_B run on Metal4, off the OUT tracks' Metal2, and the global SAE on a Metal1 line.
+# SAE_B has a spine on each side, so that its falling edge couples alike into both halves.
+METAL4_NETS = {"SAE_B": [SLOTS["L4"], SLOTS["R4"]], "SAE_L": [CENTER]}
+
+
+def spine(net, x):
+    return min(METAL4_NETS[net], key=lambda spine_x: abs(spine_x - x))
 LINE_NETS = {"SAE"}
 SUPPLY = "VDD"
 
@@ -403,7 +408,7 @@ def contact_choices(part, row, side, low, high, gate_y, half):
             return []
         for x in free_slots(gate_y, net):
             if beyond(x) and inside(x):
-                choices.append((x, "stack", METAL4_NETS[net], 2 + abs(x - reach) * 0.3))
+                choices.append((x, "stack", spine(net, x), 2 + abs(x - reach) * 0.3))
         return choices
     for x in tracks_of(net, row):
         if beyond(x) and inside(x) and not (half and (x > via_limit if half == "left" else x < via_limit)):
@@ -427,6 +432,17 @@ def metal3_stub(x, target):
         else:
             left = right - 0.72
     return left, right
+
+
+def bridges(part, net):
+    # The driver's output bars, whose rows hold no other stub, join a net's two spines.
+    return len(METAL4_NETS[net]) > 1 and part.gate in LINE_NETS
+
+
+def bar_stub(part, net, x):
+    if bridges(part, net):
+        return min(x - 0.1, METAL4_NETS[net][0] - 0.145), max(x + 0.1, METAL4_NETS[net][-1] + 0.145)
+    return metal3_stub(x, spine(net, x))
 
 
 def stubs_clash(stubs):
@@ -454,14 +470,14 @@ def options(part, row, low, half=None):
                 targets = bar_targets(net, row, side, contact, strip_y, half)
                 if net in METAL4_NETS:
                     targets = [target for target in targets
-                               if not stubs_clash(stubs + [(strip_y, *metal3_stub(target[1], METAL4_NETS[net]))])]
+                               if not stubs_clash(stubs + [(strip_y, *bar_stub(part, net, target[1]))])]
                 if not targets:
                     break
                 if net not in JOINED:
                     targets = [min(targets, key=lambda target: outside(target[1], low, high))]
                 for kind_of_bar, x in targets:
                     if kind_of_bar == "stack":
-                        stubs.append((strip_y, *metal3_stub(x, METAL4_NETS[net])))
+                        stubs.append((strip_y, *bar_stub(part, net, x)))
                 bars.append(targets)
             else:
                 extension = sum(outside(x, low, high) for targets in bars for what, x in targets if what != "edge")
@@ -747,7 +763,13 @@ def draw_part(part, row, low, choice):
                 via(1, x, strip_y)
                 connect(net, x, strip_y)
             else:
-                stack_up(x, strip_y, METAL4_NETS[net], net, True)
+                stack_up(x, strip_y, spine(net, x), net, True)
+                if bridges(part, net):
+                    # join the two spines across the column
+                    box("m3", METAL4_NETS[net][0] - 0.145, strip_y - 0.1, METAL4_NETS[net][-1] + 0.145, strip_y + 0.1)
+                    for spine_x in METAL4_NETS[net]:
+                        via(3, spine_x, strip_y)
+                        metal4_points.setdefault(net, []).append(strip_y)
 
 
 pads.clear()
@@ -792,11 +814,11 @@ for index, tap_y in enumerate(n_taps):
         connect(SUPPLY, x, tap_y)
 
 # draw the Metal4 spines
-for net, x in METAL4_NETS.items():
+for net, spines in METAL4_NETS.items():
     ys = metal4_points.get(net, [])
-    if ys:
+    for x in spines:
         box("m4", x - 0.1, min(ys) - 0.145, x + 0.1, max(ys) + 0.145)
-        labels[net] = ("m4", x, min(ys))
+    labels[net] = ("m4", spines[0], min(ys))
 
 # label the probed nets of each column on their tracks
 for net in ("SR", "SRB", "OUT_BL", "OUT_BLB", "X_BL", "X_BLB"):
