@@ -503,8 +503,17 @@ def grid(low, high, step=0.01):
     return [round(low + index * step, 3) for index in range(count + 1)]
 
 
+# Devices whose gate stubs must leave on the side opposite their partner's, so that the
+# stubs cross the BL and BLB halves of the column alike
+OPPOSITE = {"XTAIL2": "XTAIL1", "XSEP": "XSEN", "XSDP": "XSDN"}
+sides = {}
+
+
 def best_option(part, row, low, half=None):
     choices = options(part, row, low, half)
+    partner = sides.get(OPPOSITE.get(part.name))
+    if partner is not None:
+        choices = [choice for choice in choices if choice.side != partner] or choices
     return min(choices, key=lambda choice: choice.cost) if choices else None
 
 
@@ -668,6 +677,7 @@ for row in rows:
             half = None if len(row.parts) == 1 else ("left", "right")[index]
             placements[(id(row), index)] = place_single(part, row, half)
             reserve(part, row, placements[(id(row), index)][1])
+            sides[part.name] = placements[(id(row), index)][1].side
 
 # ---------------------------------------------------------------------------
 # Draw the rows
