@@ -325,19 +325,20 @@ PLAN = [
     ("stack", "n", (("XINBL1", "XINBL2"), ("XINBLB1", "XINBLB2"))),
 ]
 
-# PMOS sources reach the supply taps on tracks beside the column's sides. Above the OUT
-# stage's tap only the left one runs on, so that XEQM's gate can leave on the right.
+# PMOS sources reach the supply taps on tracks beside the column's sides. The driver's well
+# has tracks of its own, named apart here, which stop short of XEQM's row, so that XEQM's
+# gate can leave on either side; Metal4 joins the two wells' taps.
 SUPPLY_TRACKS = [SLOTS["L5"], SLOTS["R5"]]
-UPPER_SUPPLY = [SLOTS["L5"]]
+UPPER = "VDD upper"
 
 
 def supply_tracks(row):
-    return UPPER_SUPPLY if row.upper else SUPPLY_TRACKS
+    return SUPPLY_TRACKS
 
 
 def tracks_of(net, row):
-    if net == SUPPLY:
-        return supply_tracks(row)
+    if net in (SUPPLY, UPPER):
+        return SUPPLY_TRACKS
     return TRACKS.get(net, [])
 
 
@@ -582,7 +583,10 @@ for kind, value in items:
     if kind == "tap" and value == "n":
         n_taps_seen += 1
     elif kind == "row":
-        value.upper = n_taps_seen >= 2
+        value.upper = n_taps_seen >= 2 and value.well == "p" and "XEQM" not in value.parts[0].names
+        if value.upper:
+            for part in value.parts:
+                part.nets = [UPPER if net == SUPPLY else net for net in part.nets]
 
 drawn = {name for kind, row in items if kind == "row" for part in row.parts if part.dummy is None for name in part.names}
 missing = sorted(set(CELLS["senseamp"]) - drawn)
@@ -650,8 +654,9 @@ for net, x in (("BL", BL_X), ("BLB", BLB_X)):
     span[(net, x)] = (bl_low, 1e3)
 span[("Q", CENTER)] = (0, span[("Q", CENTER)][1])
 for x in SUPPLY_TRACKS:
-    low, high = span[(SUPPLY, x)]
-    span[(SUPPLY, x)] = (0, max(high, n_taps[-1 if x in UPPER_SUPPLY else 1] + 0.18))
+    span[(SUPPLY, x)] = (0, n_taps[1] + 0.18)
+    low, high = span[(UPPER, x)]
+    span[(UPPER, x)] = (low, n_taps[-1] + 0.18)
 
 placements = {}
 
@@ -819,9 +824,17 @@ sae_y = line_y["SAE"]
 box("m1", 0, sae_y - 0.13, WIDTH, sae_y + 0.13)
 crossing(sae_y - 0.13, sae_y + 0.13)
 for index, tap_y in enumerate(n_taps):
-    for x in SUPPLY_TRACKS if index < 2 else UPPER_SUPPLY:
+    for x in SUPPLY_TRACKS:
         via(1, x, tap_y)
-        connect(SUPPLY, x, tap_y)
+        connect(SUPPLY if index < 2 else UPPER, x, tap_y)
+
+# join the driver's well to the lower ones on Metal4 beside the right side
+strap_x = SUPPLY_TRACKS[-1]
+for tap_y in (n_taps[1], n_taps[-1]):
+    via(2, strap_x, tap_y, upper=UPRIGHT_M3)
+    box("m3", strap_x - 0.1, tap_y - PAD_HALF, strap_x + 0.1, tap_y + PAD_HALF)
+    via(3, strap_x, tap_y, lower=UPRIGHT_M3)
+box("m4", strap_x - 0.1, n_taps[1] - 0.145, strap_x + 0.1, n_taps[-1] + 0.145)
 
 # draw the Metal4 spines
 for net, spines in METAL4_NETS.items():
