@@ -664,10 +664,7 @@ placements = {}
 def reserve(part, row, choice):
     gate_y, strip_ys = row_geometry(part, row)
     if choice.kind in ("jog", "stack"):
-        low, high = gate_y - PAD_HALF, gate_y + PAD_HALF
-        if len(part.names) > 1:
-            low, high = row.bottom - 0.1, row.top + 0.1
-        pads.append((choice.contact, low, high, part.gate))
+        pads.append((choice.contact, gate_y - PAD_HALF, gate_y + PAD_HALF, part.gate))
     for targets, net, strip_y in zip(choice.bars, part.nets, strip_ys):
         for kind, x in targets:
             if kind == "stack":
@@ -720,8 +717,8 @@ def gate_contact(placed, contact, edge, gate_y):
     # extend every gate to a contact beside the Activ
     for gate in placed.gates:
         box("poly", contact, gate.bottom, edge, gate.top)
-    low = min(min(gate.bottom, gate.center().y - 0.15) for gate in placed.gates)
-    high = max(max(gate.top, gate.center().y + 0.15) for gate in placed.gates)
+    low = min(gate.bottom for gate in placed.gates)
+    high = max(gate.top for gate in placed.gates)
     box("poly", contact - 0.15, min(low, gate_y - 0.15), contact + 0.15, max(high, gate_y + 0.15))
     box("cont", contact - 0.08, gate_y - 0.08, contact + 0.08, gate_y + 0.08)
     box("m1", contact - 0.16, gate_y - 0.15, contact + 0.16, gate_y + 0.15)
@@ -756,13 +753,7 @@ def draw_part(part, row, low, choice):
         via(1, contact, gate_y)
         connect(part.gate, contact, gate_y)
     elif choice.kind in ("jog", "stack"):
-        # Two fingers drawn as one PCell get a stub each, as the lone fingers of the other side do.
-        stub_ys = [gate.center().y for gate in placed.gates] if len(part.names) > 1 else [gate_y]
-        box("m1", contact - 0.16, min(stub_ys) - 0.15, contact + 0.16, max(stub_ys) + 0.15)
-        for stub_y in stub_ys:
-            if stub_y != gate_y:
-                box("cont", contact - 0.08, stub_y - 0.08, contact + 0.08, stub_y + 0.08)
-            stack_up(contact, stub_y, choice.target, part.gate, choice.kind == "stack")
+        stack_up(contact, gate_y, choice.target, part.gate, choice.kind == "stack")
     else:
         box("m1", contact - 0.13, min(gate_y, choice.target), contact + 0.13, max(gate_y, choice.target))
 
