@@ -243,15 +243,14 @@ HALVES = {"left": (EDGE, CENTER - 0.09, CENTER - 0.205), "right": (CENTER + 0.09
 
 
 class Part:
-    def __init__(self, source, partner=None, dummy_rail=None):
+    def __init__(self, source, dummy_rail=None):
         self.device = source
-        self.names = [source.name] + ([partner.name] if partner is not None else [])
-        self.name = "/".join(self.names) if dummy_rail is None else f"{source.name} dummy"
+        self.names = [source.name]
+        self.name = source.name if dummy_rail is None else f"{source.name} dummy"
         self.kind = "nmos" if source.polarity == "n" else "pmos"
-        self.finger_w, self.finger_l = source.width_um / source.fingers, source.length_um
-        # Two fingers of one device, drawn as one PCell around their shared drain
-        self.ng = source.fingers if partner is None else 2
-        self.w = microns(source.width_um if partner is None else source.width_um + partner.width_um)
+        self.finger_w = source.width_um / source.fingers
+        self.ng = source.fingers
+        self.w = microns(source.width_um)
         self.l = microns(source.length_um)
         self.dummy = dummy_rail
         _, active, poly, strips, gates = prototype(self.kind, self.w, self.l, self.ng)
@@ -287,13 +286,12 @@ def sense(name):
 
 
 def finger_stack(a_side, b_side, rail):
-    # D A BB A D: a dummy at each end, shorted on the rail, and the two B fingers as one PCell
-    first, last = sense(a_side[0]), sense(a_side[1])
-    middle = Part(sense(b_side[0]), partner=sense(b_side[1]))
-    if (middle.device.drain, middle.device.gate, middle.device.source) != \
-            (sense(b_side[1]).drain, sense(b_side[1]).gate, sense(b_side[1]).source):
-        raise LayoutError(f"{b_side[0]}, {b_side[1]}: two fingers of one device must share their nets")
-    stack = [Part(first, dummy_rail=rail), Part(first), middle, Part(last), Part(first, dummy_rail=rail)]
+    # D A B B A D, with a dummy at each end shorted on the rail. Every finger keeps its own
+    # drain, because a drain shared by the two B fingers would leave the A side with twice
+    # the drain junction and wire.
+    first = sense(a_side[0])
+    stack = [Part(first, dummy_rail=rail)] + [Part(sense(name)) for name in (a_side[0], b_side[0], b_side[1], a_side[1])]
+    stack.append(Part(first, dummy_rail=rail))
     fingers = {(round(found.width_um, 4), round(found.length_um, 4), found.fingers)
                for found in map(sense, a_side + b_side)}
     if len(fingers) != 1 or next(iter(fingers))[2] != 1:
@@ -523,7 +521,6 @@ def place_group(group_rows):
     across = max(part.across for part in parts)
     best = None
     for low in grid(EDGE, WIDTH - EDGE - across):
-        # The middle PCell holds two fingers, so its Activ is as wide as the others'.
         chosen = [best_option(part, row, low) for part, row in zip(parts, group_rows)]
         if any(choice is None for choice in chosen):
             continue
