@@ -219,8 +219,9 @@ TRACK_HALF = {"BL": 0.15, "BLB": 0.15}
 JOINED = {"TAIL"}
 
 # SAE_L and SAE_B run on Metal4, off the OUT tracks' Metal2, and the global SAE on a Metal1 line.
-# SAE_B has a spine on each side, so that its falling edge couples alike into both halves.
-METAL4_NETS = {"SAE_B": [SLOTS["L4"], SLOTS["R4"]], "SAE_L": [CENTER]}
+# SAE_B, from the weak first inverter, has one spine in the middle; SAE_L has one on each
+# side, so that both edges couple alike into the BL and BLB halves.
+METAL4_NETS = {"SAE_B": [CENTER], "SAE_L": [SLOTS["L3"], SLOTS["R3"]]}
 
 
 def spine(net, x):
@@ -434,13 +435,22 @@ def metal3_stub(x, target):
 
 
 def bridges(part, net):
-    # The driver's output bars, whose rows hold no other stub, join a net's two spines.
-    return len(METAL4_NETS[net]) > 1 and part.gate in LINE_NETS
+    # A stub that is alone in its row joins a net's two spines: the driver's output bars and
+    # the gates of devices whose bars need no stub.
+    if len(METAL4_NETS[net]) < 2:
+        return False
+    if net == part.gate:
+        return not any(other in METAL4_NETS for other in part.nets)
+    return part.gate in LINE_NETS
+
+
+def bridge_stub(net, x):
+    return min(x - 0.1, METAL4_NETS[net][0] - 0.145), max(x + 0.1, METAL4_NETS[net][-1] + 0.145)
 
 
 def bar_stub(part, net, x):
     if bridges(part, net):
-        return min(x - 0.1, METAL4_NETS[net][0] - 0.145), max(x + 0.1, METAL4_NETS[net][-1] + 0.145)
+        return bridge_stub(net, x)
     return metal3_stub(x, spine(net, x))
 
 
@@ -463,7 +473,11 @@ def options(part, row, low, half=None):
         return [Option("left" if low - CONTACT_REACH - 0.16 >= EDGE else "right", None, "dummy", None, [], 0)]
     for side in ("left", "right"):
         for contact, kind, target, cost in contact_choices(part, row, side, low, high, gate_y, half):
-            stubs = [(gate_y, *metal3_stub(contact, target))] if kind in ("jog", "stack") else []
+            stubs = []
+            if kind == "stack" and bridges(part, part.gate):
+                stubs.append((gate_y, *bridge_stub(part.gate, contact)))
+            elif kind in ("jog", "stack"):
+                stubs.append((gate_y, *metal3_stub(contact, target)))
             bars = []
             for net, strip_y in zip(part.nets, strip_ys):
                 targets = bar_targets(net, row, side, contact, strip_y, half)
@@ -721,6 +735,14 @@ def gate_contact(placed, contact, edge, gate_y):
     box("m1", contact - 0.16, gate_y - 0.15, contact + 0.16, gate_y + 0.15)
 
 
+def bridge(net, y):
+    # join the two spines across the column
+    box("m3", METAL4_NETS[net][0] - 0.145, y - 0.1, METAL4_NETS[net][-1] + 0.145, y + 0.1)
+    for spine_x in METAL4_NETS[net]:
+        via(3, spine_x, y)
+        metal4_points.setdefault(net, []).append(y)
+
+
 def draw_part(part, row, low, choice):
     placed = mos(part.kind, part.w, part.l, low, row.bottom, turned=True, ng=part.ng)
     high = low + part.across
@@ -751,6 +773,8 @@ def draw_part(part, row, low, choice):
         connect(part.gate, contact, gate_y)
     elif choice.kind in ("jog", "stack"):
         stack_up(contact, gate_y, choice.target, part.gate, choice.kind == "stack")
+        if choice.kind == "stack" and bridges(part, part.gate):
+            bridge(part.gate, gate_y)
     else:
         box("m1", contact - 0.13, min(gate_y, choice.target), contact + 0.13, max(gate_y, choice.target))
 
@@ -777,11 +801,7 @@ def draw_part(part, row, low, choice):
             else:
                 stack_up(x, strip_y, spine(net, x), net, True)
                 if bridges(part, net):
-                    # join the two spines across the column
-                    box("m3", METAL4_NETS[net][0] - 0.145, strip_y - 0.1, METAL4_NETS[net][-1] + 0.145, strip_y + 0.1)
-                    for spine_x in METAL4_NETS[net]:
-                        via(3, spine_x, strip_y)
-                        metal4_points.setdefault(net, []).append(strip_y)
+                    bridge(net, strip_y)
 
 
 pads.clear()
