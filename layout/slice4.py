@@ -190,12 +190,6 @@ def mos(kind, w, l, x, y, turned=False, ng=1):
     return Placed(place * active, place * poly, moved, sorted((place * gate for gate in gates), key=order))
 
 
-def strip_via(placed, index):
-    strip = placed.strips[index]
-    via(1, strip.center().x, strip.center().y, lower=UPRIGHT_M1)
-    return strip.center().x
-
-
 # ---------------------------------------------------------------------------
 # Sense amplifier: turned devices in rows, wired to vertical Metal2 tracks
 print("slice4: sense amplifier")
@@ -205,7 +199,7 @@ SLOTS = {"L5": 0.45, "L4": 0.86, "L3": 1.27, "L2": 1.68, "L1": 2.09, "C": 2.5,
 CENTER = SLOTS["C"]
 BL_X, BLB_X = 0.5, 4.5
 
-# Metal2 track of each net; TAIL is joined through the bars that reach both of its tracks
+# Metal2 tracks of each net. TAIL has two, joined through the bars that reach both.
 TRACKS = {
     "BL": [BL_X], "BLB": [BLB_X],
     "MID_BL": [SLOTS["R3"]], "MID_BLB": [SLOTS["L3"]],
@@ -219,13 +213,9 @@ TRACK_HALF = {"BL": 0.15, "BLB": 0.15}
 JOINED = {"TAIL"}
 
 # SAE_L and SAE_B run on Metal4, off the OUT tracks' Metal2, and the global SAE on a Metal1 line.
-# SAE_B, from the weak first inverter, has one spine in the middle; SAE_L has one on each
+# SAE_B, from the weak first inverter, has one spine in the middle, and SAE_L one on each
 # side, so that both edges couple alike into the BL and BLB halves.
 METAL4_NETS = {"SAE_B": [CENTER], "SAE_L": [SLOTS["L3"], SLOTS["R3"]]}
-
-
-def spine(net, x):
-    return min(METAL4_NETS[net], key=lambda spine_x: abs(spine_x - x))
 LINE_NETS = {"SAE"}
 SUPPLY = "VDD"
 
@@ -241,6 +231,10 @@ PAD_HALF = 0.36
 
 # Each half of a row that holds two devices keeps its Metal1 and Metal2 to its own side of the middle
 HALVES = {"left": (EDGE, CENTER - 0.09, CENTER - 0.205), "right": (CENTER + 0.09, WIDTH - EDGE, CENTER + 0.205)}
+
+
+def spine(net, x):
+    return min(METAL4_NETS[net], key=lambda spine_x: abs(spine_x - x))
 
 
 class Part:
@@ -326,7 +320,7 @@ PLAN = [
 
 # PMOS sources reach the supply taps on tracks beside the column's sides. The driver's well
 # has tracks of its own, named apart here, which stop short of XEQM's row, so that XEQM's
-# gate can leave on either side; Metal4 joins the two wells' taps.
+# gate can leave on either side. Metal4 joins the two wells' taps.
 SUPPLY_TRACKS = [SLOTS["L5"], SLOTS["R5"]]
 UPPER = "VDD upper"
 
@@ -564,7 +558,7 @@ def place_single(part, row, half=None):
 
 
 # ---------------------------------------------------------------------------
-# Build the rows; a mirror pair shares one row where both halves fit
+# Build the rows, a mirror pair in one row where both halves fit
 
 items = []
 groups = []

@@ -88,7 +88,7 @@ Per-corner figures:
 
 The routed controller made the whole circuit slower and costlier than the Yosys netlist of the run of commit ad45aeb. Its clock tree delays every control line, so E0 to the wordline at ss went from 1.26 to 1.77 ns and the access time from 3.33 to 3.76 ns, and the controller's supply now takes 2.19 pJ of the 4.24 pJ of a read at tt, against 1.44 of 3.52 pJ. The controller flow note gives the settings that were tried. Drawing the column cost speed and energy before that. On the schematic of commit 425fcb0 the decision took 371.6 ps at ss and a read 2.74 pJ at tt. The extracted wire of the first layout slowed the decision to 571 ps, and four recorded layout attempts brought it to 488 ps with a compact core, a second tail finger and a stronger output chain, which in turn raised the sense amplifiers' charge per read from 0.63 to 1.14 nC at tt. The slice4 layout note gives each attempt and what is left. The offset, energy and bitline figures were open before drawing, and the reasons are in `signoff/pending` and `doc/notes`.
 
-The drawn cells are 5.00 um wide, the column pitch. The bitcell is 5.00 by 3.645 um and slice4 20.00 by 46.03 um.
+The drawn cells are 5.00 um wide, the column pitch. The bitcell is 5.00 by 3.645 um and slice4, redrawn for the sense amplifier of commit 6a3cc20 with its sizes read from the cell netlists, 20.00 by 68.61 um of column pitch (20.21 by 68.87 um over its outer rails, commit bed4cfe). Its extracted decision at ss is 1058.1 ps, against 765.8 ps on the schematic (see the slice4 layout note). The figures above come from the earlier sense amplifier and its layout.
 
 | Bitcell | slice4 |
 |---|---|
@@ -171,10 +171,11 @@ Other targets:
 | `rtl/` | the controller |
 | `tb/` | the controller's Icarus testbench, behavioural array and reset test |
 | `flow/` | the stock flow's settings and constraints for the controller |
-| `layout/` | one klayout.db script per drawn cell (slice4, bitcell), placing the kit's PCells |
+| `layout/` | one klayout.db script per drawn cell (slice4, bitcell), placing the kit's PCells; slice4's takes its sizes from `cells/` |
 | `benches/` | ngspice decks, one per bench of `signoff/iricol.toml`; `column.inc` is the shared front end of the two sense-amplifier decks |
 | `measure/` | scripts that turn the sram and standby waveforms into figures |
 | `model/` | the bitline and read-failure model, which runs the block decks of `benches/model/` |
+| `subcircuits/` | the SPICE subcircuit reader that the sizer, the layout script, the column load generator and the model share |
 | `sizer/` | the structure-aware sizer, which simulates the column benches |
 | `scripts/` | synthesis, netlist writing and the generators of typed-out files |
 | `signoff/` | the sign-off configurations (`iricol.toml` for the rows of the specification, `slice4.toml` and `bitcell.toml` for the drawn cells), the locked limits and the pending list; `outside-ci/crossings.toml` holds the corner crossings, which CI does not run |

@@ -2,11 +2,109 @@
 
 ## Design
 
-slice4 is drawn by `layout/slice4.py` from the kit's nmos and pmos PCells. One column cell, 5.00 um wide (the bitcell's width), is placed four times. From the top edge, where the array's bitcells abut, each column holds the precharge and equalizer, the write driver and the sense amplifier, so the bitlines stop at the input pair and Q leaves the slice right under the latch. D crosses the sense amplifier on Metal5, which nothing else in the slice uses. The input pair and both cross-coupled pairs are split into two fingers a side, placed ABBA with a dummy at each end, and the two sides are wired as mirror images. The dummies have gate, source and drain on their rail, so the layout match drops them as shorted dummies (191 devices against 191). Every NWell has its own tie, each column has substrate ties, and each column's SR node is labelled in the top cell so that the decks can probe it even when a planted fault breaks the layout match.
+slice4 is drawn by `layout/slice4.py` from the kit's nmos and pmos PCells. Every W, L and finger count comes from `cells/precharge.spice`, `cells/senseamp.spice` and `cells/writedrv.spice`, read through the project's subcircuit reader (`subcircuits/`, which the sizer, the column load generator and the model's deck writer use too), so `make layout` redraws the slice whenever the sizer writes new sizes. One column cell, 5.00 um wide (the bitcell's width), is placed four times. From the top edge, where the array's bitcells abut, each column holds the precharge and equalizer, the write driver and the sense amplifier. The bitlines run on Metal2 where the bitcell has them (x = 0.5 and 4.5 um) and stop at the input pair, Q leaves the slice at the bottom edge, and D crosses the sense amplifier on Metal5.
+
+The sense amplifier is a stack of rows of turned devices, with the gate across the column and the width along it. Each row is as tall as its device, and each net runs on a vertical Metal2 track at one of eleven slots 0.41 um apart. Source and drain bars reach their tracks on Metal1. A gate leaves beside its Activ, either straight onto a track or through a Metal3 stub to a track or to a Metal4 spine. For every device the script searches the place, the gate side and the contacts that reach all its nets with the least wire, and it stops with an error that names the device when none fits. The rows, from the bottom edge up:
+
+| Well | Rows |
+|---|---|
+| NWell | XQP, XKP, XKBP |
+| substrate | XQN, XKN, XKBN, XRSTN, XSETN, XOBLR, XOBLBR, XOBLN beside XOBLBN |
+| NWell | XOBLP beside XOBLBP, XRSOBL, XRSOBLB, cross-coupled PMOS, tap, XEQM |
+| substrate | cross-coupled NMOS, XCMBLB beside XCMBL, tap, XSEN, XSDN |
+| NWell | XSDP, XSEP, tap |
+| substrate | tap, XTAIL1, XTAIL2, input pair |
+
+The input pair and both cross-coupled pairs are drawn D A B B A D, one finger a row, with a dummy at each end whose terminals all sit on the rail (VSS, or VSA for the PMOS pair), so the layout match drops the dummies. Every finger keeps its own drain. Fingers share one place across the column where their gate contacts allow it. Input fingers wider than about 3.2 um cannot, because A's gate leaves towards BL and B's towards BLB, so each finger then shifts on its own and the script says so. A mirror pair shares a row where both halves fit and takes a row each where they do not. The sense-enable driver sits below the tail, with the global SAE on a Metal1 line between its NMOS and PMOS rows. SAE_B runs on one Metal4 spine in the middle of the column and SAE_L on one on each side, off the OUT tracks, so that both edges couple alike into the BL and BLB halves. The precharge and the write driver keep their earlier rows of upright devices, whose heights follow W, and the script refuses a device there with ng above 1 or L above 0.2 um.
+
+Every column side carries a VSS rail 0.2 um wide, centred on the boundary, on Metal1, Metal2 and Metal3. The Metal2 rail runs the whole height, and the Metal3 rail stops 0.3 um below the top edge, clear of the bitcell's Metal3 lines. The Metal1 rail stops 0.18 um short of every Metal1 line that crosses the boundary on another net (the supply taps, SAE, WDEN and PRE_N), and it joins the substrate taps and every NMOS source that reaches the column side. The rails are a cell of their own, placed at all five boundaries, so columns 0 and 3 have the same grounded neighbours as columns 1 and 2. Signal Metal1 keeps 0.285 um from a boundary, which limits a turned finger to about 3.8 um.
+
+Each column's SR, SRB, OUT_BL, OUT_BLB, X_BL and X_BLB are labelled on their Metal2 tracks, and SAE_L and SAE_B on their Metal4 spines, as `xsaN_sr` and so on. A deck can probe them on the extracted slice as `xdut.xsa1.sae_l`.
+
+The placement was tried at the ends of the sizes the sizer searches, each size in a copy of the project (`signoff run signoff/slice4.toml --only drc,lvs`, commit bed4cfe):
+
+| Devices | Largest W / L tried (um) | Smallest W / L tried (um) |
+|---|---|---|
+| tail fingers | 3.80 / 1.00 | 0.50 / 0.13 |
+| input fingers | 3.80 / 1.00 | 0.50 / 0.13 |
+| cross-coupled NMOS fingers | 3.00 / 1.00 | 0.30 / 0.13 |
+| cross-coupled PMOS fingers | 2.00 / 0.60 | 0.15 / 0.13 |
+| resets, MID load, output stages, latch, output inverter | 1.50 / 0.30 | 0.15 / 0.13 |
+| XSEN, XSEP | 4.00 with ng=2 / 0.13 | 0.15 / 0.13 |
+
+Both ends and a mixed set passed DRC and the layout match, at 80.99, 62.70 and 68.71 um of height. A 4.00 um input finger stops the script with "XINBL1: W 4u, L 0.6u, ng 1 does not fit the 5.00 um column".
+
+## Redraw from the cell netlists
+
+The redraw follows the sense amplifier of commit 6a3cc20, with its local sense-enable driver, MID gate loads, output stages that trip high and SR latch pulled down on both sides. The figures of commit bed4cfe are these:
+
+| Check | Command | Result |
+|---|---|---|
+| DRC, layout match, extraction | `signoff run signoff/slice4.toml --only drc,lvs,pex` | pass, 2 of 2 cells each |
+| slice size | the same run | 20.00 by 68.61 um of column pitch, 20.21 by 68.87 um over the outer rails and the bottom well (slice4.area_um2 = 1391.9) |
+| layout rules | `scripts/layout_rules.py build/gds/slice4.gds build/gds/bitcell.gds` | LU.b margin 9.598 um, M1.e margin 0.070 um, bitcell LU.b 16.54 um |
+| decision at ss, extracted | `signoff sim signoff/slice4.toml sa_decide --corner ss` | 1058.1 ps (SR falling 996.8, rising 1058.1) |
+| decision at ss, schematic | `signoff sim signoff/slice4.toml sa_decide --corner ss --schematic` | 765.8 ps (SR falling 690.9, rising 765.8) |
+| bitline restore at ss, extracted | `signoff sim signoff/slice4.toml sa_decide --corner ss` | 17.0 mV below VDD, 1.5 ns after PRE_N falls |
+
+The new schematic itself decides in 765.8 ps at ss, against 361.5 ps for the sense amplifier it replaced, so slice4_decision (400 ps) stays far out of reach until the sizer has searched the new cell. The extraction adds 292 ps. Per column, the wire of the extracted slice is 12.3 fF on SAE_L, 6.4 fF on SAE_B, 7.5 and 7.3 fF on OUT_BL and OUT_BLB, 7.6 and 7.7 fF on MID_BL and MID_BLB, 6.3 fF on TAIL and 8.8 and 8.1 fF on BL and BLB, and the column's energy per read at ss is 183.5 fJ, against 128.9 fJ on the schematic. Both halves now carry nearly the same wire, and the two signs differ by 61 ps, against 75 ps on the schematic.
+
+Some decision times below are marked as judged at 16.95 ns. The bench requires SR and Q at the rails 16.45 ns into the run, just before SAE falls, and prints 9999 when either sign has not got there. To compare layouts that missed that point, the extracted run folder of `signoff sim` was copied and its deck rerun in ngspice with the two measurements at 16.95 ns, optionally with the wire capacitors of some nets removed. Those runs are hand experiments, not sign-off figures.
+
+### Failure: the OUT tracks carried SAE_L
+
+The first redraw (commit 4a8102c, one device a row, SAE_L on a Metal2 track in the middle) decided in 1030.3 ps at ss. SAE_L ran between OUT_BL and OUT_BLB for about 25 um, so each OUT node carried 11.9 fF of wire, 4.7 fF of it to SAE_L. SAE_L and SAE_B moved to Metal4 spines, mirror pairs moved into shared rows and the two middle fingers of each pair into one PCell, which brought OUT to 6.8 fF (commit 7b17b7c). Removing wire from the extraction of that commit showed where the rest went:
+
+| Wire removed (commit 7b17b7c) | SR rising (ps) | SR falling (ps) |
+|---|---|---|
+| none | 983.7 | not at the rails by 16.45 ns |
+| SAE_L and SAE_B | 815.0 | not at the rails by 16.45 ns |
+| OUT_BL and OUT_BLB | 876.1 | 979.1 |
+| MID_BL, MID_BLB and TAIL | 950.4 | not at the rails by 16.45 ns |
+
+### Failure: wide tail fingers did not fit above the input pair
+
+With the tail between the input pair and the driver, the bitlines pass the tail rows and take the slots where its gate stub must land, so a tail finger could not be wider than about 3.0 um. The tail now sits below the input pair, where the bitlines have ended, and takes fingers up to about 3.8 um (commit 08b0fd9).
+
+### Failure: the bitlines passed the driver
+
+With the driver between the write driver and the input pair, the bitlines ran past its rows, and BL restored only to 20.9 mV below VDD at ss (commit 08b0fd9, plan budget 20 mV). The driver now sits below the tail, between the cross-coupled NMOS pair and the tail, and the bitlines restore to 16.1 mV (commit 8da0199).
+
+### Failure: one-sided stubs made an offset
+
+Every gate stub that crosses the column couples its net into the tracks it passes. With both tail fingers' stubs, both driver stages' SAE_B stubs and XEQM's stub on the same side, the two signs parted by 328 ps (commit 8da0199, 850.5 ps with SR falling and 1178.6 ps with SR rising, judged at 16.95 ns). The layout of commit 55efb95 gave 892.2 and 1177.0 ps, and without its SAE_L and SAE_B wire 887.3 and 844.1 ps, so the coupling of those two nets set the split. The tail fingers and the driver stages now send their stubs to opposite sides (commits c3a265a and d0b7f16), and SAE_B and SAE_L got symmetric spines (commit bed4cfe). Two spines for SAE_B, the output of the weak first inverter, doubled its wire to 12.9 fF, and neither sign reached the rails by 16.45 ns (commit d1fa8de), so SAE_B has one spine in the middle and SAE_L, driven by the strong second stage, one on each side.
+
+### Failure: the shared drain of the B fingers loaded the A side
+
+The two B fingers of each pair were first drawn as one two-finger PCell around a shared drain, while the A fingers each had their own. The A side then carried twice the drain junction, and MID_BL had 7.08 fF of wire against 6.62 fF on MID_BLB (commit d0b7f16). Giving the merged PCell a gate stub a finger made OUT_BL heavier instead (1174.3 ps, commit 5b71985, reverted). Every finger now has its own drain, and MID_BL and MID_BLB carry 7.50 and 7.60 fF (commit 4e9491d).
+
+### Failure: the kit's deck refused the first builds
+
+The first builds failed DRC on the rails and beside them. The fixes are in the script:
+
+| Rule | Cause | Fix |
+|---|---|---|
+| V1.c, V1.c1 | a Via1 on the 0.2 um Metal1 rail | Metal1 rail 0.21 um wide, landings 0.21 by 0.29 um |
+| V1.a, via1 off grid | rail vias at half-grid places, two overlapping at one tap | vias on the 5 nm grid, one a tap |
+| M3.b | Metal3 landings at the outer slots beside the Metal3 rail | upright landings there, stubs that grow towards the middle |
+| pSD.b | the PCells' implants left notches between PMOS rows | one implant across the column a PMOS row |
+| M2.d | short supply tracks | every track at least 0.72 um long |
+| M1.d | the bars of 0.15 um devices | every lone bar at least 0.6 um long |
+| M1.e | a 1.3 um tall PMOS dummy tie 0.2 um from the rail, at 2 um fingers | the tie keeps 0.22 um |
+
+KLayout ends with exit status 0 when a script raises SystemExit, so `make layout` went on after a refused size. The script raises its own exception instead, which KLayout reports with exit status 1.
+
+### Failure: the offset deck ended before the decision
+
+With the redrawn slice, `tests/test_benches.py::test_working_column_brackets_its_offset` failed. At -60 mV the extracted amplifier had brought SR only to 0.72 V when the offset deck stopped at 3.1 ns, so the deck found no bracket (`signoff sim signoff/iricol.toml sa_offset --corner ss --samples 2`). The schematic bracketed in the same window. The deck now runs to 3.5 ns (commit 4898c3c), and the same run gives bracket_ok = 1.
+
+### What is left
+
+The extracted decision at ss is 1058 ps, against 766 ps on the schematic and the 400 ps of the row. The slice is 68.61 um tall, against 46.03 um before, because each device has a row of its own. SAE_L, SAE_B, OUT and MID each carry 6 to 12 fF of wire. The column's order from the bottom is fixed in the script's plan, so a new topology needs a new plan, while new sizes only move and resize the rows. The planted faults were refreshed and checked by hand in clean copies of commit bed4cfe (`git apply --check`, `make layout`, `signoff run signoff/slice4.toml --only drc,lvs`): the input-finger fault fails lvs, and the tail and equalizer faults build and pass DRC and the layout match. The tail fault now patches only the schematic, which the script reads.
 
 ## Failure: the first layouts decided far too slowly
 
-The first extracted slice decided a 50 mV input in 620 ps at ss, against 376 ps on the schematic and the 400 ps of slice4_decision and sa_decision. With every extracted wire capacitor removed, the extracted devices decide in 322 ps, so the wiring had only about 80 ps to spend. The vertical ABBA rows with their end dummies stacked the input pair, the cross-coupled NMOS, the output reset, the cross-coupled PMOS and the latch one above the other, so each OUT track was about 15 um and each MID track about 16 um long. Each OUT node carried 5.1 fF of wire (1.9 fF of it to the VSA strap beside it and 0.8 fF to the other OUT track), and each MID node 4.0 fF.
+This section and the next two concern the sense amplifier before commit 6a3cc20, which had no local sense-enable driver and two inverters between each OUT node and the SR latch. The first extracted slice decided a 50 mV input in 620 ps at ss, against 376 ps on the schematic and the 400 ps of slice4_decision and sa_decision. With every extracted wire capacitor removed, the extracted devices decide in 322 ps, so the wiring had only about 80 ps to spend. The vertical ABBA rows with their end dummies stacked the input pair, the cross-coupled NMOS, the output reset, the cross-coupled PMOS and the latch one above the other, so each OUT track was about 15 um and each MID track about 16 um long. Each OUT node carried 5.1 fF of wire (1.9 fF of it to the VSA strap beside it and 0.8 fF to the other OUT track), and each MID node 4.0 fF.
 
 Each decision time in this note is the worst sign of `signoff sim signoff/slice4.toml sa_decide --corner ss` on that attempt's layout script (2026-12-26). Attempts 1 and 2 and the steps of attempt 4 were made in working copies and not committed. Attempt 3 is the layout of commit a39f680, which gave 571.5 ps in the project with the drawn bitcell, and attempt 4 is commit b1d32c6.
 
