@@ -72,15 +72,15 @@ With the driver between the write driver and the input pair, the bitlines ran pa
 
 ### Failure: one-sided stubs made an offset
 
-Every gate stub that crosses the column couples its net into the tracks it passes. With both tail fingers' stubs, both driver stages' SAE_B stubs and XEQM's stub on the same side, the two signs parted by 328 ps (commit 8da0199, 850.5 ps with SR falling and 1178.6 ps with SR rising, judged at 16.95 ns). The layout of commit 55efb95 gave 892.2 and 1177.0 ps, and without its SAE_L and SAE_B wire 887.3 and 844.1 ps, so the coupling of those two nets set the split. The tail fingers and the driver stages now send their stubs to opposite sides (commits c3a265a and d0b7f16), and SAE_B and SAE_L got symmetric spines (commit bed4cfe). Two spines for SAE_B, the output of the weak first inverter, doubled its wire to 12.9 fF, and neither sign reached the rails by 16.45 ns (commit d1fa8de), so SAE_B has one spine in the middle and SAE_L, driven by the strong second stage, one on each side.
+Every gate stub that crosses the column couples its net into the tracks it passes. With both tail fingers' stubs, both driver stages' SAE_B stubs and XEQM's stub on the same side, the two signs parted by 328 ps (commit 8da0199, 850.5 ps with SR falling and 1178.6 ps with SR rising, judged at 16.95 ns). The layout of commit 55efb95 gave 892.2 and 1177.0 ps, and without its SAE_L and SAE_B wire 887.3 and 844.1 ps (both judged at 16.95 ns), so the coupling of those two nets set the split. The tail fingers and the driver stages now send their stubs to opposite sides (commits c3a265a and d0b7f16), and SAE_B and SAE_L got symmetric spines (commit bed4cfe). Two spines for SAE_B, the output of the weak first inverter, doubled its wire to 12.9 fF, and neither sign reached the rails by 16.45 ns (commit d1fa8de), so SAE_B has one spine in the middle and SAE_L, driven by the strong second stage, one on each side.
 
 ### Failure: the shared drain of the B fingers loaded the A side
 
-The two B fingers of each pair were first drawn as one two-finger PCell around a shared drain, while the A fingers each had their own. The A side then carried twice the drain junction, and MID_BL had 7.08 fF of wire against 6.62 fF on MID_BLB (commit d0b7f16). Giving the merged PCell a gate stub a finger made OUT_BL heavier instead (1174.3 ps, commit 5b71985, reverted). Every finger now has its own drain, and MID_BL and MID_BLB carry 7.50 and 7.60 fF (commit 4e9491d).
+The two B fingers of each pair were first drawn as one two-finger PCell around a shared drain, while the A fingers each had their own. The A side then carried twice the drain junction, and MID_BL had 7.08 fF of wire against 6.62 fF on MID_BLB (commit d0b7f16). Giving the merged PCell a gate stub a finger made OUT_BL heavier instead (1174.3 ps with SR falling, judged at 16.95 ns, commit 5b71985, undone in commit a185e0e). Every finger now has its own drain, and MID_BL and MID_BLB carry 7.50 and 7.60 fF (commit 4e9491d).
 
 ### Failure: the kit's deck refused the first builds
 
-The first builds failed DRC on the rails and beside them. The fixes are in the script:
+The first builds failed these rules of the kit's deck, and each is now kept by the script:
 
 | Rule | Cause | Fix |
 |---|---|---|
@@ -100,7 +100,7 @@ With the redrawn slice, `tests/test_benches.py::test_working_column_brackets_its
 
 ### What is left
 
-The extracted decision at ss is 1058 ps, against 766 ps on the schematic and the 400 ps of the row. The slice is 68.61 um tall, against 46.03 um before, because each device has a row of its own. SAE_L, SAE_B, OUT and MID each carry 6 to 12 fF of wire. The column's order from the bottom is fixed in the script's plan, so a new topology needs a new plan, while new sizes only move and resize the rows. The planted faults were refreshed and checked by hand in clean copies of commit bed4cfe (`git apply --check`, `make layout`, `signoff run signoff/slice4.toml --only drc,lvs`): the input-finger fault fails lvs, and the tail and equalizer faults build and pass DRC and the layout match. The tail fault now patches only the schematic, which the script reads.
+The extracted decision at ss is 1058 ps, against 766 ps on the schematic and the 400 ps of the row. The slice is 68.61 um tall, against 46.03 um before, because nearly every device has a row of its own. SAE_L, SAE_B, OUT and MID each carry 6 to 12 fF of wire. The column's order from the bottom is fixed in the script's plan, so a new topology needs a new plan, while new sizes only move and resize the rows. The planted faults were refreshed and checked by hand in clean copies of commit bed4cfe (`git apply --check`, `make layout`, `signoff run signoff/slice4.toml --only drc,lvs`): the input-finger fault fails lvs, and the tail and equalizer faults build and pass DRC and the layout match. The tail fault now patches only the schematic, which the script reads.
 
 ## Failure: the first layouts decided far too slowly
 
