@@ -161,7 +161,7 @@ Other targets:
 | `make datasheet RUN="..."` | sweeps the decision time against input and plots the datasheet's curves into `doc/` from the last sign-off run in `build/signoff/iricol`, which RUN names |
 | `make generate` | types out the array netlist, the bench sequence files and the column benches' load |
 | `make model` | the bitline model and its check against the column transient at one corner (`CORNER=typical` by default) |
-| `make pytest` | the pytest tests alone (measurement, model, controller bench and flow, layout rules, datasheet plots and sizer) |
+| `make pytest` | the pytest tests alone (measurement, model, controller bench and flow, layout rules, datasheet plots, sizer and subcircuit reader) |
 
 ## Layout of the project
 
