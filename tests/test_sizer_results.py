@@ -10,7 +10,7 @@ import pytest
 import sizer.evaluate as evaluate
 from sizer.evaluate import (ALL_CORNERS, OFFSET_SEEDS, Outcome, SimulationError, judge, load_corners,
                             parse_figures, simulate, solver_options, with_wire, write_cells)
-from sizer.netlist import read_subckt
+from subcircuits import read_subckt
 from sizer.space import SEARCH, DesignSpace
 from test_sizer_common import CELLS, LIVE_CELLS, PROJECT, case_space, fake_kit, passing_figures
 
