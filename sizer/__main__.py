@@ -1,6 +1,7 @@
 """Command line of the sizer."""
 
 import argparse
+import csv
 import shlex
 import sys
 import time
@@ -8,6 +9,7 @@ from functools import partial
 from pathlib import Path
 
 from .evaluate import OBJECTIVE, PROJECT, evaluate
+from .netlist import rewrite
 from .optimise import run
 from .report import status, write_summary, write_table
 from .space import SEARCH, SIZED_CELLS, DesignSpace
@@ -26,6 +28,8 @@ def main(argv=None):
     parser.add_argument("--guided", type=int, default=40)
     parser.add_argument("--workers", type=int, default=3)
     parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--apply", type=int, metavar="CANDIDATE",
+                        help="write one candidate of the table into the cells, and size nothing")
     args = parser.parse_args(argv)
     root = args.root.resolve()
     table_dir = args.table_dir or root / "doc" / "sizing"
@@ -37,6 +41,9 @@ def main(argv=None):
     print(f"sizer: {space.dimension} variables in {len(space.groups)} groups", flush=True)
     for tie in space.ties:
         print(f"sizer: tie {tie.kind} in {tie.cell}: {' '.join(tie.devices)}", flush=True)
+
+    if args.apply is not None:
+        return apply(space, table_dir / "sizing.csv", args.apply)
 
     # Size
     started = time.monotonic()
@@ -68,6 +75,27 @@ def main(argv=None):
     for variable, value in zip(space.variables, chosen.values):
         print(f"sizer:   {variable.name:34s} {value:.2f}u", flush=True)
     print(f"sizer: table in {table_dir}/sizing.csv", flush=True)
+    return 0
+
+
+def apply(space, table, candidate):
+    """Write a candidate's widths and lengths from the sizing table into the cell files."""
+    with open(table, newline="") as stream:
+        rows = {row["candidate"]: row for row in csv.DictReader(stream)}
+    if str(candidate) not in rows:
+        print(f"sizer: candidate {candidate} is not in {table}", flush=True)
+        return 1
+    row = rows[str(candidate)]
+    try:
+        values = [float(row[f"{variable.kind}_um:{variable.name}"]) for variable in space.variables]
+    except KeyError as error:
+        print(f"sizer: {table} has no column {error}, so it was sized over another space", flush=True)
+        return 1
+    unit = [variable.unit(value) for variable, value in zip(space.variables, values)]
+    sizes = space.sizes(unit)
+    for name, subckt in space.subckts.items():
+        subckt.path.write_text(rewrite(subckt, sizes[name]))
+        print(f"sizer: wrote candidate {candidate} into {subckt.path}", flush=True)
     return 0
 
 
