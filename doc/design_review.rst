@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work, and a second reading of the plan added two cases
 on the controller. After the first cut, the revised plan was read against the first cut's
-cells, benches and sizer, which were exercised on copies, and that added cases 11 to 19. Each
+cells, benches and sizer, which were exercised on copies, and that added cases 11 to 19. A
+review of the drawn core, with probes on copies of its column decks, added cases 20 to 25. Each
 finding below was worked through as a concrete failing case. The table gives the fix adopted and the
 test or run in this project that covers it. Where that test is not built yet, the finding is
 listed in ``signoff/pending`` and the table says so.
@@ -230,3 +231,54 @@ listed in ``signoff/pending`` and the table says so.
        shorter than its averaging window, which must fail.
      - ``tests/test_sizer_*.py`` and ``tests/test_measure.py``; the mutations applied to copies
        and the test that caught each are listed in the measurement-test note in ``doc/notes``.
+   * - 20
+     - 10 mV on one cross-coupled NMOS gate moved the offset by 9.4 mV at ss and at ff: the
+       input pair left saturation before the outputs split, so the latch NMOS pair, at 0.3 um2
+       a side, and not the input pair set the sigma.
+     - Blocks sa_offset_sigma
+     - The sa_sensitivity bench measures each pair's share, and the sizer searched the latch
+       pairs' W and L with the input pair, the tail, the resets and a MID load. The sizer's
+       choice reaches about the same sigma with a long input pair on a wide tail as with a
+       larger latch (sensitivity note and sizing record in ``doc``).
+     - ``make sensitivity`` in CI prints every pair's sensitivity at ss and ff, unlocked;
+       sa_offset_sigma at every corner on the extracted slice, in the clean-clone CI run of
+       commit FINAL.
+   * - 21
+     - At ss the SAE edge took 245 ps at the tails and the first output inverter tripped only
+       when OUT was near 0.2 V, 265 ps before SR on the drawn slice.
+     - Blocks sa_decision
+     - An output stage that trips high (a wide PMOS on OUT against a minimum NMOS) with both
+       SR nodes driven, at most two stages from OUT to SR. A local sense-enable driver per
+       column was tried and taken out, because its two stages cost about 160 ps against the
+       sharper edge (note on the sense amplifier's decision time and offset).
+     - sa_decide prints the SAE edge at the tails (``t_sae_rise_ps``) beside the decision at
+       every corner on the extracted slice, in the clean-clone CI run of commit FINAL.
+   * - 22
+     - The column alone took 2.05 pJ at tt before the controller's 2.19 pJ.
+     - Blocks read_energy
+     - Taken up by the read-energy work that follows this one.
+     - Not covered yet; ``iricol:spec:read_energy`` stays in ``signoff/pending``.
+   * - 23
+     - The routed controller's energy came from one supply pin, with about 1.7 pJ of it
+       unexplained.
+     - Blocks read_energy
+     - Taken up by the read-energy work that follows this one.
+     - Not covered yet; ``iricol:spec:read_energy`` stays in ``signoff/pending``.
+   * - 24
+     - With no mismatch, columns 0 and 3 of the extracted slice read -16.4 and +12.7 mV at tt,
+       because each column coupled to its neighbours' bitlines and outputs.
+     - Hides a systematic offset
+     - VSS rails on Metal1 to Metal3 at every column boundary, so every column sees the same
+       neighbours.
+     - The column_offset row (the largest nominal offset of the four columns at tt, at most
+       2 mV) on the sa_sensitivity bench, in the clean-clone CI run of commit FINAL.
+   * - 25
+     - The sizer's reduced run rejected every candidate against a 600 ps flip and a 50 mV
+       bitline limit, tighter than any row, and its space held none of the latch areas.
+     - Blocks the sizer
+     - Constraints from the rows with a margin (360 ps at every corner, 6 mV from 8 seeds at
+       ff and fs, restore, equalize, 0.2 V over VDD) and a space of fifteen sizes in three
+       levels: the input pair, tail and MID load; the latch pairs, resets and equalizer; the
+       output stage and SR set devices.
+     - The sizer's full run of 20 initial and 40 guided candidates, whose table is in
+       ``doc/sizing``; ``tests/test_sizer_*.py`` hold the constraints and the level search.
