@@ -212,11 +212,9 @@ TRACKS = {
 TRACK_HALF = {"BL": 0.15, "BLB": 0.15}
 JOINED = {"TAIL"}
 
-# SAE_L and SAE_B run on Metal4, off the OUT tracks' Metal2, and the global SAE on a Metal1 line.
-# SAE_B, from the weak first inverter, has one spine in the middle, and SAE_L one on each
-# side, so that both edges couple alike into the BL and BLB halves.
-METAL4_NETS = {"SAE_B": [CENTER], "SAE_L": [SLOTS["L3"], SLOTS["R3"]]}
-LINE_NETS = {"SAE"}
+# SAE crosses the slice on a Metal1 line and reaches the tails, the output resets and XEQM
+# on one Metal4 spine in the middle, off the OUT tracks' Metal2 and alike to both halves.
+METAL4_NETS = {"SAE": [CENTER]}
 SUPPLY = "VDD"
 
 # Clearances of a turned device's gate contact, from the Activ and from bars on that side
@@ -270,7 +268,6 @@ class Row:
     def __init__(self, parts, well):
         self.parts, self.well = parts, well
         self.bottom = self.top = None
-        self.upper = False
 
 
 # ---------------------------------------------------------------------------
@@ -299,30 +296,24 @@ PLAN = [
     ("tap", "n"),
     ("rows", "p", ["XQP", "XKP", "XKBP"]),
     ("tap", "p"),
-    ("rows", "n", ["XQN", "XKN", "XKBN", "XRSTN", "XSETN", "XOBLR", "XOBLBR"]),
+    ("rows", "n", ["XQN", "XKN", "XKBN", "XRSTN", "XSETN"]),
     ("pair", "n", ("XOBLN", "XOBLBN")),
+    ("rows", "p", ["XRSTP", "XSETP"]),
     ("pair", "p", ("XOBLP", "XOBLBP")),
     ("rows", "p", ["XRSOBL", "XRSOBLB"]),
     ("stack", "p", (("XLPBL1", "XLPBL2"), ("XLPBLB1", "XLPBLB2"))),
     ("tap", "n"),
     ("rows", "p", ["XEQM"]),
+    ("line", "SAE"),
     ("stack", "n", (("XLNBL1", "XLNBL2"), ("XLNBLB1", "XLNBLB2"))),
     ("pair", "n", ("XCMBLB", "XCMBL")),
-    ("tap", "p"),
-    ("rows", "n", ["XSEN", "XSDN"]),
-    ("line", "SAE"),
-    ("rows", "p", ["XSDP", "XSEP"]),
-    ("tap", "n"),
     ("tap", "p"),
     ("rows", "n", ["XTAIL1", "XTAIL2"]),
     ("stack", "n", (("XINBL1", "XINBL2"), ("XINBLB1", "XINBLB2"))),
 ]
 
-# PMOS sources reach the supply taps on tracks beside the column's sides. The driver's well
-# has tracks of its own, named apart here, which stop short of XEQM's row, so that XEQM's
-# gate can leave on either side. Metal4 joins the two wells' taps.
+# PMOS sources reach the supply taps on tracks beside the column's sides
 SUPPLY_TRACKS = [SLOTS["L5"], SLOTS["R5"]]
-UPPER = "VDD upper"
 
 
 def supply_tracks(row):
@@ -330,7 +321,7 @@ def supply_tracks(row):
 
 
 def tracks_of(net, row):
-    if net in (SUPPLY, UPPER):
+    if net == SUPPLY:
         return SUPPLY_TRACKS
     return TRACKS.get(net, [])
 
@@ -393,10 +384,6 @@ def contact_choices(part, row, side, low, high, gate_y, half):
     inside = lambda x: low_m1 + 0.16 <= x <= high_m1 - 0.16
     net = part.gate
     choices = []
-    if net in LINE_NETS:
-        if inside(reach):
-            choices.append((reach, "line", line_y.get(net), 0))
-        return choices
     if net in METAL4_NETS:
         if half:
             return []
@@ -433,9 +420,7 @@ def bridges(part, net):
     # the gates of devices whose bars need no stub.
     if len(METAL4_NETS[net]) < 2:
         return False
-    if net == part.gate:
-        return not any(other in METAL4_NETS for other in part.nets)
-    return part.gate in LINE_NETS
+    return net == part.gate and not any(other in METAL4_NETS for other in part.nets)
 
 
 def bridge_stub(net, x):
@@ -512,7 +497,7 @@ def grid(low, high, step=0.01):
 
 # Devices whose gate stubs must leave on the side opposite their partner's, so that the
 # stubs cross the BL and BLB halves of the column alike
-OPPOSITE = {"XTAIL2": "XTAIL1", "XSEP": "XSEN", "XSDP": "XSDN"}
+OPPOSITE = {"XTAIL2": "XTAIL1"}
 sides = {}
 
 
@@ -583,16 +568,6 @@ for entry in PLAN:
     else:
         items.append(entry)
 
-n_taps_seen = 0
-for kind, value in items:
-    if kind == "tap" and value == "n":
-        n_taps_seen += 1
-    elif kind == "row":
-        value.upper = n_taps_seen >= 2 and value.well == "p" and "XEQM" not in value.parts[0].names
-        if value.upper:
-            for part in value.parts:
-                part.nets = [UPPER if net == SUPPLY else net for net in part.nets]
-
 drawn = {name for kind, row in items if kind == "row" for part in row.parts if part.dummy is None for name in part.names}
 missing = sorted(set(CELLS["senseamp"]) - drawn)
 if missing:
@@ -659,9 +634,11 @@ for net, x in (("BL", BL_X), ("BLB", BLB_X)):
     span[(net, x)] = (bl_low, 1e3)
 span[("Q", CENTER)] = (0, span[("Q", CENTER)][1])
 for x in SUPPLY_TRACKS:
-    span[(SUPPLY, x)] = (0, n_taps[1] + 0.18)
-    low, high = span[(UPPER, x)]
-    span[(UPPER, x)] = (low, n_taps[-1] + 0.18)
+    span[(SUPPLY, x)] = (0, n_taps[-1] + 0.18)
+
+# The SAE line climbs to the spine in the middle of the column.
+sae_stack = (METAL4_NETS["SAE"][0], line_y["SAE"])
+pads.append((sae_stack[0], sae_stack[1] - PAD_HALF, sae_stack[1] + PAD_HALF, "SAE"))
 
 placements = {}
 
@@ -765,12 +742,10 @@ def draw_part(part, row, low, choice):
     if choice.kind == "direct":
         via(1, contact, gate_y)
         connect(part.gate, contact, gate_y)
-    elif choice.kind in ("jog", "stack"):
+    else:
         stack_up(contact, gate_y, choice.target, part.gate, choice.kind == "stack")
         if choice.kind == "stack" and bridges(part, part.gate):
             bridge(part.gate, gate_y)
-    else:
-        box("m1", contact - 0.13, min(gate_y, choice.target), contact + 0.13, max(gate_y, choice.target))
 
     # run each source and drain bar to its tracks
     for strip, targets, net in zip(placed.strips, choice.bars, part.nets):
@@ -799,6 +774,7 @@ def draw_part(part, row, low, choice):
 
 
 pads.clear()
+pads.append((sae_stack[0], sae_stack[1] - PAD_HALF, sae_stack[1] + PAD_HALF, "SAE"))
 for row in rows:
     for index, part in enumerate(row.parts):
         low, choice = placements[(id(row), index)]
@@ -834,28 +810,26 @@ for row in rows:
 sae_y = line_y["SAE"]
 box("m1", 0, sae_y - 0.13, WIDTH, sae_y + 0.13)
 crossing(sae_y - 0.13, sae_y + 0.13)
-for index, tap_y in enumerate(n_taps):
+for tap_y in n_taps:
     for x in SUPPLY_TRACKS:
         via(1, x, tap_y)
-        connect(SUPPLY if index < 2 else UPPER, x, tap_y)
-
-# join the driver's well to the lower ones on Metal4 beside the right side
-strap_x = SUPPLY_TRACKS[-1]
-for tap_y in (n_taps[1], n_taps[-1]):
-    via(2, strap_x, tap_y, upper=UPRIGHT_M3)
-    box("m3", strap_x - 0.1, tap_y - PAD_HALF, strap_x + 0.1, tap_y + PAD_HALF)
-    via(3, strap_x, tap_y, lower=UPRIGHT_M3)
-box("m4", strap_x - 0.1, n_taps[1] - 0.145, strap_x + 0.1, n_taps[-1] + 0.145)
+        connect(SUPPLY, x, tap_y)
+sae_x, sae_stack_y = sae_stack
+via(1, sae_x, sae_stack_y)
+m2_pad(sae_x, sae_stack_y)
+via(2, sae_x, sae_stack_y, upper=UPRIGHT_M3)
+m3_pad(sae_x, sae_stack_y)
+via(3, sae_x, sae_stack_y, lower=UPRIGHT_M3)
+metal4_points.setdefault("SAE", []).append(sae_stack_y)
 
 # draw the Metal4 spines
 for net, spines in METAL4_NETS.items():
     ys = metal4_points.get(net, [])
     for x in spines:
         box("m4", x - 0.1, min(ys) - 0.145, x + 0.1, max(ys) + 0.145)
-    labels[net] = ("m4", spines[0], min(ys))
 
 # label the probed nets of each column on their tracks
-for net in ("SR", "SRB", "OUT_BL", "OUT_BLB", "X_BL", "X_BLB"):
+for net in ("SR", "SRB", "OUT_BL", "OUT_BLB", "X_BL", "X_BLB", "TAIL", "MID_BL", "MID_BLB"):
     x = TRACKS[net][0]
     labels[net] = ("m2", x, min(points[(net, x)]))
 
