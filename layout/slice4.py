@@ -199,18 +199,17 @@ SLOTS = {"L5": 0.45, "L4": 0.86, "L3": 1.27, "L2": 1.68, "L1": 2.09, "C": 2.5,
 CENTER = SLOTS["C"]
 BL_X, BLB_X = 0.5, 4.5
 
-# Metal2 tracks of each net. TAIL has two, joined through the bars that reach both.
+# Metal2 tracks of each net. TAIL takes the middle, two slots clear of each MID track.
 TRACKS = {
     "BL": [BL_X], "BLB": [BLB_X],
     "MID_BL": [SLOTS["R3"]], "MID_BLB": [SLOTS["L3"]],
-    "TAIL": [SLOTS["L2"], SLOTS["R2"]],
+    "TAIL": [CENTER],
     "OUT_BL": [SLOTS["L1"]], "OUT_BLB": [SLOTS["R1"]],
     "Q": [CENTER],
     "X_BL": [SLOTS["L3"]], "X_BLB": [SLOTS["R3"]],
     "SR": [SLOTS["L2"]], "SRB": [SLOTS["R2"]],
 }
 TRACK_HALF = {"BL": 0.15, "BLB": 0.15}
-JOINED = {"TAIL"}
 
 # SAE crosses the slice on a Metal1 line and reaches the tails, the output resets and XEQM
 # on one Metal4 spine in the middle, off the OUT tracks' Metal2 and alike to both halves.
@@ -465,8 +464,7 @@ def options(part, row, low, half=None):
                                if not stubs_clash(stubs + [(strip_y, *bar_stub(part, net, target[1]))])]
                 if not targets:
                     break
-                if net not in JOINED:
-                    targets = [min(targets, key=lambda target: outside(target[1], low, high))]
+                targets = [min(targets, key=lambda target: outside(target[1], low, high))]
                 for kind_of_bar, x in targets:
                     if kind_of_bar == "stack":
                         stubs.append((strip_y, *bar_stub(part, net, x)))
