@@ -206,8 +206,8 @@ TRACKS = {
     "TAIL": [CENTER],
     "OUT_BL": [SLOTS["L1"]], "OUT_BLB": [SLOTS["R1"]],
     "Q": [CENTER],
-    "X_BL": [SLOTS["L3"]], "X_BLB": [SLOTS["R3"]],
-    "SR": [SLOTS["L2"]], "SRB": [SLOTS["R2"]],
+    "X_BL": [SLOTS["L4"]], "X_BLB": [SLOTS["R4"]],
+    "SR": [SLOTS["R3"]], "SRB": [SLOTS["L3"]],
 }
 TRACK_HALF = {"BL": 0.15, "BLB": 0.15}
 
@@ -297,7 +297,7 @@ PLAN = [
     ("tap", "p"),
     ("rows", "n", ["XQN", "XKN", "XKBN", "XRSTN", "XSETN"]),
     ("pair", "n", ("XOBLN", "XOBLBN")),
-    ("rows", "p", ["XRSTP", "XSETP"]),
+    ("pair", "p", ("XRSTP", "XSETP")),
     ("pair", "p", ("XOBLP", "XOBLBP")),
     ("rows", "p", ["XRSOBL", "XRSOBLB"]),
     ("stack", "p", (("XLPBL1", "XLPBL2"), ("XLPBLB1", "XLPBLB2"))),
