@@ -209,7 +209,9 @@ TRACKS = {
     "X_BL": [SLOTS["L4"]], "X_BLB": [SLOTS["R4"]],
     "SR": [SLOTS["R3"]], "SRB": [SLOTS["L3"]],
 }
-TRACK_HALF = {"BL": 0.15, "BLB": 0.15}
+# The bitlines run at minimum width, narrower than in the bitcell, so that they keep 0.3 um
+# from the boundary rails. Their centres stay where the bitcell has them.
+TRACK_HALF = 0.1
 
 # SAE crosses the slice on a Metal1 line and reaches the tails, the output resets and XEQM
 # on one Metal4 spine in the middle, off the OUT tracks' Metal2 and alike to both halves.
@@ -335,7 +337,7 @@ line_y = {}
 
 def metal2_free(x, y0, y1, net=None):
     for (other, track_x), (low, high) in span.items():
-        half = TRACK_HALF.get(other, 0.1)
+        half = TRACK_HALF
         if other != net and abs(track_x - x) < 0.1 + half + 0.2099 and low - 0.21 < y1 and high + 0.21 > y0:
             return False
     for pad_x, low, high, other in pads:
@@ -1099,7 +1101,7 @@ connect("BL", BL_X, height - 0.145)
 connect("BLB", BLB_X, height - 0.145)
 tracks = []
 for (net, x), ys in sorted(points.items()):
-    half = TRACK_HALF.get(net, 0.1)
+    half = TRACK_HALF
     low, high = min(ys) - 0.145, max(ys) + 0.145
     # A short track needs 0.144 um2 of Metal2.
     if high - low < 0.72:
