@@ -9,17 +9,15 @@ The sense amplifier is a stack of rows of turned devices, with the gate across t
 | Well | Rows |
 |---|---|
 | NWell | XQP, XKP, XKBP |
-| substrate | XQN, XKN, XKBN, XRSTN, XSETN, XOBLR, XOBLBR, XOBLN beside XOBLBN |
-| NWell | XOBLP beside XOBLBP, XRSOBL, XRSOBLB, cross-coupled PMOS, tap, XEQM |
-| substrate | cross-coupled NMOS, XCMBLB beside XCMBL, tap, XSEN, XSDN |
-| NWell | XSDP, XSEP, tap |
-| substrate | tap, XTAIL1, XTAIL2, input pair |
+| substrate | XQN, XKN, XKBN, XRSTN, XSETN, XOBLN beside XOBLBN |
+| NWell | XRSTP beside XSETP, XOBLP, XOBLBP, XRSOBL, XRSOBLB, cross-coupled PMOS, tap, XEQM |
+| substrate | SAE line, cross-coupled NMOS, XCMBLB, XCMBL, tap, XTAIL1, XTAIL2, input pair |
 
-The input pair and both cross-coupled pairs are drawn D A B B A D, one finger a row, with a dummy at each end whose terminals all sit on the rail (VSS, or VSA for the PMOS pair), so the layout match drops the dummies. Every finger keeps its own drain. Fingers share one place across the column where their gate contacts allow it. Input fingers wider than about 3.2 um cannot, because A's gate leaves towards BL and B's towards BLB, so each finger then shifts on its own and the script says so. A mirror pair shares a row where both halves fit and takes a row each where they do not. The sense-enable driver sits below the tail, with the global SAE on a Metal1 line between its NMOS and PMOS rows. SAE_B runs on one Metal4 spine in the middle of the column and SAE_L on one on each side, off the OUT tracks, so that both edges couple alike into the BL and BLB halves. The precharge and the write driver keep their earlier rows of upright devices, whose heights follow W, and the script refuses a device there with ng above 1 or L above 0.2 um.
+The input pair and both cross-coupled pairs are drawn D A B B A D, one finger a row, with a dummy at each end whose terminals all sit on the rail (VSS, or VSA for the PMOS pair), so the layout match drops the dummies. Every finger keeps its own drain. Fingers share one place across the column where their gate contacts allow it. Input fingers wider than about 3.2 um cannot, because A's gate leaves towards BL and B's towards BLB, so each finger then shifts on its own and the script says so. A mirror pair shares a row where both halves fit and takes a row each where they do not. The global SAE crosses the column on a Metal1 line between XEQM and the cross-coupled NMOS, where the wells change anyway, and climbs there to one Metal4 spine in the middle of the column. The spine runs from the output resets to the tail, off the OUT tracks' Metal2, and every SAE gate reaches it through a Metal3 stub. The precharge and the write driver keep their earlier rows of upright devices, whose heights follow W, and the script refuses a device there with ng above 1 or L above 0.2 um.
 
-Every column side carries a VSS rail 0.2 um wide, centred on the boundary, on Metal1, Metal2 and Metal3. The Metal2 rail runs the whole height, and the Metal3 rail stops 0.3 um below the top edge, clear of the bitcell's Metal3 lines. The Metal1 rail stops 0.18 um short of every Metal1 line that crosses the boundary on another net (the supply taps, SAE, WDEN and PRE_N), and it joins the substrate taps and every NMOS source that reaches the column side. The rails are a cell of their own, placed at all five boundaries, so columns 0 and 3 have the same grounded neighbours as columns 1 and 2. Signal Metal1 keeps 0.285 um from a boundary, which limits a turned finger to about 3.8 um.
+Every column side carries a VSS rail 0.2 um wide, centred on the boundary, on Metal1, Metal2 and Metal3. The bitlines are drawn 0.2 um wide in the slice, narrower than in the bitcell, so that they keep 0.3 um from the rail. The Metal2 rail runs the whole height, and the Metal3 rail stops 0.3 um below the top edge, clear of the bitcell's Metal3 lines. The Metal1 rail stops 0.18 um short of every Metal1 line that crosses the boundary on another net (the supply taps, SAE, WDEN and PRE_N), and it joins the substrate taps and every NMOS source that reaches the column side. The rails are a cell of their own, placed at all five boundaries, so columns 0 and 3 have the same grounded neighbours as columns 1 and 2. Signal Metal1 keeps 0.285 um from a boundary, which limits a turned finger to about 3.8 um.
 
-Each column's SR, SRB, OUT_BL, OUT_BLB, X_BL and X_BLB are labelled on their Metal2 tracks, and SAE_L and SAE_B on their Metal4 spines, as `xsaN_sr` and so on. A deck can probe them on the extracted slice as `xdut.xsa1.sae_l`.
+Each column's SR, SRB, OUT_BL, OUT_BLB, X_BL, X_BLB, TAIL, MID_BL and MID_BLB are labelled on their Metal2 tracks as `xsaN_sr` and so on, so that `scripts/gen_sizing_wire.py` finds every node. A deck can probe them on the extracted slice as `xdut.xsa1.tail`.
 
 The placement was tried at the ends of the sizes the sizer searches, each size in a copy of the project (`signoff run signoff/slice4.toml --only drc,lvs`, commit bed4cfe):
 
@@ -33,6 +31,81 @@ The placement was tried at the ends of the sizes the sizer searches, each size i
 | XSEN, XSEP | 4.00 with ng=2 / 0.13 | 0.15 / 0.13 |
 
 Both ends and a mixed set passed DRC and the layout match, at 80.99, 62.70 and 68.71 um of height. A 4.00 um input finger stops the script with "XINBL1: W 4u, L 0.6u, ng 1 does not fit the 5.00 um column".
+
+## Redraw for the amplifier without a local driver
+
+The amplifier of commit 410883a has no sense-enable driver and no output reset NMOS, and it adds XRSTP and XSETP beside the SR latch's pull-downs. The plan above draws it. Its tracks were chosen by the decision at ss, one change at a time:
+
+| Commit | Change | Decision at ss, extracted (ps) |
+|---|---|---|
+| e9114ef | new plan, TAIL on two tracks beside the MID tracks | 476.3 |
+| 3286ddf | TAIL on one track in the middle, two slots from each MID track | 464.1 |
+| b13a7f7 | XRSTP beside XSETP, X_BL and X_BLB on the outer slots, SR and SRB inside them | 445.5 |
+| fe337af | bitlines at minimum width | 445.2 |
+
+These figures are from the layout of commit fe337af:
+
+| Check | Command | Result |
+|---|---|---|
+| DRC, layout match, extraction | `signoff run signoff/slice4.toml --only drc,lvs,pex` | pass, 2 of 2 cells each |
+| slice size | the same run | 20.00 by 64.67 um of column pitch (slice4.area_um2 = 1312.2) |
+| decision at ss, extracted | `signoff sim signoff/slice4.toml sa_decide --corner ss` | 445.2 ps (SR falling 445.2, rising 443.6) |
+| decision at ss, schematic | `signoff sim signoff/slice4.toml sa_decide --corner ss --schematic` | 330.5 ps (SR falling 316.7, rising 330.5) |
+| column energy at ss | both runs | 118.9 fJ extracted, 97.4 fJ on the schematic |
+| bitline restore at ss | both runs | 29.0 mV below VDD extracted, 7.2 mV on the schematic |
+
+The wire per node is what `python3 scripts/gen_sizing_wire.py NETLIST --source ... --output /tmp/wire.spice` reads from the extracted run's `cells.spice`, against the loads that the sizer assumed (`sizer/senseamp_wire.spice`):
+
+| Node | Extracted, fe337af (fF) | Sizer (fF) |
+|---|---|---|
+| SAE, a column | 6.41 | 8.6 |
+| TAIL | 4.04 | 2.0 |
+| MID_BL, MID_BLB | 5.42, 5.35 | 4.3 |
+| OUT_BL, OUT_BLB | 7.64, 7.36 | 3.3 |
+| X_BL, X_BLB | 3.34, 3.25 | 2.0 |
+| SR, SRB | 4.27, 3.90 | 3.0 |
+
+The extracted decision misses slice4_decision (400 ps) while the schematic meets it. The OUT wire sets most of the difference. Removing groups of wire capacitors from the extracted run deck of commit b13a7f7 and rerunning it in ngspice by hand gave these decision times at ss (hand experiments, not sign-off figures):
+
+| Wire removed | Decision (ps) |
+|---|---|
+| none | 445.5 |
+| OUT_BL and OUT_BLB | 323.2 |
+| SR, SRB, X_BL and X_BLB | 394.3 |
+| MID_BL, MID_BLB and TAIL | 419.2 |
+| SAE | 462.1 |
+
+Each OUT track runs about 22 um, from the output stage NMOS to the last cross-coupled NMOS finger, because the PMOS pair, the output resets, the output stage PMOS and XRSTP each take a row. Of the 7.6 fF on OUT_BL, 2.1 fF couples to OUT_BLB, 1.8 fF to VSA and 1.2 fF to the MID tracks. Moving the two OUT tracks twice as far apart removed only 0.2 fF of the coupling between them, so most of it is in the cross-coupled rows themselves. These variants were tried and not kept:
+
+| Variant (on commit b13a7f7) | Decision at ss (ps) |
+|---|---|
+| OUT on the second slots, 1.64 um apart | 497.3, with OUT at 9.3 fF and 1.8 fF to MID_BLB |
+| the same, with the MID tracks swapped so that no cross-coupled gate needs a jog | 470.6 |
+| XEQM in an NWell island above the cross-coupled NMOS, the PMOS well tapped below XRSTP | 445.2 |
+| cross-coupled PMOS without its two dummies | 436.4 |
+
+Dropping the PMOS dummies shortens OUT by 2.4 um but leaves the outer fingers without matched neighbours, so it is left to the offset budget to decide. A layout that puts the A and B fingers of each pair side by side in one row would shorten OUT further, and the script's row model does not support it yet.
+
+The bitline restore misses the precharge budget (20 mV at ss) on the extraction. The precharge PMOS are 0.2 um wide and the bitline carries 38.1 fF at tt, so the restore is set by the precharge size, not by the sense amplifier's rows.
+
+### The model bench and the boundary rails
+
+The model bench misses model_agreement on the layout of commit b13a7f7 with 11.48 % (limit 10 %), the model's dV at the instant being -5.09 mV against -4.57 mV in the column transient, with C_BL at 39.19 fF (`signoff sim signoff/iricol.toml model --corner tt`). The model holds BLB at VDD while it measures C_BL, and it divides BLB's coupling charge by the same C_BL. Neither holds in the column transient. Two hand runs of the model's `bitline_cap.sp` in the same run folder show how far off each assumption is:
+
+| Run at tt, b13a7f7 extraction | Extracted slice | Schematic slice |
+|---|---|---|
+| C_BL, BLB held at VDD | 39.19 fF | 30.20 fF |
+| C_BL, BLB ramped with BL | 37.31 fF | 28.90 fF |
+| BLB movement when BLB floats, as a share of BL's | 4.95 % | 4.42 % |
+| C_BLB, BL held at VDD | 38.51 fF | not run |
+
+The floating BLB follows BL by about 5 % through the wire between them and through the amplifier's shared nodes, which makes the transient's differential about 4.6 % smaller than the model's. That share is nearly the same on the schematic slice, where the row is met, so it does not explain the change alone. The extraction also gives BL 0.7 fF more than BLB, 0.3 fF of it to the write driver's KEEP wire, and the model's use of C_BL for BLB's coupling charge then errs further in the same direction. Both effects grow with a heavier bitline, and the row's instant sits near the zero crossing of the differential, where 0.5 mV is 11 %. The cause was not traced further. A model that takes C_BLB and the floating BLB into account is the likely fix.
+
+The rail on Metal2 is the nearest VSS to the bitline. In the extraction of commit b13a7f7, each bitline carried 10.02 fF of wire, 6.71 fF of it to VSS. Without the Metal2 and Metal3 rails, VSS fell to 2.37 fF but BL1 coupled 0.96 fF to BLB0 of its neighbour. Without the Metal3 rail alone, VSS fell by 0.28 fF only. The rail cannot move farther from both bitlines it separates, because it sits centred between them (1.0 um apart), and it is already at the minimum width of Metal2. The bitlines can get narrower instead. At 0.2 um wide they keep 0.3 um from the rail, and each bitline carries 8.97 fF of wire, 5.82 fF of it to VSS (commit fe337af). The model's C_BL fell from 39.19 to 38.14 fF in the same hand run, and C_BLB from 38.51 to 37.54 fF. The model bench was not rerun on that commit.
+
+### Planted faults
+
+The faults were checked in clean copies of commit fe337af (`git apply --check`, `make layout`, `signoff run signoff/slice4.toml --only drc,lvs`). The input-finger fault fails lvs. The tail fault now patches the reworked cell's tails, builds and passes DRC and the layout match, and decides in 622.7 ps at ss (`signoff sim signoff/slice4.toml sa_decide --corner ss`). Note that the unpatched layout also misses slice4_decision, so that fault is not told apart from the correct layout until the row is met. The equalizer fault's Metal3 landing at the SAE line now grows away from the SAE line's own stack in the middle, and the patched copy passes DRC and the layout match.
 
 ## Redraw from the cell netlists
 
