@@ -105,7 +105,7 @@ The rail on Metal2 is the nearest VSS to the bitline. In the extraction of commi
 
 ### Planted faults
 
-The faults were checked in clean copies of commit fe337af (`git apply --check`, `make layout`, `signoff run signoff/slice4.toml --only drc,lvs`). The input-finger fault fails lvs. The tail fault now patches the reworked cell's tails, builds and passes DRC and the layout match, and decides in 622.7 ps at ss (`signoff sim signoff/slice4.toml sa_decide --corner ss`). Note that the unpatched layout also misses slice4_decision, so that fault is not told apart from the correct layout until the row is met. The equalizer fault's Metal3 landing at the SAE line now grows away from the SAE line's own stack in the middle, and the patched copy passes DRC and the layout match.
+The faults were checked in clean copies of commit 92c6b29 (`git apply --check`, `make layout`, `signoff run signoff/slice4.toml --only drc,lvs`). The input-finger fault fails lvs. The tail fault now patches the reworked cell's tails, builds and passes DRC and the layout match, and decides in 621.6 ps at ss (`signoff sim signoff/slice4.toml sa_decide --corner ss`). Note that the unpatched layout also misses slice4_decision, so that fault is not told apart from the correct layout until the row is met. The equalizer fault's Metal3 landing at the SAE line now grows away from the SAE line's own stack in the middle, and the patched copy passes DRC and the layout match.
 
 ## Redraw from the cell netlists
 
