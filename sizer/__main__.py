@@ -11,7 +11,7 @@ from pathlib import Path
 from .evaluate import OBJECTIVE, PROJECT, evaluate
 from .netlist import rewrite
 from .optimise import run
-from .report import status, write_summary, write_table
+from .report import read_table, status, write_summary, write_table
 from .space import SEARCH, SIZED_CELLS, DesignSpace
 
 # The senseamp's rows depend on the whole column, so its block sizes all three cells.
@@ -30,6 +30,9 @@ def main(argv=None):
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--apply", type=int, metavar="CANDIDATE",
                         help="write one candidate of the table into the cells, and size nothing")
+    parser.add_argument("--summary", nargs=2, metavar=("MINUTES", "COMMAND"),
+                        help="rewrite the page of a finished run from its table, with its wall time and "
+                             "the command that started it, and size nothing")
     args = parser.parse_args(argv)
     root = args.root.resolve()
     table_dir = args.table_dir or root / "doc" / "sizing"
@@ -44,6 +47,14 @@ def main(argv=None):
 
     if args.apply is not None:
         return apply(space, table_dir / "sizing.csv", args.apply)
+    if args.summary is not None:
+        outcomes = read_table(table_dir / "sizing.csv", space)
+        chosen = write_table(table_dir / "sizing.csv", space, outcomes)
+        write_summary(table_dir / "README.md", space, outcomes, chosen, 60 * float(args.summary[0]),
+                      args.summary[1], args.initial, args.guided)
+        print(f"sizer: page rewritten from {len(outcomes)} candidates, chosen candidate {chosen.index}",
+              flush=True)
+        return 0
 
     # Size
     started = time.monotonic()

@@ -57,6 +57,41 @@ def write_table(path, space, outcomes):
     return chosen
 
 
+def read_table(path, space):
+    """The outcomes of a finished run, read back from its table."""
+    import numpy as np
+    from .evaluate import Outcome
+    outcomes = []
+    with open(path, newline="") as stream:
+        for row in csv.DictReader(stream):
+            values = [float(row[f"{variable.kind}_um:{variable.name}"]) for variable in space.variables]
+            unit = np.array([variable.unit(value) for variable, value in zip(space.variables, values)])
+            outcome = Outcome(int(row["candidate"]), row["phase"], unit, values)
+            if row["status"] == "failed":
+                outcome.error = row["reason"]
+                outcomes.append(outcome)
+                continue
+            names = [constraint.name for constraint in CONSTRAINTS] + [OBJECTIVE]
+            outcome.figures = {name: float(row[name]) for name in names if row[name] != ""}
+            outcome.corners = {name: float(row[name]) for name in CORNER_FIGURES if row.get(name, "") != ""}
+            for word in row["reason"].split():
+                name, _, corner = word.partition("@")
+                if name == "unbracketed":
+                    where, _, seeds = corner.partition(":")
+                    outcome.unbracketed[where] = [int(seed) for seed in seeds.split("/")]
+                else:
+                    outcome.broken.append(name)
+                    outcome.worst[name] = corner
+            for constraint in CONSTRAINTS:
+                if constraint.name in outcome.worst or constraint.name not in outcome.figures:
+                    continue
+                for corner in constraint.corners:
+                    if outcome.corners.get(f"{constraint.figure}@{corner}") == outcome.figures[constraint.name]:
+                        outcome.worst[constraint.name] = corner
+            outcomes.append(outcome)
+    return outcomes
+
+
 def budget_sentence(initial, guided):
     if (initial, guided) == (FULL_INITIAL, FULL_GUIDED):
         return f"It ran the full budget of {initial} initial and {guided} guided candidates."
@@ -76,8 +111,8 @@ def write_summary(path, space, outcomes, chosen, wall_seconds, command, initial,
         "MOSTAR (Multi-Stage Hierarchical Bayesian Optimization for Substructure-Aware High-Dimensional "
         "Analog Circuit Sizing). Devices tied by symmetry share one width, and one length where it is "
         "searched, and a mirror keeps its width ratio. The devices that the search leaves out, and the "
-        "precharge and write driver, keep their drawn sizes. Each candidate carries the drawn slice's "
-        "wire on its inner nodes and is simulated with the sa_decide deck at the five corners and with "
+        "precharge and write driver, keep their drawn sizes. Each candidate carries the wire loads of "
+        "`sizer/senseamp_wire.spice` on its inner nodes and is simulated with the sa_decide deck at the five corners and with "
         f"the sa_offset deck on seeds {OFFSET_SEEDS[0]} to {OFFSET_SEEDS[-1]} at "
         f"{' and '.join(OFFSET_CORNERS)}, and every constraint is "
         "judged at its worst corner. The sizer writes this page and `sizing.csv`, which lists every "
@@ -132,10 +167,11 @@ def write_summary(path, space, outcomes, chosen, wall_seconds, command, initial,
         "",
         "## Applying the sizes",
         "",
-        "The sizer never edits `cells/`. To apply the chosen sizes, copy the sized cells from the "
-        f"candidate's folder (`cand_{chosen.index:03d}/cells/` under the run folder), where the rendered "
-        "decks and logs are kept as well. Then confirm the offset with the row's 30 seeds at every "
-        "corner with `signoff sim signoff/iricol.toml sa_offset --corner tt,ss,ff,sf,fs`.",
+        "A run never edits `cells/`. `python -m sizer --run-dir DIR --apply N` writes candidate N of "
+        f"this table into the cells (the chosen one here is {chosen.index}), and the candidate's folder "
+        f"(`cand_{chosen.index:03d}/` under the run folder) keeps its cells, rendered decks and logs. "
+        "Then confirm the offset with the row's 30 seeds at every corner with "
+        "`signoff sim signoff/iricol.toml sa_offset --corner tt,ss,ff,sf,fs --samples 30`.",
         "",
     ]
     Path(path).write_text("\n".join(lines))
