@@ -67,13 +67,13 @@ def read_table(path, space):
             values = [float(row[f"{variable.kind}_um:{variable.name}"]) for variable in space.variables]
             unit = np.array([variable.unit(value) for variable, value in zip(space.variables, values)])
             outcome = Outcome(int(row["candidate"]), row["phase"], unit, values)
+            names = [constraint.name for constraint in CONSTRAINTS] + [OBJECTIVE]
+            outcome.figures = {name: float(row[name]) for name in names if row[name] != ""}
+            outcome.corners = {name: float(row[name]) for name in CORNER_FIGURES if row.get(name, "") != ""}
             if row["status"] == "failed":
                 outcome.error = row["reason"]
                 outcomes.append(outcome)
                 continue
-            names = [constraint.name for constraint in CONSTRAINTS] + [OBJECTIVE]
-            outcome.figures = {name: float(row[name]) for name in names if row[name] != ""}
-            outcome.corners = {name: float(row[name]) for name in CORNER_FIGURES if row.get(name, "") != ""}
             for word in row["reason"].split():
                 name, _, corner = word.partition("@")
                 if name == "unbracketed":
@@ -81,9 +81,10 @@ def read_table(path, space):
                     outcome.unbracketed[where] = [int(seed) for seed in seeds.split("/")]
                 else:
                     outcome.broken.append(name)
-                    outcome.worst[name] = corner
+
+            # The worst corner is the one whose figure the reduction kept
             for constraint in CONSTRAINTS:
-                if constraint.name in outcome.worst or constraint.name not in outcome.figures:
+                if constraint.name not in outcome.figures:
                     continue
                 for corner in constraint.corners:
                     if outcome.corners.get(f"{constraint.figure}@{corner}") == outcome.figures[constraint.name]:
