@@ -89,6 +89,7 @@ def read_table(path, space):
                 for corner in constraint.corners:
                     if outcome.corners.get(f"{constraint.figure}@{corner}") == outcome.figures[constraint.name]:
                         outcome.worst[constraint.name] = corner
+                        break
             outcomes.append(outcome)
     return outcomes
 
