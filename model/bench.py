@@ -63,10 +63,22 @@ def cell_model(setting, times):
 
 
 def column_capacitance(setting, times):
+    """Capacitances of BL and BLB of column 1, and the share of BL's swing that a floating BLB follows."""
     simulate(setting, "bitline_cap", times)
-    ramp = read_table(setting["folder"] / "bitline_cap.txt", ["time", "v(bl1)", "i_bl"])
-    vdd = setting["vdd"]
-    return bitline.bitline_capacitance(ramp["time"], ramp["v(bl1)"], ramp["i_bl"], vdd, vdd - CAPACITANCE_SWING)
+    folder, vdd = setting["folder"], setting["vdd"]
+    high, low = vdd, vdd - CAPACITANCE_SWING
+    held = read_table(folder / "bitline_cap.txt", ["time", "v(bl1)", "i_bl", "i_blb"])
+    ramped_b = read_table(folder / "bitline_cap_blb.txt", ["time", "v(blb1)", "i_blb"])
+    floating = read_table(folder / "bitline_float.txt", ["time", "v(bl1)", "v(blb1)", "i_bl"])
+    c_floating, follow = bitline.floating_load(floating["time"], floating["v(bl1)"], floating["v(blb1)"],
+                                               floating["i_bl"], high, low)
+    return {
+        "c_bl": bitline.bitline_capacitance(held["time"], held["v(bl1)"], held["i_bl"], high, low),
+        "c_coupling": bitline.coupling_capacitance(held["time"], held["v(bl1)"], held["i_blb"], high, low),
+        "c_blb": bitline.bitline_capacitance(ramped_b["time"], ramped_b["v(blb1)"], ramped_b["i_blb"], high, low),
+        "c_floating": c_floating,
+        "follow": follow,
+    }
 
 
 def wordline_edge(setting, times):
@@ -122,7 +134,7 @@ def measure(setting):
     """Every figure of the model bench, by name, and the ngspice time of each deck."""
     vdd, times = setting["vdd"], {}
     current, coupling = cell_model(setting, times)
-    c_bl = column_capacitance(setting, times)
+    column = column_capacitance(setting, times)
     wordline_time, wordline = wordline_edge(setting, times)
     noise = input_noise(setting, times)
     tran_time, tran_wordline, dv_tran = column_transient(setting, times)
@@ -134,7 +146,8 @@ def measure(setting):
         raise ModelError("the decoder's wordline never rises")
     first = max(start[0] - 1, 0)
     model_time = wordline_time[first:]
-    dv_model = bitline.develop(model_time, wordline[first:], current, c_bl, vdd, coupling)
+    dv_model = bitline.develop(model_time, wordline[first:], current, column["c_floating"], vdd, coupling,
+                               column["c_blb"], column["follow"])
 
     # Compare both 100 ps after their own wordline crosses VDD/2
     model_rise = bitline.crossing(model_time, wordline[first:], vdd / 2)
@@ -156,9 +169,15 @@ def measure(setting):
         "bl_dv_error_pct": error_pct,
         "dv_model_mv": model_at * 1e3,
         "dv_tran_mv": tran_at * 1e3,
-        "c_bl_ff": c_bl * 1e15,
+        "c_bl_ff": column["c_bl"] * 1e15,
+        "c_blb_ff": column["c_blb"] * 1e15,
+        "c_bl_floating_ff": column["c_floating"] * 1e15,
+        "c_bl_blb_ff": column["c_coupling"] * 1e15,
+        "blb_follow_pct": column["follow"] * 100,
         "i_cell_ua": float(current(vdd, vdd)[0]) * 1e6,
-        "wl_coupling_mv": float(np.interp(vdd, coupling[0], coupling[1] - coupling[2])) / c_bl * 1e3,
+        "wl_coupling_mv": float(bitline.differential(np.interp(vdd, coupling[0], coupling[1]),
+                                                     np.interp(vdd, coupling[0], coupling[2]),
+                                                     column["c_floating"], column["c_blb"], column["follow"])) * 1e3,
         "wl_rise_ps": (ninety - ten) * 1e12,
         "noise_estimate_mv": noise * 1e3,
         "dv_at_2ns_model_mv": float(np.interp(model_rise + 2e-9, model_time, dv_model)) * 1e3,

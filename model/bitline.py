@@ -27,24 +27,52 @@ def cumulative(time, values):
     return np.concatenate([[0.0], np.cumsum(steps)])
 
 
-def bitline_capacitance(time, v_bitline, i_bitline, high, low):
-    """C_BL as the charge taken from the bitline between two levels of its falling ramp, over the swing."""
+def falling_ramp(time, v_bitline, high, low, *others):
+    """The falling ramp of a driven bitline, checked to cross both levels, with other records cut alike."""
     falling = np.nonzero(np.diff(v_bitline) < 0)[0]
     if not len(falling):
         raise ModelError("the bitline never falls in the capacitance run")
     start, stop = falling[0], falling[-1] + 1
-    time, v_bitline, i_bitline = time[start:stop + 1], v_bitline[start:stop + 1], i_bitline[start:stop + 1]
-    if v_bitline[0] < high or v_bitline[-1] > low:
-        raise ModelError(f"the bitline ramp runs from {v_bitline[0]:.3f} to {v_bitline[-1]:.3f} V, "
+    ramp = [np.asarray(values, dtype=float)[start:stop + 1] for values in (time, v_bitline, *others)]
+    # Allow a microvolt for the leakage drop across the switch on BLB's source
+    if ramp[1][0] < high - 1e-6 or ramp[1][-1] > low:
+        raise ModelError(f"the bitline ramp runs from {ramp[1][0]:.3f} to {ramp[1][-1]:.3f} V, "
                          f"not across {high:.3f} to {low:.3f} V")
-    charge = cumulative(time, i_bitline)
+    return ramp
 
+
+def between(v_bitline, values, high, low):
+    """Change of values while the falling bitline goes from high to low."""
     # The ramp falls, so reverse it for interpolation by voltage
-    taken = np.interp([low, high], v_bitline[::-1], charge[::-1])
-    capacitance = (taken[0] - taken[1]) / (high - low)
+    at_low, at_high = np.interp([low, high], v_bitline[::-1], values[::-1])
+    return at_low - at_high
+
+
+def bitline_capacitance(time, v_bitline, i_bitline, high, low):
+    """C_BL as the charge taken from the bitline between two levels of its falling ramp, over the swing."""
+    time, v_bitline, i_bitline = falling_ramp(time, v_bitline, high, low, i_bitline)
+    capacitance = between(v_bitline, cumulative(time, i_bitline), high, low) / (high - low)
     if not capacitance > 0:
         raise ModelError(f"the bitline gave back charge as it fell ({capacitance * 1e15:.3g} fF)")
     return capacitance
+
+
+def coupling_capacitance(time, v_bitline, i_other, high, low):
+    """Capacitance from the ramped bitline to the other one, held: the charge its source gives over the swing."""
+    time, v_bitline, i_other = falling_ramp(time, v_bitline, high, low, i_other)
+    return -between(v_bitline, cumulative(time, i_other), high, low) / (high - low)
+
+
+def floating_load(time, v_bitline, v_other, i_bitline, high, low):
+    """C_BL with the other bitline floating, and the share k of the ramp that the floating bitline follows."""
+    time, v_bitline, v_other, i_bitline = falling_ramp(time, v_bitline, high, low, v_other, i_bitline)
+    capacitance = between(v_bitline, cumulative(time, i_bitline), high, low) / (high - low)
+    if not capacitance > 0:
+        raise ModelError(f"the bitline gave back charge as it fell ({capacitance * 1e15:.3g} fF)")
+    follow = -between(v_bitline, v_other, high, low) / (high - low)
+    if not 0 <= follow < 1:
+        raise ModelError(f"the floating bitline moved by {follow * 100:.3g} % of the driven one")
+    return capacitance, follow
 
 
 def coupling_charge(time, v_wordline, i_bitline, i_bitline_b, current, vdd):
@@ -66,16 +94,28 @@ def coupling_charge(time, v_wordline, i_bitline, i_bitline_b, current, vdd):
     return levels, charge - charge[0], charge_b - charge_b[0]
 
 
-def develop(time, v_wordline, current, c_bl, vdd, coupling=None):
-    """dV(t) = (1/C_BL) [ integral of I_cell(V_WL, V_BL) dt + Q_BL(V_WL) - Q_BLB(V_WL) ].
+def differential(taken, taken_b, c_bl, c_blb, follow):
+    """BLB - BL for the charges taken from BL and BLB, with BLB floating."""
+    return (1 - follow) * (taken + follow * taken_b) / c_bl - taken_b / c_blb
 
-    The integral runs from the start of the wordline record on the discharging bitline, whose
-    level V_BL = VDD - (integral + Q_BL) / C_BL feeds back into the cell current. The other
-    bitline stays at VDD behind the cell's high side, apart from its own coupling charge.
-    coupling is (wordline levels, Q_BL, Q_BLB) from coupling_charge, or None.
+
+def develop(time, v_wordline, current, c_bl, vdd, coupling=None, c_blb=None, follow=0.0):
+    """dV(t) = (1 - k) (Q_A + k Q_B) / C_BL - Q_B / C_BLB, where
+
+    Q_A = integral of I_cell(V_WL, V_BL) dt + Q_BL(V_WL) and Q_B = Q_BLB(V_WL).
+
+    Both bitlines float. C_BL is BL's capacitance with BLB floating, k the share of BL's swing that
+    the floating BLB follows, and C_BLB is BLB's capacitance with BL held. They come from the two
+    nodes' charge balance, C_BL,held dV_BL - C_c dV_BLB = -Q_A and C_BLB dV_BLB - C_c dV_BL = -Q_B,
+    with k = C_c / C_BLB and C_BL = C_BL,held - k C_c. BL itself is at
+    V_BL = VDD - (Q_A + k Q_B) / C_BL, which feeds back into the cell current, and the integral
+    runs from the start of the wordline record. With k = 0 and C_BLB = C_BL this is
+    dV = (Q_A - Q_B) / C_BL, BLB held apart from its own coupling charge.
+    coupling is (wordline levels, Q_BL, Q_BLB) from coupling_charge, or None. c_blb defaults to c_bl.
     """
     time = np.asarray(time, dtype=float)
     v_wordline = np.asarray(v_wordline, dtype=float)
+    c_blb = c_bl if c_blb is None else c_blb
     if coupling is None:
         levels, charge, charge_b = np.array([0.0, vdd]), np.zeros(2), np.zeros(2)
     else:
@@ -86,7 +126,8 @@ def develop(time, v_wordline, current, c_bl, vdd, coupling=None):
 
     def slope(moment, drawn):
         level = wordline(moment)
-        v_bitline = vdd - (drawn[0] + np.interp(level, levels, charge)) / c_bl
+        taken = drawn[0] + np.interp(level, levels, charge)
+        v_bitline = vdd - (taken + follow * np.interp(level, levels, charge_b)) / c_bl
         return [float(current(level, v_bitline)[0])]
 
     # Steps no longer than the record's own, so the wordline edge is followed
@@ -95,8 +136,8 @@ def develop(time, v_wordline, current, c_bl, vdd, coupling=None):
                          rtol=1e-6, atol=1e-21)
     if not solution.success:
         raise ModelError(f"the bitline integration failed: {solution.message}")
-    drawn = solution.y[0]
-    return (drawn + np.interp(v_wordline, levels, charge) - np.interp(v_wordline, levels, charge_b)) / c_bl
+    taken = solution.y[0] + np.interp(v_wordline, levels, charge)
+    return differential(taken, np.interp(v_wordline, levels, charge_b), c_bl, c_blb, follow)
 
 
 def crossing(time, values, level):

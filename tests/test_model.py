@@ -69,6 +69,44 @@ def test_wordline_coupling_lifts_the_read_bitline():
     assert dv[-1] == pytest.approx(-0.6e-15 / C_BL, rel=0.001)
 
 
+def test_floating_blb_follows_bl():
+    print("model: a floating BLB on 1.5 fF of coupling matches the two-node charge balance")
+    time, wordline = raised_wordline(stop=1e-9)
+    current = uniform_current(lambda wl, bl: np.where(wl > 0.5, 10e-6, 0.0))
+    coupling = (np.array([0.0, VDD]), np.array([0.0, -0.6e-15]), np.array([0.0, -0.4e-15]))
+
+    # Maxwell matrix of BL and BLB, each held while the other is measured
+    c_held, c_blb, c_coupling = 31e-15, 29e-15, 1.5e-15
+    matrix = np.array([[c_held, -c_coupling], [-c_coupling, c_blb]])
+    follow = c_coupling / c_blb
+    c_floating = c_held - follow * c_coupling
+
+    dv = bitline.develop(time, wordline, current, c_floating, VDD, coupling, c_blb, follow)
+    for moment in (0.4e-9, 0.6e-9, 0.9e-9):
+        taken = np.array([10e-6 * moment - 0.6e-15, -0.4e-15])
+        drop = np.linalg.solve(matrix, taken)
+        expected = drop[0] - drop[1]
+        found = np.interp(moment, time, dv)
+        print(f"  {moment * 1e9:.1f} ns: {found * 1e3:.3f} mV, expected {expected * 1e3:.3f} mV")
+        assert found == pytest.approx(expected, rel=0.002)
+
+
+def test_floating_load_from_charge():
+    print("model: BL ramped with BLB floating gives C_BL - k C_c and k = C_c / C_BLB")
+    time = np.linspace(0.0, 5e-9, 2001)
+    level = np.interp(time, [0, 0.5e-9, 4.5e-9, 5e-9], [VDD, VDD, 0, 0])
+    c_held, c_blb, c_coupling = 31e-15, 29e-15, 1.5e-15
+    follow = c_coupling / c_blb
+    other = VDD - follow * (VDD - level)
+    taken = (c_held * -np.gradient(level, time)) - c_coupling * -np.gradient(other, time)
+    found, found_follow = bitline.floating_load(time, level, other, taken, VDD, VDD - 0.3)
+    print(f"  {found * 1e15:.3f} fF, follows by {found_follow * 100:.3f} %")
+    assert found == pytest.approx(c_held - follow * c_coupling, rel=0.001)
+    assert found_follow == pytest.approx(follow, rel=0.001)
+    given = c_coupling * -np.gradient(level, time)
+    assert bitline.coupling_capacitance(time, level, -given, VDD, VDD - 0.3) == pytest.approx(c_coupling, rel=0.001)
+
+
 def test_capacitance_from_charge():
     print("model: a 30 fF bitline ramped from VDD to ground gives 30 fF")
     time = np.linspace(0.0, 5e-9, 2001)
