@@ -100,7 +100,7 @@ The first cut's README marked the offset row met at 6.29 mV. That figure came fr
 
 ## Model
 
-`make model` runs the model bench at one corner (`CORNER=typical` by default). It fits the bitline development of a read, dV(t) = (1/C_BL) times the integral of I_cell(V_WL, V_BL) from wordline rise, plus the charge that the rising wordline couples onto each bitline, from block simulations of the same run: a DC sweep and a wordline ramp of the bitcell, a charge measurement of the column, the decoder's wordline edge, eight fixed seeds of the four sense amplifiers, and `.noise` across the inputs at the trip point. The noise figure is an estimate, because ngspice has no periodic noise analysis. The read-failure probability of one bit is Phi(-dV(t) / sqrt(sigma_os^2 + sigma_n^2)) against sense-enable delay, and that of the array 1 - (1 - p)^256. The bench compares the model with a transient of the column 100 ps after the wordline crosses VDD/2 and prints `bl_dv_error_pct`, which model_agreement holds to 10 % at tt. It writes its curves to `model_curves.csv` in its run folder, and the model note gives its terms and how it was brought within the limit.
+`make model` runs the model bench at one corner (`CORNER=typical` by default). It fits the bitline development of a read, dV(t) from the integral of I_cell(V_WL, V_BL) from wordline rise and the charge that the rising wordline couples onto each bitline, both bitlines floating, from block simulations of the same run: a DC sweep and a wordline ramp of the bitcell, charge measurements of BL and BLB of the column, which also give how far a floating BLB follows BL, the decoder's wordline edge, eight fixed seeds of the four sense amplifiers, and `.noise` across the inputs at the trip point. The noise figure is an estimate, because ngspice has no periodic noise analysis. The read-failure probability of one bit is Phi(-dV(t) / sqrt(sigma_os^2 + sigma_n^2)) against sense-enable delay, and that of the array 1 - (1 - p)^256. The bench compares the model with a transient of the column 100 ps after the wordline crosses VDD/2 and prints `bl_dv_error_pct`, which model_agreement holds to 10 % at tt. It writes its curves to `model_curves.csv` in its run folder, and the model note gives its terms and how it was brought within the limit.
 
 ## Controller
 

@@ -6,15 +6,16 @@ The model predicts the bitline differential of a read from three block simulatio
 
 The differential grows as
 
-dV(t) = (1/C_BL) [ integral of I_cell(V_WL, V_BL) dt + Q_BL(V_WL) - Q_BLB(V_WL) ]
+dV(t) = (1 - k) (Q_A + k Q_B) / C_BL - Q_B / C_BLB
 
-from the start of the wordline's rise. The integral is solved as an ODE on the discharging bitline, because the cell current falls as V_BL falls. BLB stays at VDD apart from its own coupling charge.
+with Q_A = integral of I_cell(V_WL, V_BL) dt + Q_BL(V_WL) taken from BL and Q_B = Q_BLB(V_WL) taken from BLB, from the start of the wordline's rise. Both bitlines float after precharge. C_BL is the load of BL with BLB floating, k is the share of BL's swing that the floating BLB follows, and C_BLB is the load of BLB with BL held. The integral is solved as an ODE on the discharging bitline, because the cell current falls as V_BL = VDD - (Q_A + k Q_B) / C_BL falls.
 
 | Term | Deck | Taken from |
 |---|---|---|
 | I_cell(V_WL, V_BL) | `cell_current.sp` | DC sweep of the bitcell over both levels, held at 0 on the BL side |
 | Q_BL, Q_BLB | `cell_current.sp` | charge that each bitline gives the cell while the wordline ramps over 1 ns, with the DC current taken out |
-| C_BL | `bitline_cap.sp` | charge over swing from VDD to VDD - 0.3 V on BL of column 1 with its 16 cells, slice4 and 9 fF of wire |
+| C_BL, k | `bitline_cap.sp` | charge over swing from VDD to VDD - 0.3 V on BL of column 1 with its 16 cells, slice4 and 9 fF of wire, BLB let go at VDD, and BLB's movement over BL's |
+| C_BLB | `bitline_cap.sp` | the same on BLB with BL held at VDD |
 | V_WL(t) | `wordline.sp` | row 1 from the decoder and its flops, loaded by 16 cells and 8 fF of wire |
 | offset sigma | `offset.sp` | bisection on all four columns of slice4 at once, seeds 1 to 8, so 32 samples |
 | input noise | `noise.sp` | noise across the amplifier's inputs at its trip point, integrated from 1 MHz to 100 GHz (an estimate) |
@@ -57,6 +58,39 @@ When the wordline rises, the access device on the 0 side forms its channel and p
 The cell deck now ramps the wordline with both bitlines held at VDD and takes the DC current out of BL's current. The rest is the coupling charge of each bitline against wordline level, which enters the model as Q_BL - Q_BLB. With it the model is within 0.3 % of the transient 300 ps after the wordline and within 2.1 % after 2 ns at tt.
 
 Note that the reference instant sits where the differential crosses zero, so the row judges mostly the coupling. An absolute error of 0.55 mV is 10 % there, and the ss run came to 9.86 %. A later instant would judge the discharge, but the row's instant is kept.
+
+## Floating BLB on the redrawn slice
+
+On the slice redrawn with VSS rails at the column boundaries (commit af80c49), the model missed model_agreement at tt with 10.71 % (-5.23 mV against -4.73 mV). The former model gives 0.06 % on the simulations of the schematic run below.
+
+### Cause
+
+The model measured C_BL with BLB held at VDD and divided both coupling charges by it, so it treated BLB as a second bitline that nothing but its own coupling charge could move. In the column transient both bitlines float once PRE_N rises. BLB then follows BL by about 5 % through the wire between them and the amplifier's shared nodes, which takes the same share off the differential. The extraction also gives BLB 0.6 fF less than BL, so BLB's coupling charge lifts it further than the model assumed. Both errors made the model's differential larger than the transient's, by 4.9 % 300 ps and 1 ns after the wordline on the extracted slice and by 4.2 % and 5.2 % on the schematic. At the row's instant the differential is near its zero crossing, so the 0.5 mV of error there was 10.7 %. On the schematic the same error was cancelled at the instant by the shape of the coupling step, which is why the schematic met the row.
+
+### Fix
+
+`bitline_cap.sp` now runs three ramps from VDD to ground on column 1: BL with BLB held, BLB with BL held, and BL with BLB let go at VDD through a switch 0.2 ns before the ramp. The third gives the load of BL with BLB floating and the share k that BLB follows, both over the same 0.3 V swing as before. The two bitlines then obey a two-node charge balance, and the model's equation above is its solution for the charges taken by the cell and its wordline coupling. With k = 0 and C_BLB = C_BL it reduces to the former equation. The held ramp also gives the coupling capacitance C_c from the charge that BLB's source supplies, and it agrees with the floating run. C_c / C_BLB is within 0.04 percentage points of k, and C_BL,held - k C_c within 0.01 fF of C_BL.
+
+The test `test_floating_blb_follows_bl` compares the model with the solution of the two-node balance. It fails if you drop the factors of k or use C_BL in place of C_BLB.
+
+### Figures
+
+The runs are `signoff sim signoff/iricol.toml model --corner tt` and the same with `--schematic`, on commit 58594ce.
+
+| Figure at tt | Extracted | Schematic |
+|---|---|---|
+| bl_dv_error_pct | 3.28 % | 4.06 % |
+| dV at the instant, model / transient | -4.88 / -4.73 mV | -8.62 / -8.99 mV |
+| model error 300 ps and 1 ns after the wordline | 0.33 % and 0.07 % | 0.02 % and 0.95 % |
+| C_BL, BLB held | 38.14 fF | 20.65 fF |
+| C_BL, BLB floating | 38.05 fF | 20.62 fF |
+| C_BLB, BL held | 37.55 fF | 20.65 fF |
+| C_c, BL to BLB | 1.83 fF | 0.87 fF |
+| k, BLB's share of BL's swing | 4.86 % | 4.17 % |
+| wordline coupling at VDD | -23.4 mV | -44.2 mV |
+| delay for 1e-9 of the array (estimate) | 492 ps | 293 ps |
+
+The schematic's figure at the instant rose from 0.06 % to 4.06 %, because the model now follows the transient over the whole discharge and no longer gains the cancellation there. The remaining error at the instant sits in the coupling step. When the wordline crosses VDD/2, the model's differential is 1.1 mV (extracted) and 2.1 mV (schematic) more negative than the transient's.
 
 ## Noise at a DC trip point
 
