@@ -34,6 +34,7 @@ def falling_ramp(time, v_bitline, high, low, *others):
         raise ModelError("the bitline never falls in the capacitance run")
     start, stop = falling[0], falling[-1] + 1
     ramp = [np.asarray(values, dtype=float)[start:stop + 1] for values in (time, v_bitline, *others)]
+
     # Allow a microvolt for the leakage drop across the switch on BLB's source
     if ramp[1][0] < high - 1e-6 or ramp[1][-1] > low:
         raise ModelError(f"the bitline ramp runs from {ramp[1][0]:.3f} to {ramp[1][-1]:.3f} V, "
