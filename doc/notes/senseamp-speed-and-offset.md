@@ -25,3 +25,7 @@ Two offset levers were probed on the same topology at ff (8 seeds, wire estimate
 ## Attempt: SAE on the tails and an output stage that trips high
 
 The third attempt (commit 54fff11) drives the tails from the column's line, as before, and keeps the output stage that trips high, with both SR nodes driven. With the drawn core's sizes and the wire estimates it decides in 480.2 ps at ss (93.6 fJ a column), and with a 1.0 um stage PMOS, 0.8 um set NMOS and 0.4 um set PMOS in 452.5 ps. SR now falls two stages after OUT_BL (stage, then the reset NMOS) and rises one stage after OUT_BLB (its set PMOS), as the plan asks. The cell's nominal sizes for the sizer (latch NMOS 2 x 0.6/0.4, latch PMOS 2 x 0.3/0.2 um) decided in 498.3 ps at ss, 471.6 at fs, 335.5 at tt, 270.3 at ff and 398.9 at sf, with 8.10 mV of offset sigma at ff and 7.30 mV at fs over 8 seeds. On the sa_sensitivity bench (schematic, no wire) the latch NMOS pair reached the input at 1.125 at ss and ff, the input pair at 1.03 and 0.94, and the latch PMOS at -0.09 and -0.47.
+
+## The sizer's full run
+
+The sizer then ran its full budget on this topology, 20 initial and 40 guided candidates on 6 workers in 98.6 minutes (`doc/sizing`), over fifteen sizes in three levels and with the constraints of the rows plus margin: 360 ps at every corner, 6 mV from 8 seeds at ff and fs, restore and equalize at ss and fs, and no bitline 0.2 V above VDD. Every candidate carried the wire estimates of `sizer/senseamp_wire.spice` at commit 54fff11 (the drawn core's figures above). None was feasible, and the decision at ss bound every one. The initial candidates that decided ranged from 446.7 to 912.4 ps at ss, with 4.9 to 19.3 mV of offset at ff, and four of them made a wrong or unfinished decision at some corner. The first guided batch found the region that the rest of the run kept to, a long input pair on a wide tail (2 x 1.82/1.13 um on 2 x 3.04 um) with a 2 x 0.80/0.20 um latch NMOS, and its candidate 25 is the chosen one: 410.7 ps at ss and 396.7 ps at fs, 5.62 and 5.82 mV of offset at ff and fs, and 156.6 fJ a column at tt. No later candidate came closer to 360 ps. Of the 40 guided candidates, 39 met both offset constraints and took 410.7 to 526.5 ps at ss.
