@@ -202,7 +202,7 @@ BL_X, BLB_X = 0.5, 4.5
 # Metal2 tracks of each net. TAIL takes the middle, two slots clear of each MID track.
 TRACKS = {
     "BL": [BL_X], "BLB": [BLB_X],
-    "MID_BL": [SLOTS["R3"]], "MID_BLB": [SLOTS["L3"]],
+    "MID_BL": [SLOTS["L3"]], "MID_BLB": [SLOTS["R3"]],
     "TAIL": [CENTER],
     "OUT_BL": [SLOTS["L1"]], "OUT_BLB": [SLOTS["R1"]],
     "Q": [CENTER],
@@ -302,11 +302,11 @@ PLAN = [
     ("pair", "p", ("XRSTP", "XSETP")),
     ("pair", "p", ("XOBLP", "XOBLBP")),
     ("rows", "p", ["XRSOBL", "XRSOBLB"]),
-    ("stack", "p", (("XLPBL1", "XLPBL2"), ("XLPBLB1", "XLPBLB2"))),
+    ("stack", "p", (("XLPBL1", "XLPBL2"), ("XLPBLB1", "XLPBLB2")), "apart"),
     ("tap", "n"),
     ("rows", "p", ["XEQM"]),
     ("line", "SAE"),
-    ("stack", "n", (("XLNBL1", "XLNBL2"), ("XLNBLB1", "XLNBLB2"))),
+    ("stack", "n", (("XLNBL1", "XLNBL2"), ("XLNBLB1", "XLNBLB2")), "apart"),
     ("pair", "n", ("XCMBLB", "XCMBL")),
     ("tap", "p"),
     ("rows", "n", ["XTAIL1", "XTAIL2"]),
@@ -563,7 +563,7 @@ for entry in PLAN:
         rail = "VSS" if entry[1] == "n" else SUPPLY
         stack = finger_stack(list(entry[2][0]), list(entry[2][1]), rail)
         group = [Row([part], entry[1]) for part in stack]
-        groups.append(group)
+        groups.append((group, entry[3:] == ("apart",)))
         items += [("row", row) for row in group]
     else:
         items.append(entry)
@@ -653,8 +653,19 @@ def reserve(part, row, choice):
                 pads.append((x, strip_y - PAD_HALF, strip_y + PAD_HALF, net))
 
 
-for group in groups:
-    lows, chosen = place_group(group)
+for group, apart in groups:
+    if apart:
+        # Each side's fingers sit under their own gate track, mirrored about the middle, so
+        # no gate needs a jog. The dummies stay centred between them and tie to opposite
+        # sides, so that their rail bars pass MID_BL and MID_BLB alike.
+        placed = [place_single(row.parts[0], row) for row in group]
+        lows, chosen = [low for low, _ in placed], [choice for _, choice in placed]
+        for index in (0, -1):
+            part = group[index].parts[0]
+            lows[index] = round(CENTER - part.across / 2, 3)
+            chosen[index] = Option("left" if index == 0 else "right", None, "dummy", None, [], 0)
+    else:
+        lows, chosen = place_group(group)
     for row, low, choice in zip(group, lows, chosen):
         placements[(id(row), 0)] = (low, choice)
         reserve(row.parts[0], row, choice)
