@@ -88,6 +88,43 @@ Dropping the PMOS dummies shortens OUT by 2.4 um but leaves the outer fingers wi
 
 The bitline restore misses the precharge budget (20 mV at ss) on the extraction. The precharge PMOS are 0.2 um wide and the bitline carries 38.1 fF at tt, so the restore is set by the precharge size, not by the sense amplifier's rows.
 
+### Cross-coupled fingers under their own gate tracks
+
+The cross-coupled fingers now sit under the track of their own gate. MID_BL runs on slot L3 and MID_BLB on R3, on the same side as each finger's drain track, and each finger of a cross-coupled pair is placed on its own (the plan marks the two stacks "apart"). The A fingers sit left of the middle with their gates on the OUT_BLB track, and the B fingers mirror them on the right, so no cross-coupled gate needs a Metal3 jog across the other OUT track (commit 3078b2d). The rows keep their D A B B A D order, and the dummies stay centred, with the lower one tied to the left side and the upper one to the right. In x the A and B fingers sit 0.79 um apart (the NMOS) and 0.29 um apart (the PMOS), mirrored about the middle, so only the order along the column stays common-centroid.
+
+| Check | Command | Result |
+|---|---|---|
+| DRC, layout match, extraction | `signoff run signoff/slice4.toml --only drc,lvs,pex` | pass, 2 of 2 cells each |
+| slice size | the same run | 20.00 by 64.67 um (slice4.area_um2 = 1312.2), unchanged |
+| decision at ss, extracted | `signoff sim signoff/slice4.toml sa_decide --corner ss` | 426.7 ps (SR falling 426.7, rising 411.7), against 445.2 ps at commit af80c49 |
+
+The wire per node comes from `python3 scripts/gen_sizing_wire.py build/signoff/slice4.sim.sa_decide/spec/sa_decide/ss/cells.spice --source x --output /tmp/wire.spice`:
+
+| Node | Before (fF) | Fingers under their gate tracks (fF) |
+|---|---|---|
+| SAE, a column | 6.41 | 6.32 |
+| TAIL | 4.04 | 4.04 |
+| MID_BL, MID_BLB | 5.42, 5.35 | 5.26, 4.70 |
+| OUT_BL, OUT_BLB | 7.64, 7.36 | 6.06, 6.01 |
+| X_BL, X_BLB | 3.34, 3.25 | 3.34, 3.25 |
+| SR, SRB | 4.27, 3.90 | 4.27, 3.90 |
+
+Note that MID_BL now carries 0.56 fF more wire than MID_BLB, against 0.07 fF before. The swap of the MID tracks alone gives the same split (5.65 and 5.01 fF), so the cause lies in the rows that the MID tracks pass, not in the cross-coupled fingers, and it has not been traced. The nominal offset must be checked before this layout is kept.
+
+These variants were tried on the plan of commit af80c49 with the same commands and not committed:
+
+| Variant | Decision at ss (ps) | Reason |
+|---|---|---|
+| the PMOS region tapped below XRSTP, XEQM right above the PMOS dummies | 448.7 | OUT unchanged (7.67 fF), X and SR 0.3 to 0.4 fF heavier |
+| XEQM above the input pair in its own island | not built | the bitlines take the slot that its SAE stack needs |
+| MID tracks swapped, cross-coupled fingers at one common place | 445.8 | the NMOS A fingers still jog, OUT_BL 6.68 and OUT_BLB 6.97 fF |
+| fingers apart, dummies at the column side | 429.1 | the dummies no longer flank the fingers |
+| fingers apart, both dummies tied to the left side | 434.2 | MID_BL 0.69 fF heavier than MID_BLB |
+
+Both cross-coupled pairs were also meant to go into one row each, D A B B A D side by side. The six NMOS fingers (0.80 um by 0.20 um) need about 6.3 um drawn upright, and about 5.9 um turned, with no diffusion shared between A and B, against the 4.43 um between the column's signal edges. The row model also runs every source and drain bar across the row on Metal1, where side-by-side fingers of different nets would meet. That layout would need a hand-drawn A B over B A core, as before commit 6a3cc20, and was not attempted.
+
+The planted faults apply to commit 3078b2d unchanged (`git apply --check`), and in a clean copy the input-finger fault still fails lvs (`signoff run signoff/slice4.toml --only drc,lvs`).
+
 ### The model bench and the boundary rails
 
 The model bench misses model_agreement on the layout of commit b13a7f7 with 11.48 % (limit 10 %), the model's dV at the instant being -5.09 mV against -4.57 mV in the column transient, with C_BL at 39.19 fF (`signoff sim signoff/iricol.toml model --corner tt`). The model holds BLB at VDD while it measures C_BL, and it divides BLB's coupling charge by the same C_BL. Neither holds in the column transient. Two hand runs of the model's `bitline_cap.sp` in the same run folder show how far off each assumption is:
