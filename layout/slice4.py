@@ -202,12 +202,12 @@ BL_X, BLB_X = 0.5, 4.5
 # Metal2 tracks of each net. TAIL takes the middle, two slots clear of each MID track.
 TRACKS = {
     "BL": [BL_X], "BLB": [BLB_X],
-    "MID_BL": [SLOTS["L3"]], "MID_BLB": [SLOTS["R3"]],
+    "MID_BL": [SLOTS["R3"]], "MID_BLB": [SLOTS["L3"]],
     "TAIL": [CENTER],
-    "OUT_BL": [SLOTS["L1"]], "OUT_BLB": [SLOTS["R1"]],
+    "OUT_BL": [SLOTS["R1"]], "OUT_BLB": [SLOTS["L1"]],
     "Q": [CENTER],
-    "X_BL": [SLOTS["L4"]], "X_BLB": [SLOTS["R4"]],
-    "SR": [SLOTS["R3"]], "SRB": [SLOTS["L3"]],
+    "X_BL": [SLOTS["R4"]], "X_BLB": [SLOTS["L4"]],
+    "SR": [SLOTS["L3"]], "SRB": [SLOTS["R3"]],
 }
 # The bitlines run at minimum width, narrower than in the bitcell, so that they keep 0.3 um
 # from the boundary rails. Their centres stay where the bitcell has them.
@@ -297,10 +297,10 @@ PLAN = [
     ("tap", "n"),
     ("rows", "p", ["XQP", "XKP", "XKBP"]),
     ("tap", "p"),
-    ("rows", "n", ["XQN", "XKN", "XKBN", "XRSTN", "XSETN"]),
-    ("pair", "n", ("XOBLN", "XOBLBN")),
-    ("pair", "p", ("XRSTP", "XSETP")),
-    ("pair", "p", ("XOBLP", "XOBLBP")),
+    ("rows", "n", ["XQN", "XKN", "XKBN", "XSETN", "XRSTN"]),
+    ("pair", "n", ("XOBLBN", "XOBLN")),
+    ("pair", "p", ("XSETP", "XRSTP")),
+    ("pair", "p", ("XOBLBP", "XOBLP")),
     ("rows", "p", ["XRSOBL", "XRSOBLB"]),
     ("stack", "p", (("XLPBL1", "XLPBL2"), ("XLPBLB1", "XLPBLB2")), "apart"),
     ("tap", "n"),
@@ -656,16 +656,17 @@ def reserve(part, row, choice):
 for group, apart in groups:
     if apart:
         # Each side's fingers sit under their own gate track, mirrored about the middle, so
-        # no gate needs a jog. The dummies stay centred between them and tie to opposite
-        # sides, so that their rail bars pass MID_BL and MID_BLB alike.
+        # no gate needs a jog. The dummies stay centred between them.
         placed = [place_single(row.parts[0], row) for row in group]
         lows, chosen = [low for low, _ in placed], [choice for _, choice in placed]
         for index in (0, -1):
-            part = group[index].parts[0]
-            lows[index] = round(CENTER - part.across / 2, 3)
-            chosen[index] = Option("left" if index == 0 else "right", None, "dummy", None, [], 0)
+            lows[index] = round(CENTER - group[index].parts[0].across / 2, 3)
     else:
         lows, chosen = place_group(group)
+
+    # tie the two dummies to opposite sides, so that their rail bars pass MID_BL and MID_BLB alike
+    for index, side in ((0, "left"), (-1, "right")):
+        chosen[index] = Option(side, None, "dummy", None, [], 0)
     for row, low, choice in zip(group, lows, chosen):
         placements[(id(row), 0)] = (low, choice)
         reserve(row.parts[0], row, choice)
