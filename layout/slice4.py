@@ -666,6 +666,11 @@ for group, apart in groups:
 
     # tie the two dummies to opposite sides, so that their rail bars pass MID_BL and MID_BLB alike
     for index, side in ((0, "left"), (-1, "right")):
+        low, across = lows[index], group[index].parts[0].across
+        room = {"left": low - CONTACT_REACH - 0.16 >= EDGE,
+                "right": low + across + CONTACT_REACH + 0.16 <= WIDTH - EDGE}
+        if not room[side]:
+            side = "right" if side == "left" else "left"
         chosen[index] = Option(side, None, "dummy", None, [], 0)
     for row, low, choice in zip(group, lows, chosen):
         placements[(id(row), 0)] = (low, choice)

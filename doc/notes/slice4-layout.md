@@ -90,40 +90,50 @@ The bitline restore misses the precharge budget (20 mV at ss) on the extraction.
 
 ### Cross-coupled fingers under their own gate tracks
 
-The cross-coupled fingers now sit under the track of their own gate. MID_BL runs on slot L3 and MID_BLB on R3, on the same side as each finger's drain track, and each finger of a cross-coupled pair is placed on its own (the plan marks the two stacks "apart"). The A fingers sit left of the middle with their gates on the OUT_BLB track, and the B fingers mirror them on the right, so no cross-coupled gate needs a Metal3 jog across the other OUT track (commit 3078b2d). The rows keep their D A B B A D order, and the dummies stay centred, with the lower one tied to the left side and the upper one to the right. In x the A and B fingers sit 0.79 um apart (the NMOS) and 0.29 um apart (the PMOS), mirrored about the middle, so only the order along the column stays common-centroid.
+Each finger of the cross-coupled pairs now sits under the Metal2 track of its own gate, so no cross-coupled gate needs a Metal3 jog across the other OUT track. The plan marks both stacks "apart", and each finger is then placed on its own. The BL fingers sit right of the middle with their gates on the OUT_BLB track, and the BLB fingers mirror them on the left. The rows keep their D A B B A D order. The dummies stay centred, and in every stack the lower one is tied to the left side and the upper one to the right, so their rail bars pass both MID tracks alike. For this, OUT, X and SR run on the mirror of their earlier slots (OUT_BL on R1, X_BL on R4, SR on L3), so that each finger's drain and source tracks lie on its own side, while MID, TAIL and the bitlines keep theirs. The output stage pair, the SR set pair and XRSTN with XSETN swap places to match.
+
+In x the BL and BLB fingers sit 0.79 um apart (NMOS) and 0.29 um apart (PMOS), mirrored about the middle, so a gradient across the column reaches the pair's offset. Only the order along the column is common-centroid.
 
 | Check | Command | Result |
 |---|---|---|
 | DRC, layout match, extraction | `signoff run signoff/slice4.toml --only drc,lvs,pex` | pass, 2 of 2 cells each |
 | slice size | the same run | 20.00 by 64.67 um (slice4.area_um2 = 1312.2), unchanged |
-| decision at ss, extracted | `signoff sim signoff/slice4.toml sa_decide --corner ss` | 426.7 ps (SR falling 426.7, rising 411.7), against 445.2 ps at commit af80c49 |
+| decision at ss, extracted | `signoff sim signoff/slice4.toml sa_decide --corner ss` | 417.6 ps (SR falling 417.6, rising 417.5) |
+| column energy at ss | the same run | 117.1 fJ |
+| bitline restore at ss | the same run | 29.2 mV below VDD |
 
-The wire per node comes from `python3 scripts/gen_sizing_wire.py build/signoff/slice4.sim.sa_decide/spec/sa_decide/ss/cells.spice --source x --output /tmp/wire.spice`:
+These figures are from commit efc3d31. The wire per node comes from `python3 scripts/gen_sizing_wire.py build/signoff/slice4.sim.sa_decide/spec/sa_decide/ss/cells.spice --source x --output /tmp/wire.spice`:
 
-| Node | Before (fF) | Fingers under their gate tracks (fF) |
+| Node | af80c49 (fF) | efc3d31 (fF) |
 |---|---|---|
-| SAE, a column | 6.41 | 6.32 |
+| SAE, a column | 6.41 | 6.33 |
 | TAIL | 4.04 | 4.04 |
-| MID_BL, MID_BLB | 5.42, 5.35 | 5.26, 4.70 |
-| OUT_BL, OUT_BLB | 7.64, 7.36 | 6.06, 6.01 |
-| X_BL, X_BLB | 3.34, 3.25 | 3.34, 3.25 |
-| SR, SRB | 4.27, 3.90 | 4.27, 3.90 |
+| MID_BL, MID_BLB | 5.42, 5.35 | 5.04, 4.82 |
+| OUT_BL, OUT_BLB | 7.64, 7.36 | 5.97, 6.19 |
+| X_BL, X_BLB | 3.34, 3.25 | 3.31, 3.34 |
+| SR, SRB | 4.27, 3.90 | 4.38, 3.81 |
 
-Note that MID_BL now carries 0.56 fF more wire than MID_BLB, against 0.07 fF before. The swap of the MID tracks alone gives the same split (5.65 and 5.01 fF), so the cause lies in the rows that the MID tracks pass, not in the cross-coupled fingers, and it has not been traced. The nominal offset must be checked before this layout is kept.
+Of the 6.0 fF on OUT_BL, 1.85 fF still couples to OUT_BLB and 1.66 fF to VSA. Most of both is in the devices' own poly and bars, which the tracks do not change.
 
-These variants were tried on the plan of commit af80c49 with the same commands and not committed:
+Each step was run with the same three commands:
 
-| Variant | Decision at ss (ps) | Reason |
-|---|---|---|
-| the PMOS region tapped below XRSTP, XEQM right above the PMOS dummies | 448.7 | OUT unchanged (7.67 fF), X and SR 0.3 to 0.4 fF heavier |
-| XEQM above the input pair in its own island | not built | the bitlines take the slot that its SAE stack needs |
-| MID tracks swapped, cross-coupled fingers at one common place | 445.8 | the NMOS A fingers still jog, OUT_BL 6.68 and OUT_BLB 6.97 fF |
-| fingers apart, dummies at the column side | 429.1 | the dummies no longer flank the fingers |
-| fingers apart, both dummies tied to the left side | 434.2 | MID_BL 0.69 fF heavier than MID_BLB |
+| Step | Commit | Decision at ss (ps) | Kept |
+|---|---|---|---|
+| starting point | af80c49 | 445.2 | |
+| PMOS region tapped below the SR set pair, XEQM right above the PMOS dummies | not committed | 448.7 | no, OUT unchanged (7.67 fF) and X and SR 0.3 to 0.4 fF heavier |
+| XEQM above the input pair in its own island | not committed | not built | no, the bitlines take the slot that its SAE stack needs |
+| MID tracks swapped, fingers at one common place | not committed | 445.8 | no, the NMOS fingers of one side still jog |
+| MID tracks swapped, fingers apart | 3078b2d | 426.7 | no, MID_BL 0.5 fF heavier than MID_BLB |
+| OUT, X and SR mirrored instead, fingers apart | efc3d31 | 417.6 | yes |
+| SR and SRB moved to the second slots | not committed | 449.3 | no, the SR set pair no longer fits one row and OUT grows to 7.2 fF |
 
-Both cross-coupled pairs were also meant to go into one row each, D A B B A D side by side. The six NMOS fingers (0.80 um by 0.20 um) need about 6.3 um drawn upright, and about 5.9 um turned, with no diffusion shared between A and B, against the 4.43 um between the column's signal edges. The row model also runs every source and drain bar across the row on Metal1, where side-by-side fingers of different nets would meet. That layout would need a hand-drawn A B over B A core, as before commit 6a3cc20, and was not attempted.
+The swap of the MID tracks put MID_BL beside BL for the whole input pair, where the BL fingers' gates also cross it, so MID_BL carried 0.75 fF to BL against 0.44 fF from MID_BLB to BLB. Mirroring the other tracks instead keeps MID where it was.
 
-The planted faults apply to commit 3078b2d unchanged (`git apply --check`), and in a clean copy the input-finger fault still fails lvs (`signoff run signoff/slice4.toml --only drc,lvs`).
+Both cross-coupled pairs were also meant to go into one row each, D A B B A D side by side. The six NMOS fingers (0.80 by 0.20 um) need about 6.3 um drawn upright and about 5.9 um turned, because A and B share no diffusion, and the column has 4.43 um between its signal edges. The row model also runs every source and drain bar across the row on Metal1, where fingers of different nets side by side would meet. That layout needs a hand-drawn A B over B A core, as before commit 6a3cc20, and was not attempted.
+
+A dummy is tied to the other side where its own side has no room for the gate contact. With the sizer's largest fingers (input 3.80 / 1.00 um, cross-coupled NMOS 3.00 / 1.00 um, PMOS 2.00 / 0.60 um) and its smallest (0.50 / 0.13, 0.30 / 0.13 and 0.15 / 0.13 um), copies of the slice pass DRC and the layout match (`signoff run signoff/slice4.toml --only drc,lvs`). The widest NMOS fingers find no place under their gate tracks and fall back to jogs.
+
+The planted faults apply to commit efc3d31 unchanged (`git apply --check`). In a clean copy the input-finger fault still fails lvs (`signoff run signoff/slice4.toml --only drc,lvs`).
 
 ### The model bench and the boundary rails
 
