@@ -13,7 +13,7 @@ The sense amplifier is a stack of rows of turned devices, with the gate across t
 | NWell | XRSTP beside XSETP, XOBLP, XOBLBP, XRSOBL, XRSOBLB, cross-coupled PMOS, tap, XEQM |
 | substrate | SAE line, cross-coupled NMOS, XCMBLB, XCMBL, tap, XTAIL1, XTAIL2, input pair |
 
-The input pair and both cross-coupled pairs are drawn D A B B A D, one finger a row, with a dummy at each end whose terminals all sit on the rail (VSS, or VSA for the PMOS pair), so the layout match drops the dummies. Every finger keeps its own drain. Fingers share one place across the column where their gate contacts allow it. Input fingers wider than about 3.2 um cannot, because A's gate leaves towards BL and B's towards BLB, so each finger then shifts on its own and the script says so. A mirror pair shares a row where both halves fit and takes a row each where they do not. The global SAE crosses the column on a Metal1 line between XEQM and the cross-coupled NMOS, where the wells change anyway, and climbs there to one Metal4 spine in the middle of the column. The spine runs from the output resets to the tail, off the OUT tracks' Metal2, and every SAE gate reaches it through a Metal3 stub. The precharge and the write driver keep their earlier rows of upright devices, whose heights follow W, and the script refuses a device there with ng above 1 or L above 0.2 um.
+The input pair and both cross-coupled pairs are drawn D A B B A D, one finger a row, with a dummy at each end whose terminals all sit on the rail (VSS, or VSA for the PMOS pair), so the layout match drops the dummies. Every finger keeps its own drain. Fingers share one place across the column where their gate contacts allow it, except in the cross-coupled pairs, whose fingers sit under their own gate tracks (see below). Input fingers wider than about 3.2 um cannot, because A's gate leaves towards BL and B's towards BLB, so each finger then shifts on its own and the script says so. A mirror pair shares a row where both halves fit and takes a row each where they do not. The global SAE crosses the column on a Metal1 line between XEQM and the cross-coupled NMOS, where the wells change anyway, and climbs there to one Metal4 spine in the middle of the column. The spine runs from the output resets to the tail, off the OUT tracks' Metal2, and every SAE gate reaches it through a Metal3 stub. The precharge and the write driver keep their earlier rows of upright devices, whose heights follow W, and the script refuses a device there with ng above 1 or L above 0.2 um.
 
 Every column side carries a VSS rail 0.2 um wide, centred on the boundary, on Metal1, Metal2 and Metal3. The bitlines are drawn 0.2 um wide in the slice, narrower than in the bitcell, so that they keep 0.3 um from the rail. The Metal2 rail runs the whole height, and the Metal3 rail stops 0.3 um below the top edge, clear of the bitcell's Metal3 lines. The Metal1 rail stops 0.18 um short of every Metal1 line that crosses the boundary on another net (the supply taps, SAE, WDEN and PRE_N), and it joins the substrate taps and every NMOS source that reaches the column side. The rails are a cell of their own, placed at all five boundaries, so columns 0 and 3 have the same grounded neighbours as columns 1 and 2. Signal Metal1 keeps 0.285 um from a boundary, which limits a turned finger to about 3.8 um.
 
@@ -113,7 +113,7 @@ These figures are from commit efc3d31. The wire per node comes from `python3 scr
 | X_BL, X_BLB | 3.34, 3.25 | 3.31, 3.34 |
 | SR, SRB | 4.27, 3.90 | 4.38, 3.81 |
 
-Of the 6.0 fF on OUT_BL, 1.85 fF still couples to OUT_BLB and 1.66 fF to VSA. Most of both is in the devices' own poly and bars, which the tracks do not change.
+Of the 6.0 fF on OUT_BL, 1.85 fF still couples to OUT_BLB, 1.66 fF to VSA and 0.66 fF to MID_BL. Where in the rows that coupling sits was not traced.
 
 Each step was run with the same three commands:
 
