@@ -13,7 +13,7 @@ The sense amplifier is a stack of rows of turned devices, with the gate across t
 | NWell | XRSTP beside XSETP, XOBLP, XOBLBP, XRSOBL, XRSOBLB, cross-coupled PMOS, tap, XEQM |
 | substrate | SAE line, cross-coupled NMOS, XCMBLB, XCMBL, tap, XTAIL1, XTAIL2, input pair |
 
-The input pair and both cross-coupled pairs are drawn D A B B A D, one finger a row, with a dummy at each end whose terminals all sit on the rail (VSS, or VSA for the PMOS pair), so the layout match drops the dummies. Every finger keeps its own drain. Fingers share one place across the column where their gate contacts allow it. Input fingers wider than about 3.2 um cannot, because A's gate leaves towards BL and B's towards BLB, so each finger then shifts on its own and the script says so. A mirror pair shares a row where both halves fit and takes a row each where they do not. The global SAE crosses the column on a Metal1 line between XEQM and the cross-coupled NMOS, where the wells change anyway, and climbs there to one Metal4 spine in the middle of the column. The spine runs from the output resets to the tail, off the OUT tracks' Metal2, and every SAE gate reaches it through a Metal3 stub. The precharge and the write driver keep their earlier rows of upright devices, whose heights follow W, and the script refuses a device there with ng above 1 or L above 0.2 um.
+The input pair and both cross-coupled pairs are drawn D A B B A D, one finger a row, with a dummy at each end whose terminals all sit on the rail (VSS, or VSA for the PMOS pair), so the layout match drops the dummies. Every finger keeps its own drain. Fingers share one place across the column where their gate contacts allow it, except in the cross-coupled pairs, whose fingers sit under their own gate tracks (see below). Input fingers wider than about 3.2 um cannot, because A's gate leaves towards BL and B's towards BLB, so each finger then shifts on its own and the script says so. A mirror pair shares a row where both halves fit and takes a row each where they do not. The global SAE crosses the column on a Metal1 line between XEQM and the cross-coupled NMOS, where the wells change anyway, and climbs there to one Metal4 spine in the middle of the column. The spine runs from the output resets to the tail, off the OUT tracks' Metal2, and every SAE gate reaches it through a Metal3 stub. The precharge and the write driver keep their earlier rows of upright devices, whose heights follow W, and the script refuses a device there with ng above 1 or L above 0.2 um.
 
 Every column side carries a VSS rail 0.2 um wide, centred on the boundary, on Metal1, Metal2 and Metal3. The bitlines are drawn 0.2 um wide in the slice, narrower than in the bitcell, so that they keep 0.3 um from the rail. The Metal2 rail runs the whole height, and the Metal3 rail stops 0.3 um below the top edge, clear of the bitcell's Metal3 lines. The Metal1 rail stops 0.18 um short of every Metal1 line that crosses the boundary on another net (the supply taps, SAE, WDEN and PRE_N), and it joins the substrate taps and every NMOS source that reaches the column side. The rails are a cell of their own, placed at all five boundaries, so columns 0 and 3 have the same grounded neighbours as columns 1 and 2. Signal Metal1 keeps 0.285 um from a boundary, which limits a turned finger to about 3.8 um.
 
@@ -87,6 +87,53 @@ Each OUT track runs about 22 um, from the output stage NMOS to the last cross-co
 Dropping the PMOS dummies shortens OUT by 2.4 um but leaves the outer fingers without matched neighbours, so it is left to the offset budget to decide. A layout that puts the A and B fingers of each pair side by side in one row would shorten OUT further, and the script's row model does not support it yet.
 
 The bitline restore misses the precharge budget (20 mV at ss) on the extraction. The precharge PMOS are 0.2 um wide and the bitline carries 38.1 fF at tt, so the restore is set by the precharge size, not by the sense amplifier's rows.
+
+### Cross-coupled fingers under their own gate tracks
+
+Each finger of the cross-coupled pairs now sits under the Metal2 track of its own gate, so no cross-coupled gate needs a Metal3 jog across the other OUT track. The plan marks both stacks "apart", and each finger is then placed on its own. The BL fingers sit right of the middle with their gates on the OUT_BLB track, and the BLB fingers mirror them on the left. The rows keep their D A B B A D order. The dummies stay centred, and in every stack the lower one is tied to the left side and the upper one to the right, so their rail bars pass both MID tracks alike. For this, OUT, X and SR run on the mirror of their earlier slots (OUT_BL on R1, X_BL on R4, SR on L3), so that each finger's drain and source tracks lie on its own side, while MID, TAIL and the bitlines keep theirs. The output stage pair, the SR set pair and XRSTN with XSETN swap places to match.
+
+In x the BL and BLB fingers sit 0.79 um apart (NMOS) and 0.29 um apart (PMOS), mirrored about the middle, so a gradient across the column reaches the pair's offset. Only the order along the column is common-centroid.
+
+| Check | Command | Result |
+|---|---|---|
+| DRC, layout match, extraction | `signoff run signoff/slice4.toml --only drc,lvs,pex` | pass, 2 of 2 cells each |
+| slice size | the same run | 20.00 by 64.67 um (slice4.area_um2 = 1312.2), unchanged |
+| decision at ss, extracted | `signoff sim signoff/slice4.toml sa_decide --corner ss` | 417.6 ps (SR falling 417.6, rising 417.5) |
+| column energy at ss | the same run | 117.1 fJ |
+| bitline restore at ss | the same run | 29.2 mV below VDD |
+
+These figures are from commit efc3d31. The wire per node comes from `python3 scripts/gen_sizing_wire.py build/signoff/slice4.sim.sa_decide/spec/sa_decide/ss/cells.spice --source x --output /tmp/wire.spice`:
+
+| Node | af80c49 (fF) | efc3d31 (fF) |
+|---|---|---|
+| SAE, a column | 6.41 | 6.33 |
+| TAIL | 4.04 | 4.04 |
+| MID_BL, MID_BLB | 5.42, 5.35 | 5.04, 4.82 |
+| OUT_BL, OUT_BLB | 7.64, 7.36 | 5.97, 6.19 |
+| X_BL, X_BLB | 3.34, 3.25 | 3.31, 3.34 |
+| SR, SRB | 4.27, 3.90 | 4.38, 3.81 |
+
+Of the 6.0 fF on OUT_BL, 1.85 fF still couples to OUT_BLB, 1.66 fF to VSA and 0.66 fF to MID_BL. Where in the rows that coupling sits was not traced.
+
+Each step was run with the same three commands:
+
+| Step | Commit | Decision at ss (ps) | Kept |
+|---|---|---|---|
+| starting point | af80c49 | 445.2 | |
+| PMOS region tapped below the SR set pair, XEQM right above the PMOS dummies | not committed | 448.7 | no, OUT unchanged (7.67 fF) and X and SR 0.3 to 0.4 fF heavier |
+| XEQM above the input pair in its own island | not committed | not built | no, the bitlines take the slot that its SAE stack needs |
+| MID tracks swapped, fingers at one common place | not committed | 445.8 | no, the NMOS fingers of one side still jog |
+| MID tracks swapped, fingers apart | 3078b2d | 426.7 | no, MID_BL 0.5 fF heavier than MID_BLB |
+| OUT, X and SR mirrored instead, fingers apart | efc3d31 | 417.6 | yes |
+| SR and SRB moved to the second slots | not committed | 449.3 | no, the SR set pair no longer fits one row and OUT grows to 7.2 fF |
+
+The swap of the MID tracks put MID_BL beside BL for the whole input pair, where the BL fingers' gates also cross it, so MID_BL carried 0.75 fF to BL against 0.44 fF from MID_BLB to BLB. Mirroring the other tracks instead keeps MID where it was.
+
+Both cross-coupled pairs were also meant to go into one row each, D A B B A D side by side. The six NMOS fingers (0.80 by 0.20 um) need about 6.3 um drawn upright and about 5.9 um turned, because A and B share no diffusion, and the column has 4.43 um between its signal edges. The row model also runs every source and drain bar across the row on Metal1, where fingers of different nets side by side would meet. That layout needs a hand-drawn A B over B A core, as before commit 6a3cc20, and was not attempted.
+
+A dummy is tied to the other side where its own side has no room for the gate contact. With the sizer's largest fingers (input 3.80 / 1.00 um, cross-coupled NMOS 3.00 / 1.00 um, PMOS 2.00 / 0.60 um) and its smallest (0.50 / 0.13, 0.30 / 0.13 and 0.15 / 0.13 um), copies of the slice pass DRC and the layout match (`signoff run signoff/slice4.toml --only drc,lvs`). The widest NMOS fingers find no place under their gate tracks and fall back to jogs.
+
+The planted faults apply to commit efc3d31 unchanged (`git apply --check`). In a clean copy the input-finger fault still fails lvs (`signoff run signoff/slice4.toml --only drc,lvs`).
 
 ### The model bench and the boundary rails
 
