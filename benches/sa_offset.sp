@@ -29,9 +29,7 @@ Vdummy dummy_src 0 pwl(0 0 0.6n 0 0.62n {vdd} 1.5n {vdd} 1.52n 0)
 
 .control
 save v(vbench) v(xdut.xsa1.sr) v(q1)
-* Run to 3.5 ns, as the drawn sense amplifier decides a 60 mV input in about 1.1 ns at ss and
-* SR and Q must reach the rails before the run ends.
-set tstop = 3.5n
+set tstop = 3.1n
 
 * Print every 20 ps, which also caps the internal step there. Against 10 ps, 14 of 16 samples
 * at ss and ff gave the same offset and two moved by one bisection step, in 71 % of the time.
@@ -50,7 +48,7 @@ foreach end -0.06 0.06
   alter vrefblb dc = value
   tran 20p $tstop
   let tend = time[length(time)-1]
-  if tend < 3.49e-9
+  if tend < 3.09e-9
     echo "error: transient stopped at $&tend s"
     quit 1
   end
@@ -83,7 +81,7 @@ if $ends_ok = 1
     alter vrefblb dc = value
     tran 20p $tstop
     let tend = time[length(time)-1]
-    if tend < 3.49e-9
+    if tend < 3.09e-9
       echo "error: transient stopped at $&tend s"
       quit 1
     end

@@ -29,3 +29,34 @@ The third attempt (commit 54fff11) drives the tails from the column's line, as b
 ## The sizer's full run
 
 The sizer then ran its full budget on this topology, 20 initial and 40 guided candidates on 6 workers in 98.6 minutes (`doc/sizing`), over fifteen sizes in three levels and with the constraints of the rows plus margin: 360 ps at every corner, 6 mV from 8 seeds at ff and fs, restore and equalize at ss and fs, and no bitline 0.2 V above VDD. Every candidate carried the wire estimates of `sizer/senseamp_wire.spice` at commit 54fff11 (the drawn core's figures above). None was feasible, and the decision at ss bound every one. The initial candidates that decided ranged from 446.7 to 912.4 ps at ss, with 4.9 to 19.3 mV of offset at ff, and four of them made a wrong or unfinished decision at some corner. The first guided batch found the region that the rest of the run kept to, a long input pair on a wide tail (2 x 1.82/1.13 um on 2 x 3.04 um) with a 2 x 0.80/0.20 um latch NMOS, and its candidate 25 is the chosen one: 410.7 ps at ss and 396.7 ps at fs, 5.62 and 5.82 mV of offset at ff and fs, and 156.6 fJ a column at tt. No later candidate came closer to 360 ps. Of the 40 guided candidates, 39 met both offset constraints and took 410.7 to 526.5 ps at ss.
+
+## Failure: the sizer's offset came from too few seeds on the schematic
+
+Drawn and extracted (slice4 of commit efc3d31), candidate 25 decided in 417.6 ps at ss, against 410.7 ps on the sizer's decks, but its offset was far from the sizer's 5.6 mV. `signoff sim signoff/iricol.toml sa_offset --corner tt,ss,ff,sf,fs --samples 30` on the extracted slice of commit 0a854ce gave 14.0, 13.5, 12.9, 14.0 and 14.2 mV, and 16 seeds at ff on the slice of commit efc3d31 gave 10.4 mV (8 seeds). The schematic without wire gave 4.38 mV over seeds 1 to 8 at ff. With the pairs' sensitivities measured on the extracted slice at ff (input 0.94, latch NMOS 0.84, latch PMOS -0.09) and the kit's threshold mismatch, the latch NMOS pair alone accounts for about 8.2 mV and the input pair for 2.6 mV, so the sizer's 8-seed figures on the schematic were low by about a factor of two for this region and the 30-seed figure is the one to trust. The draws of the kit's mismatch sections were checked to be independent for identical instances, inside and outside a subcircuit, and of the same spread with and without given junction areas.
+
+Its column energy at tt also rose to 162.6 fJ on the extracted slice (sa_decide), against 123.1 fJ for the cell of commit 9859561 on its own drawn slice, because the 2 x 3.04 um tail loads the SAE line and the long input pair kicks the bitlines harder.
+
+## Sizes tried on the extracted slice
+
+Each line below is one copy of the project at commit 49db967 with the stated sizes in `cells/senseamp.spice` (the rest as candidate 25, the precharge pair at 0.3 um), drawn by `make layout` and run with `signoff sim signoff/iricol.toml sa_decide --corner tt,ss -j 2` and `signoff sim signoff/iricol.toml sa_offset --corner ff --samples 16 -j 2`. Energy is the sa_decide deck's column energy at tt. The cell of commit 9859561 on its own slice is the reference.
+
+| Sizes | Decision at ss (ps) | Energy at tt (fJ) | Offset sigma at ff, 16 seeds (mV) |
+|---|---|---|---|
+| cell of commit 9859561 | 488.1 | 123.1 | 12.2 |
+| drawn core's sizes (tail 2 x 1.5, input 2 x 2.0/0.8, latch NMOS 2 x 0.5/0.3, latch PMOS 2 x 0.15/0.13 um), MID load at minimum | 467.0 | 126.7 | 16.2 |
+| candidate 25, MID load at minimum | 417.6 | 155.3 | 10.3 |
+| candidate 25, tail 2 x 2.0 um, MID load at minimum | 421.2 | 146.1 | 9.7 |
+| as above, output stage 1.0, set NMOS 0.8, set PMOS 0.4 um | 448.7 | 138.1 | 9.5 |
+| as above, input pair L 0.8 um | 428.9 | 129.0 | 15.1 |
+| as above with L 1.13 um, tail 2 x 1.5 um | 458.2 | 133.7 | 7.9 |
+| candidate 25, tail 2 x 2.0 um, MID load at minimum, input pair W 1.2 um | 458.2 | 135.5 | 11.4 |
+
+The MID load made no difference to the decision (417.6 ps with and without), and the sensitivity bench gives it no share of the offset, so it went back to the minimum. A 16-seed sigma carries about 18 % standard error.
+
+## Open: a systematic offset on the redrawn slice
+
+The sa_sensitivity bench gives every column of the redrawn slice a nominal offset of several mV with no mismatch: for candidate 25, +6.1 mV on the inner columns at tt (+7.97 and +4.22 on columns 0 and 3), +4.2 at ss and +0.5 at ff (`signoff sim signoff/iricol.toml sa_sensitivity --corner tt,ss`, commit 49db967 with the precharge pair at 0.3 um); the copies with a 2 x 1.5 or 2 x 2.0 um tail read +9 to +15 mV at tt. The schematic reads -0.47 mV at ss. Copies without the SR latch's set PMOS (XRSTP, XSETP, which are gated by OUT, with 0.4 and 0.6 um keepers instead) read the same, so the latch's state does not cause it. The rails did their part: the edge columns are within 2 mV of the inner ones, against -13.6 and +7.0 mV around -3.3 mV on the slice of commit 9859561. The likely cause is the remaining difference between the two sides' wire (OUT_BLB 0.22 fF heavier than OUT_BL, MID_BL 0.22 fF heavier than MID_BLB), which is not traced. The column_offset row holds it open.
+
+## The cells as kept
+
+The cells keep the sizer's candidate 25, with the precharge restore pair at 0.3 um. Among the sizes tried on the extracted slice it has the shortest decision at ss and the smallest nominal offset, and its sigma is within the 16-seed error of the lowest. It costs column energy: 162.6 fJ at tt on the sa_decide deck against 123.1 fJ for the cell of commit 9859561, which raises the read energy against the 4.24 pJ this work was to keep (figures of the CI run in `signoff/pending`).
