@@ -2,9 +2,9 @@
 
 iricol is the read and write periphery of a 16-word by 16-bit single-port SRAM on IHP SG13G2, built from sg13_lv devices on a 1.2 V supply that is shared with switching drivers. It holds a power-management chip's sequencer configuration and trim words. Each column has a PMOS precharge and equalizer, a StrongARM sense amplifier with an SR latch and a cross-coupled write driver. A NAND-NOR decoder drives the wordlines of a 16 by 16 array of the project's own 6T cell, and a synthesised SystemVerilog controller sequences every access. The sense amplifier is meant to hold an untrimmed input offset sigma of 8 mV.
 
-The column periphery is sized by the project's own sizer (`make size BLOCK=senseamp`). It reads the netlists as a graph of devices and nets and finds differential pairs, cross-coupled pairs, mirrors and mirror-image halves by structure alone: the rails are the nets on bulk terminals, each channel is oriented from its rail, the cells are joined through slice4's instance lines, and series stacks are never tied. Each tie shares one width and one length, and the remaining widths are searched cell by cell with an additive Gaussian process. Candidates are simulated on the same column benches as the rows, feasibility first and read energy second.
+The column periphery is sized by the project's own sizer (`make size BLOCK=senseamp`). It reads the netlists as a graph of devices and nets and finds differential pairs, cross-coupled pairs, mirrors and mirror-image halves by structure alone: the rails are the nets on bulk terminals, each channel is oriented from its rail, the cells are joined through slice4's instance lines, and series stacks are never tied. Each tie shares one width and, where it is searched, one length. For the sense amplifier the sizer searches fifteen sizes in three levels (input pair, tail and MID load; latch pairs, resets and equalizer; output stage and SR set devices), one kernel of an additive Gaussian process per level, and holds the precharge and write driver. Candidates carry the drawn slice's wire per node (`sizer/senseamp_wire.spice`, typed out from the extraction by `scripts/gen_sizing_wire.py`) and are simulated on the same column benches as the rows, feasibility first and read energy second. `python -m sizer --apply N` writes a candidate of the table into the cells, and `make layout` then redraws slice4 from them.
 
-Every block exists as transistors and the whole circuit writes and reads its pattern at every corner. slice4 and the bitcell are drawn with the kit's PCells (`make layout`), pass the kit's DRC deck and the layout match, and are simulated extracted in every bench. The controller passes its Icarus testbench and reset test and goes through the kit's stock OpenROAD flow, and the whole circuit simulates its routed netlist. A Python model of the bitline, offset and noise gives the read-failure probability against sense-enable delay (`make model`). The decision time, the offset and the read energy are still open (see Results), and the user's view of the IP is in the datasheet (`doc/datasheet.md`).
+Every block exists as transistors and the whole circuit writes and reads its pattern at every corner. slice4 and the bitcell are drawn with the kit's PCells (`make layout`), pass the kit's DRC deck and the layout match, and are simulated extracted in every bench. slice4's layout script takes every width, length and finger count from the cell netlists, and each column boundary carries a VSS rail on Metal1 to Metal3, so that every column sees the same neighbours. The `sa_sensitivity` bench prints each sense-amplifier pair's input-referred threshold sensitivity and the nominal offset of every column (`make sensitivity`). The controller passes its Icarus testbench and reset test and goes through the kit's stock OpenROAD flow, and the whole circuit simulates its routed netlist. A Python model of the bitline, offset and noise gives the read-failure probability against sense-enable delay (`make model`). The decision time, the offset and the read energy are still open (see Results), and the user's view of the IP is in the datasheet (`doc/datasheet.md`).
 
 ## Block diagram
 
@@ -145,7 +145,7 @@ Two commands do the set-up on a fresh machine and run the design:
 
 ```
 make sim              # write and read pattern at typical (make sim CORNER=slow for ss)
-make test             # generated files, pytest, then signoff run on every configuration in signoff/
+make test             # generated files, pytest, signoff run on every configuration in signoff/, then the sensitivity at ss and ff
 ```
 
 `make sim` accepts `CORNER=typical`, `slow`, `fast`, `sf` or `fs`. `make test` is what CI runs (`.ci/run`). It fails on SIGNOFF FAIL or SIGNOFF ERROR. A SIGNOFF OPEN verdict means that everything that failed is listed in `signoff/pending`, which CI prints first, so read that list together with the verdict. A whole run holds five whole-circuit transients of about 14 minutes each and 150 offset samples (see Run time).

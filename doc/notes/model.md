@@ -111,3 +111,5 @@ With no mismatch, columns 0 and 3 of the extracted slice4 read -16.4 and +12.7 m
 With the equalizer's gate moved from PRE_N to SAE, the equalizer conducts while the bitlines develop. On the schematic at tt (`--schematic`) the row went from 3.38 % to 178.9 % (missed). The transient's differential at the instant fell to +3.16 mV, while the model gave -2.49 mV, and 27 of the 32 offset samples could not resolve the bracket's 60 mV, so no failure probability was printed. The charge run also read 74.6 fF, because the bitline's source then drives BLB through the equalizer.
 
 The planted fault (`tests/cases/faults/equalizer_phase.patch`) moves the gate in the layout script and in the schematic, so the fault's run rebuilds slice4 and simulates it extracted. Run by `signoff run --only faults` on a configuration that holds the model bench and this fault alone, it was caught at tt with model_agreement at 478.3 %.
+
+With the floating-BLB terms the equalizer fault is caught with far less margin: 12.52 % at tt on a patched copy of commit a01da25 (`signoff sim signoff/iricol.toml model --corner tt`), against 478.3 % before. The fault's equalizer also conducts during the model's capacitance runs, so the model measures a coupling of 56.9 fF between the bitlines and a follow of 65 %, and it takes much of the fault into its own terms. The row still catches the fault, but a fault that changes the column less would pass.

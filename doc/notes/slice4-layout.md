@@ -218,9 +218,13 @@ KLayout ends with exit status 0 when a script raises SystemExit, so `make layout
 
 With the redrawn slice, `tests/test_benches.py::test_working_column_brackets_its_offset` failed. At -60 mV the extracted amplifier had brought SR only to 0.72 V when the offset deck stopped at 3.1 ns, so the deck found no bracket (`signoff sim signoff/iricol.toml sa_offset --corner ss --samples 2`). The schematic bracketed in the same window. The deck now runs to 3.5 ns (commit 4898c3c), and the same run gives bracket_ok = 1.
 
+The amplifier of commit 54fff11 decides within about half a nanosecond on the extracted slice, so the deck runs to 3.1 ns again (commit 9f05cf4), and `make pytest` passes with it (247 tests).
+
 ### Open: the model's bitline agreement
 
 The model bench misses model_agreement with the redrawn slice. At tt it gives 11.10 % (limit 10 %), with the model's bitline step at -5.72 mV against -5.15 mV in the column transient and a bitline capacitance of 34.9 fF (`signoff sim signoff/iricol.toml model --corner tt`, commit 5fc52fc). On the schematic the same bench gives 0.21 % and 17.3 fF (`--schematic`). The earlier slice gave 3.85 % in the CI run of commit 58e75b5. Each bitline now runs 0.25 um from a VSS rail, which is 5.7 fF of its 8.8 fF of wire in slice4, and the cause of the disagreement has not been traced further. The planted equalizer fault is judged on this row, so it can catch nothing until the row is met again.
+
+The model now measures C_BLB and the floating BLB as well (model note), and gives 3.28 % at tt on the extracted slice of commit 58594ce. The equalizer fault is caught again, at 12.52 %, by hand on a patched copy of commit a01da25.
 
 The same run's offset deck, without mismatch, reads 9.84, 0.47, -0.47 and 19.22 mV on columns 0 to 3. The schematic, which has no coupling between columns, reads 1.41, 17.34, -2.34 and -0.47 mV in the same deck, so the deck does not resolve a column's nominal offset with the new amplifier. In the extraction every column carries the same wire within 0.2 fF, and BLB1 couples 0.006 fF to BL2 and OUT_BLB1 0.003 fF to OUT_BL2, against 1.45 and 0.20 fF in the earlier slice.
 
