@@ -237,12 +237,13 @@ listed in ``signoff/pending`` and the table says so.
        a side, and not the input pair set the sigma.
      - Blocks sa_offset_sigma
      - The sa_sensitivity bench measures each pair's share, and the sizer searched the latch
-       pairs' W and L with the input pair, the tail, the resets and a MID load. The sizer's
-       choice reaches about the same sigma with a long input pair on a wide tail as with a
-       larger latch (sensitivity note and sizing record in ``doc``).
+       pairs' W and L with the input pair, the tail, the resets and a MID load. Its choice
+       keeps a 0.32 um2 latch NMOS a side behind a 4.1 um2 input pair on a wide tail; on the
+       extracted slice the latch NMOS still reaches the input at 0.84 to 1.03, and the row
+       stays open (note on the sense amplifier's decision time and offset).
      - ``make sensitivity`` in CI prints every pair's sensitivity at ss and ff, unlocked;
        sa_offset_sigma at every corner on the extracted slice, in the clean-clone CI run of
-       commit FINAL.
+       commit a01da25.
    * - 21
      - At ss the SAE edge took 245 ps at the tails and the first output inverter tripped only
        when OUT was near 0.2 V, 265 ps before SR on the drawn slice.
@@ -252,7 +253,7 @@ listed in ``signoff/pending`` and the table says so.
        column was tried and taken out, because its two stages cost about 160 ps against the
        sharper edge (note on the sense amplifier's decision time and offset).
      - sa_decide prints the SAE edge at the tails (``t_sae_rise_ps``) beside the decision at
-       every corner on the extracted slice, in the clean-clone CI run of commit FINAL.
+       every corner on the extracted slice, in the clean-clone CI run of commit a01da25.
    * - 22
      - The column alone took 2.05 pJ at tt before the controller's 2.19 pJ.
      - Blocks read_energy
@@ -271,7 +272,7 @@ listed in ``signoff/pending`` and the table says so.
      - VSS rails on Metal1 to Metal3 at every column boundary, so every column sees the same
        neighbours.
      - The column_offset row (the largest nominal offset of the four columns at tt, at most
-       2 mV) on the sa_sensitivity bench, in the clean-clone CI run of commit FINAL.
+       2 mV) on the sa_sensitivity bench, in the clean-clone CI run of commit a01da25.
    * - 25
      - The sizer's reduced run rejected every candidate against a 600 ps flip and a 50 mV
        bitline limit, tighter than any row, and its space held none of the latch areas.

@@ -60,3 +60,9 @@ The sa_sensitivity bench gives every column of the redrawn slice a nominal offse
 ## The cells as kept
 
 The cells keep the sizer's candidate 25, with the precharge restore pair at 0.3 um. Among the sizes tried on the extracted slice it has the shortest decision at ss and the smallest nominal offset, and its sigma is within the 16-seed error of the lowest. It costs column energy: 162.6 fJ at tt on the sa_decide deck against 123.1 fJ for the cell of commit 9859561, which raises the read energy against the 4.24 pJ this work was to keep (figures of the CI run in `signoff/pending`).
+
+## What is left
+
+The decision row misses by about 18 ps at ss on the extracted slice, and the offset row by about 6 mV. On the schematic without wire the kept cell decides in 330.5 ps at ss, so the wire costs about 90 ps, most of it on OUT (about 6 fF a side against 3.3 fF on the compact core of commit 9859561): with the OUT wire taken out of the extracted deck by hand, an earlier draw of the same cell decided in 323 ps. The layout script places one device a row, and the cross-coupled pairs would need a hand-drawn core with both sides in one row to bring OUT back near 3 fF (slice4 layout note).
+
+For the offset, every cell tried leaves the cross-coupled NMOS pair referred to the input at 0.84 to 1.13, at ss and at ff, so its own area sets a floor: at 0.32 um2 a side it alone carries about 8 mV. Four times that area would bring it near 4 mV, but it would load OUT with about 15 fF more, which the decision at ss cannot pay for on this slice. The two rows pull against each other through the OUT node, and both stay in `signoff/pending` with their best figures.
