@@ -61,6 +61,10 @@ The sa_sensitivity bench gives every column of the redrawn slice a nominal offse
 
 The cells keep the sizer's candidate 25, with the precharge restore pair at 0.3 um. Among the sizes tried on the extracted slice it has the shortest decision at ss and the smallest nominal offset, and its sigma is within the 16-seed error of the lowest. It costs column energy: 162.6 fJ at tt on the sa_decide deck against 123.1 fJ for the cell of commit 9859561, which raises the read energy against the 4.24 pJ this work was to keep (figures of the CI run in `signoff/pending`).
 
+## The sizing decks against the extracted slice
+
+`scripts/gen_sizing_wire.py` types each node's wire out of an extraction into `sizer/senseamp_wire.spice`, counting every coupling capacitor in full to ground. For candidate 25 on the first redraw (commit af80c49) the sizer's decks decided in 472.7 ps at ss against 445.2 ps extracted (6.2 % over), and on the final slice (commit a01da25) in 462.2 ps against 417.9 ps (10.6 % over), just outside the 10 % that the sizing decks are meant to hold. Counting coupling to ground overstates nodes that move together, such as OUT_BL and OUT_BLB before they split. The estimates the sizer's full run carried (OUT 3.3 fF) were lighter than the final slice (6.0 and 6.2 fF), so its 410.7 ps for candidate 25 was optimistic by a few ps against the extracted 417.9 ps.
+
 ## What is left
 
 The decision row misses by about 18 ps at ss on the extracted slice, and the offset row by about 6 mV. On the schematic without wire the kept cell decides in 330.5 ps at ss, so the wire costs about 90 ps, most of it on OUT (about 6 fF a side against 3.3 fF on the compact core of commit 9859561): with the OUT wire taken out of the extracted deck by hand, an earlier draw of the same cell decided in 323 ps. The layout script places one device a row, and the cross-coupled pairs would need a hand-drawn core with both sides in one row to bring OUT back near 3 fF (slice4 layout note).
