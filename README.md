@@ -50,45 +50,46 @@ An access takes three rising edges. The first registers the address and data, re
 
 ## Results
 
-The figures come from the clean-clone CI run of commit 58e75b5 (`.ci/run` with an empty HOME, 2026-12-26), and that of commit 2de50e5 gave the same figures. Both ended SIGNOFF PASS for the bitcell and SIGNOFF OPEN for iricol and slice4. slice4 and the bitcell are simulated as extracted from their layouts (capacitance only) in every bench, and the controller as its routed netlist from the stock flow with its extracted wire. The decoder is still a schematic with estimated wire loads, and the array's bitline and wordline wire stays an estimate, because the array itself is not drawn. The run of commit dc970a1 gave the same figures for every row but the offset, whose deck then printed every 10 ps (tt 11.22, ss 10.10, ff 13.81, sf 10.26, fs 12.34 mV).
+The figures come from the clean-clone CI run of commit a01da25 (`.ci/run` with an empty HOME, 2026-12-26), which ended SIGNOFF PASS for the bitcell and SIGNOFF OPEN for iricol and slice4. slice4 and the bitcell are simulated as extracted from their layouts (capacitance only) in every bench, and the controller as its routed netlist from the stock flow with its extracted wire. The decoder is still a schematic with estimated wire loads, and the array's bitline and wordline wire stays an estimate, because the array itself is not drawn. The figures of the run before this sense amplifier (commit 58e75b5) are given beside the new ones where they changed.
 
 | Row | Limit | Figure | Worst corner | Netlist | Status |
 |---|---|---|---|---|---|
 | readback_typical | at least 320 bits | 320 bits | tt | extracted slice4 and bitcell, routed controller | met |
 | readback | at least 320 bits at every corner | 320 bits at every corner | all | extracted slice4 and bitcell, routed controller | met |
-| read_access | at most 5 ns | 3.76 ns | ss | extracted slice4 and bitcell, routed controller | met |
-| write_flip | at most 2 ns | 1.01 ns | fs | extracted slice4 and bitcell, routed controller | met |
-| read_energy | at most 2 pJ at tt | 4.24 pJ | tt | extracted slice4 and bitcell, routed controller | open |
-| sa_offset_sigma | at most 8 mV, 30 samples | 13.72 mV | ff | extracted slice4 | open |
-| sa_decision | at most 400 ps | 488.1 ps | ss | extracted slice4 | open |
-| model_agreement | at most 10 % at tt | 3.85 % | tt | model against the extracted column | met |
+| read_access | at most 5 ns | 3.78 ns (3.76) | ss | extracted slice4 and bitcell, routed controller | met |
+| write_flip | at most 2 ns | 1.01 ns (1.01) | fs | extracted slice4 and bitcell, routed controller | met |
+| read_energy | at most 2 pJ at tt | 4.80 pJ (4.24) | tt | extracted slice4 and bitcell, routed controller | open |
+| sa_offset_sigma | at most 8 mV, 30 samples | 10.46 mV (13.72) | fs | extracted slice4 | open |
+| sa_decision | at most 400 ps | 417.3 ps (488.1) | ss | extracted slice4 | open |
+| model_agreement | at most 10 % at tt | 2.78 % (3.85) | tt | model against the extracted column | met |
 | ctrl_bench | no failure | 0 failures | | RTL in Icarus | met |
 | ctrl_slack_slow | at least 0 | 0.238 ns | slow Liberty | routed controller | met |
 | ctrl_slack_fast | at least 0 | 0.099 ns | fast Liberty | routed controller | met |
 | ctrl_route | no violation | 0 | | routed controller | met |
-| standby_current (stretch) | at most 10 uA | 9.53 uA | ff, 125 C | extracted slice4 and bitcell, routed controller | met |
-| sa_offset_sigma_stretch (stretch) | at most 5 mV | 13.72 mV | ff | extracted slice4 | missed |
-| wordline_unselected (own row) | at most 0.3 V | 0.008 V | ff | extracted slice4 and bitcell, routed controller | met |
-| slice4_decision (own row, slice4's configuration) | at most 400 ps | 489.8 ps | ss | extracted slice4 | open |
+| standby_current (stretch) | at most 10 uA | 10.59 uA (9.53) | ff, 125 C | extracted slice4 and bitcell, routed controller | missed |
+| sa_offset_sigma_stretch (stretch) | at most 5 mV | 10.46 mV | fs | extracted slice4 | missed |
+| wordline_unselected (own row) | at most 0.3 V | 0.009 V | ff | extracted slice4 and bitcell, routed controller | met |
+| column_offset (own row) | at most 2 mV at tt | 7.97 mV | tt | extracted slice4, no mismatch | open |
+| slice4_decision (own row, slice4's configuration) | at most 400 ps | SLICE4DEC ps (489.8) | ss | extracted slice4 | open |
 | bitcell_flip (own row, the bitcell's configuration) | at most 2 ns | 0.89 ns | ff | extracted bitcell | met |
-| slice4_lu_b, bitcell_lu_b (own rows) | margin at least 0 | 7.497 um, 16.54 um | | drawn GDS | met |
-| slice4_m1_e (own row) | margin at least 0 | 0.14 um | | drawn GDS | met |
+| slice4_lu_b, bitcell_lu_b (own rows) | margin at least 0 | 10.40 um, 16.54 um | | drawn GDS | met |
+| slice4_m1_e (own row) | margin at least 0 | 0.025 um | | drawn GDS | met |
 
-All four planted faults were run. The equalizer gated by SAE was caught by model_agreement (478.3 %), sense enable on the wordline's edge by ctrl_bench (21,207 failures) and the input finger on the wrong drain by lvs. The tail at ten times its length cannot be caught while slice4_decision fails without it, and it is listed in `signoff/pending`.
+All four planted faults were run. The equalizer gated by SAE was caught by model_agreement (12.52 %, against 478.3 % before the model measured the floating BLB, see the model note), sense enable on the wordline's edge by ctrl_bench (21,207 failures) and the input finger on the wrong drain by lvs. The tail at ten times its length cannot be caught while slice4_decision fails without it, and it is listed in `signoff/pending`.
 
 Per-corner figures:
 
 | Corner | Bits | Access (ns) | Flip (ns) | Read energy (pJ) | Bitline above VDD (mV) | Decision (ps) | Offset sigma (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 320 | 3.11 | 0.71 | 4.24 | 53 | 304.6 | 10.90 |
-| ss | 320 | 3.76 | 0.75 | 3.27 | 45 | 488.1 | 10.15 |
-| ff | 320 | 2.84 | 0.97 | 5.68 | 64 | 240.9 | 13.72 |
-| sf | 320 | 3.39 | 0.69 | 3.33 | 42 | 370.4 | 10.30 |
-| fs | 320 | 3.49 | 1.01 | 3.53 | 84 | 413.2 | 12.32 |
+| tt | 320 | 3.14 | 0.71 | 4.80 | 62 | 275.4 | 10.25 |
+| ss | 320 | 3.78 | 0.75 | 3.62 | 58 | 417.3 | 9.68 |
+| ff | 320 | 2.87 | 0.98 | 6.62 | 71 | 232.3 | 9.58 |
+| sf | 320 | 3.40 | 0.70 | 3.73 | 51 | 326.2 | 10.12 |
+| fs | 320 | 3.53 | 1.01 | 4.02 | 117 | 377.7 | 10.46 |
 
-The routed controller made the whole circuit slower and costlier than the Yosys netlist of the run of commit ad45aeb. Its clock tree delays every control line, so E0 to the wordline at ss went from 1.26 to 1.77 ns and the access time from 3.33 to 3.76 ns, and the controller's supply now takes 2.19 pJ of the 4.24 pJ of a read at tt, against 1.44 of 3.52 pJ. The controller flow note gives the settings that were tried. Drawing the column cost speed and energy before that. On the schematic of commit 425fcb0 the decision took 371.6 ps at ss and a read 2.74 pJ at tt. The extracted wire of the first layout slowed the decision to 571 ps, and four recorded layout attempts brought it to 488 ps with a compact core, a second tail finger and a stronger output chain, which in turn raised the sense amplifiers' charge per read from 0.63 to 1.14 nC at tt. The slice4 layout note gives each attempt and what is left. The offset, energy and bitline figures were open before drawing, and the reasons are in `signoff/pending` and `doc/notes`.
+The sense amplifier was reworked for the decision and offset rows. Its output stage trips high and drives both SR nodes, and its sizes are the sizer's choice from a full run of 60 candidates (`doc/sizing`): a 2 x 3.04 um tail, a long input pair (2 x 1.82/1.13 um a side) and a small latch (2 x 0.80/0.20 um a side). On the extracted slice the decision at ss went from 488.1 to 417.3 ps and the worst offset sigma from 13.72 to 10.46 mV, both still over their rows. It costs read energy: the sense amplifiers draw 1406 fC a read at tt (88 fC a column) against 1108 fC before, and the read rose from 4.24 to 4.80 pJ. The note on the sense amplifier's decision time and offset gives each attempt, and `signoff/pending` the open rows with their figures.
 
-The drawn cells are 5.00 um wide, the column pitch. The bitcell is 5.00 by 3.645 um and slice4, redrawn for the sense amplifier of commit 6a3cc20 with its sizes read from the cell netlists, 20.00 by 68.61 um of column pitch (20.21 by 68.87 um over its outer rails, commit bed4cfe). Its extracted decision at ss is 1058.1 ps, against 765.8 ps on the schematic (see the slice4 layout note). The figures above come from the earlier sense amplifier and its layout.
+The drawn cells are 5.00 um wide, the column pitch. The bitcell is 5.00 by 3.645 um and slice4, drawn from the cell netlists with a VSS rail at every column boundary, 20.00 by 64.67 um of column pitch (20.21 by 64.93 um over its outer rails).
 
 | Bitcell | slice4 |
 |---|---|

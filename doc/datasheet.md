@@ -94,37 +94,37 @@ The figures below come from the runs named under the table. Each says whether it
 | sf | slow N, fast P | 1.08 | -40 | worst |
 | fs | fast N, slow P | 1.08 | 125 | worst |
 
-Unless a row says otherwise, the figures come from the clean-clone CI run of commit 58e75b5 (`make test`, 2026-12-26), in which slice4 and the bitcell are simulated as extracted from their layouts (capacitance only), the controller as its routed netlist with its extracted wire, and the decoder as its schematic with estimated wire. Min and max are over the five corners, typ is tt.
+Unless a row says otherwise, the figures come from the clean-clone CI run of commit a01da25 (`make test`, 2026-12-26), in which slice4 and the bitcell are simulated as extracted from their layouts (capacitance only), the controller as its routed netlist with its extracted wire, and the decoder as its schematic with estimated wire. Min and max are over the five corners, typ is tt.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | From |
 |---|---|---|---|---|---|---|
 | Supply voltage | | 1.08 | 1.20 | 1.32 | V | |
 | Temperature | | -40 | 27 | 125 | C | |
 | Clock frequency | | | 500 | | MHz | |
-| Read access time | E0 to the last Q valid, 16 outputs toggling | 2.84 | 3.11 | 3.76 | ns | whole circuit, extracted |
-| Write flip time | wordline at 50 % to the cell's nodes crossing | 0.69 | 0.71 | 1.01 | ns | whole circuit, extracted |
-| Read energy per access | charge from the supply over a read's three periods | 3.27 | 4.24 | 5.68 | pJ | whole circuit, extracted |
-| Standby current | clock stopped, ff, 1.32 V, 125 C | | | 9.53 | uA | whole circuit, extracted |
-| E0 to wordline at 50 % | | 0.82 | 1.10 | 1.77 | ns | whole circuit, extracted |
-| E1 to SAE at 50 % | farthest column | 0.53 | 0.73 | 1.17 | ns | whole circuit, extracted |
-| PRE_N release to wordline rise | | 0.25 | 0.32 | 0.52 | ns | whole circuit, extracted |
-| Highest unselected wordline | every access | 3.5 | 5.1 | 8.5 | mV | whole circuit, extracted |
-| Highest bitline above VDD | every access | 42 | 53 | 84 | mV | whole circuit, extracted |
-| Sense amplifier input offset, sigma | 30 fixed seeds, column 1 | 10.15 | 10.90 | 13.72 | mV | sense amplifier deck, extracted |
-| Sense amplifier decision | 50 mV input, SAE to SR output | 240.9 | 304.6 | 488.1 | ps | sense amplifier deck, extracted |
-| Bitline differential 100 ps after the wordline | model against transistors | | -5.73 against -5.51 | | mV | model and column transient, extracted |
-| Model agreement at that instant | | | 3.85 | | % | model |
-| Bitline capacitance C_BL | column with 16 cells | | 34.8 | | fF | model's charge measurement, extracted |
+| Read access time | E0 to the last Q valid, 16 outputs toggling | 2.87 | 3.14 | 3.78 | ns | whole circuit, extracted |
+| Write flip time | wordline at 50 % to the cell's nodes crossing | 0.70 | 0.71 | 1.01 | ns | whole circuit, extracted |
+| Read energy per access | charge from the supply over a read's three periods | 3.62 | 4.80 | 6.62 | pJ | whole circuit, extracted |
+| Standby current | clock stopped, ff, 1.32 V, 125 C | | | 10.59 | uA | whole circuit, extracted |
+| E0 to wordline at 50 % | | 0.82 | 1.10 | 1.76 | ns | whole circuit, extracted |
+| E1 to SAE at 50 % | farthest column | 0.56 | 0.77 | 1.21 | ns | whole circuit, extracted |
+| PRE_N release to wordline rise | | 0.24 | 0.32 | 0.52 | ns | whole circuit, extracted |
+| Highest unselected wordline | every access | 3.5 | 5.1 | 8.7 | mV | whole circuit, extracted |
+| Highest bitline above VDD | every access | 51 | 62 | 117 | mV | whole circuit, extracted |
+| Sense amplifier input offset, sigma | 30 fixed seeds, column 1 | 9.58 | 10.25 | 10.46 | mV | sense amplifier deck, extracted |
+| Sense amplifier decision | 50 mV input, SAE to SR output | 232.3 | 275.4 | 417.3 | ps | sense amplifier deck, extracted |
+| Bitline differential 100 ps after the wordline | model against transistors | | -4.92 against -4.79 | | mV | model and column transient, extracted |
+| Model agreement at that instant | | | 2.78 | | % | model |
+| Bitline capacitance C_BL | column with 16 cells | | 38.1 | | fF | model's charge measurement, extracted |
 | Cell read current | V_WL = V_BL = VDD | | 10.15 | | uA | model's DC sweep, extracted bitcell |
-| Bitline differential 2 ns after the wordline | | | 522 | | mV | model |
-| Input noise, sigma | integrated `.noise` across the inputs at the trip point | | 0.53 | | mV | model, an estimate |
-| Sense-enable delay for an array failure probability of 1e-9 | after the wordline crosses VDD/2 | | 480 | | ps | model, with the noise estimate |
+| Bitline differential 2 ns after the wordline | | | 457 | | mV | model |
+| Input noise, sigma | integrated `.noise` across the inputs at the trip point | | 0.50 | | mV | model, an estimate |
+| Sense-enable delay for an array failure probability of 1e-9 | after the wordline crosses VDD/2 | | 490 | | ps | model, with the noise estimate |
 | Controller setup or hold slack | slow Liberty (1.08 V, 125 C), 5 % derate | | 0.238 | | ns | routed controller |
 | Controller setup or hold slack | fast Liberty (1.32 V, -40 C), 5 % derate | | 0.099 | | ns | routed controller |
 | Bitcell area | | | 18.2 | | um2 | layout |
-| slice4 area | four columns | | 920.6 | | um2 | layout |
+| slice4 area | four columns | | 1312.2 | | um2 | layout |
 
-The model's offset figure pools all four columns of slice4 over eight seeds (13.79 mV at tt from 32 samples) and so includes the outer columns' systematic offset described under Limits not met. The model runs at tt only in CI.
+The model's offset figure pools all four columns of slice4 over eight seeds (12.27 mV at tt from 32 samples, mean +7.09 mV) and so includes the systematic offset described under Limits not met. The model runs at tt only in CI.
 
 ## Curves
 
@@ -152,7 +152,7 @@ The read energy at tt is split by the block supplies that the top keeps apart. T
 
 ## Layout
 
-The drawn cells are 5.00 um wide, the column pitch. The bitcell is 5.00 by 3.645 um (18.2 um2) and the four-column slice (precharge, sense amplifiers and write drivers) 20.00 by 46.03 um. Rows of bitcells must be mirrored to stack. The array, the decoder and the controller are not drawn yet.
+The drawn cells are 5.00 um wide, the column pitch. The bitcell is 5.00 by 3.645 um (18.2 um2) and the four-column slice (precharge, sense amplifiers and write drivers) 20.00 by 64.67 um, with a VSS rail at every column boundary. Rows of bitcells must be mirrored to stack. The array, the decoder and the controller are not drawn yet.
 
 | Bitcell | slice4 |
 |---|---|
@@ -164,13 +164,13 @@ iricol does not meet every limit of its specification yet. The rows below are me
 
 | Row | Limit | Figure | Corner |
 |---|---|---|---|
-| Sense amplifier input offset sigma | 8 mV | 13.72 mV | ff |
-| Sense amplifier decision, 50 mV input | 400 ps | 488.1 ps | ss |
-| Read energy per access | 2 pJ | 4.24 pJ | tt |
+| Sense amplifier input offset sigma | 8 mV | 10.46 mV | fs |
+| Sense amplifier decision, 50 mV input | 400 ps | 417.3 ps | ss |
+| Read energy per access | 2 pJ | 4.80 pJ | tt |
 
-With these figures you should expect the following. The bitlines split by about 400 mV at tt by the time SAE fires (the bitline development plot), which is about 30 offset sigmas, so reads work at every corner in simulation. The margin at ss is smaller, because the routed controller's clock tree delays the wordline to 1.77 ns after E0 and leaves it up for only about 1.4 ns before SAE. The decision time adds to the access time, which still meets its 5 ns. The read energy is over its limit mainly in the controller and the sense amplifiers (see the read energy plot).
+With these figures you should expect the following. The bitlines split by about 400 mV at tt by the time SAE fires (the bitline development plot), which is about 30 offset sigmas, so reads work at every corner in simulation. The margin at ss is smaller, because the routed controller's clock tree delays the wordline to 1.76 ns after E0 and leaves it up for only about 1.4 ns before SAE. The decision time adds to the access time, which still meets its 5 ns. The read energy is over its limit mainly in the controller and the sense amplifiers (see the read energy plot).
 
-Two findings are open as well. The extraction of slice4 couples each column's output and bitline nodes to its neighbours, so the two outer columns of the array, which have one neighbour each, read a systematic offset of about 15 mV at tt in simulation, and they need a dummy neighbour, which is not drawn. The highest bitline rises up to 84 mV above VDD at fs after sense enable.
+Two findings are open as well. With no mismatch every column of the drawn slice reads a systematic offset, 6.1 mV on the inner columns and 8.0 and 4.2 mV on the outer ones at tt, which the sigma above does not include; the VSS rails at the column boundaries keep the columns within 2 mV of each other, so the array's outer columns need no dummy neighbour. The highest bitline rises up to 117 mV above VDD at fs after sense enable.
 
 The replica-bitline self-timed sense enable is later work. Sense enable is timed by the clock, so the bitline differential at SAE grows with the clock period.
 
