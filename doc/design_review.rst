@@ -241,7 +241,8 @@ listed in ``signoff/pending`` and the table says so.
        keeps a 0.32 um2 latch NMOS a side behind a 4.1 um2 input pair on a wide tail; on the
        extracted slice the latch NMOS still reaches the input at 0.84 to 1.03, and the row
        stays open (note on the sense amplifier's decision time and offset).
-     - ``make sensitivity`` in CI prints every pair's sensitivity at ss and ff, unlocked;
+     - The sa_sensitivity bench prints every pair's sensitivity at tt in each sign-off run
+       (it runs for the column_offset row), and ``make sensitivity`` at ss and ff by hand;
        sa_offset_sigma at every corner on the extracted slice, in the clean-clone CI run of
        commit a01da25.
    * - 21

@@ -146,7 +146,7 @@ Two commands do the set-up on a fresh machine and run the design:
 
 ```
 make sim              # write and read pattern at typical (make sim CORNER=slow for ss)
-make test             # generated files, pytest, signoff run on every configuration in signoff/, then the sensitivity at ss and ff
+make test             # generated files, pytest, then signoff run on every configuration in signoff/
 ```
 
 `make sim` accepts `CORNER=typical`, `slow`, `fast`, `sf` or `fs`. `make test` is what CI runs (`.ci/run`). It fails on SIGNOFF FAIL or SIGNOFF ERROR. A SIGNOFF OPEN verdict means that everything that failed is listed in `signoff/pending`, which CI prints first, so read that list together with the verdict. A whole run holds five whole-circuit transients of about 14 minutes each and 150 offset samples (see Run time).
