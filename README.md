@@ -111,20 +111,21 @@ The first cut's README marked the offset row met at 6.29 mV. That figure came fr
 
 ## Run time
 
-CI runs every bench at every corner, and each ngspice run uses one thread. The table gives the simulation time of each bench in the clean-clone CI run of commit 2de50e5 on 8 cores with nothing else running, whose figures were identical to those of the run of commit 58e75b5 above. The decks' times are taken from each run's deck and log by `python3 scripts/bench_times.py build/signoff/CONFIG`, and the model's from the ngspice time that it prints. The whole `make test` took 163.0 core-minutes of simulation against a budget of 180 (the run of commit 58e75b5 took 173.2, and the last one, of commit b36c5ee, took 161.9 with the same figures in 36.7 minutes), so a 2-core machine needs about 82 minutes for it and about 90 minutes for the whole of CI, within the 120 that CI allows.
+CI runs every bench at every corner, and each ngspice run uses one thread. The table gives the simulation time of each bench in the clean-clone CI run of commit a01da25 on 8 cores. The decks' times are taken from each run's deck and log by `python3 scripts/bench_times.py build/signoff/CONFIG`, and the model's from the ngspice time that it prints. During that run's offset samples other simulations shared the machine, so those figures read high.
 
 | Configuration | Bench | Runs | Longest run (min) | Core-minutes |
 |---|---|---|---|---|
-| iricol | sa_decide | 5 | 0.7 | 3.0 |
-| iricol | sa_offset | 150 | 0.5 | 45.9 |
-| iricol | sram | 5 | 21.3 | 99.6 |
-| iricol | standby | 1 | 1.7 | 1.7 |
-| iricol | model, with the equalizer fault's run | 2 | 3.6 | 7.0 |
-| slice4 | sa_decide, with the tail fault's runs | 10 | 0.7 | 5.8 |
+| iricol | sa_decide | 5 | 0.9 | 4.5 |
+| iricol | sa_offset | 150 | 0.7 | 80.8 |
+| iricol | sa_sensitivity | 1 | 2.1 | 2.1 |
+| iricol | sram | 5 | 30.9 | 142.9 |
+| iricol | standby | 1 | 2.3 | 2.3 |
+| iricol | model, with the equalizer fault's run | 2 | 5.9 | 10.7 |
+| slice4 | sa_decide, with the tail fault's runs | 10 | 0.8 | 7.5 |
 | bitcell | bitcell_write | 5 | 0.0 | 0.1 |
-| all | | 178 | | 163.0 |
+| all | | 179 | | 250.9 |
 
-The routed controller made each sram corner about a third slower (19 to 22 minutes against 14 to 16), over the 20 minutes a corner that the plan gives it, so the offset deck now prints every 20 ps, which cut its 150 samples from 68.6 core-minutes (run of commit dc970a1) to 51.1 and 45.9 in the runs of commits 58e75b5 and 2de50e5 (see the sram run-time note). The controller's testbench takes seconds, and its flow about 2 minutes of wall time on two cores, once in `make ctrl` and once in its bench. The pytest tests add two short offset runs of their own, the layout scripts, DRC, the layout match and extraction take under a minute, and the whole `.ci/run` took 36.8 minutes.
+The whole `make test` took 250.9 core-minutes of simulation against a budget of 180, and the whole `.ci/run` about 58 minutes on 8 cores. The redrawn slice4 is 64.67 um tall against 46.03 um and carries more extracted wire, and each sram corner now takes 28 to 31 minutes against 19 to 22 in the run of commit 2de50e5 (163.0 core-minutes in all). A 2-core machine would need about 125 minutes for the simulations alone, over the 120 minutes that CI allows, so the budget is listed in `signoff/pending` as not met. The controller's testbench takes seconds, its flow about 2 minutes of wall time on two cores, once in `make ctrl` and once in its bench, and the layout scripts, DRC, the layout match and extraction under a minute.
 
 ## Getting started
 

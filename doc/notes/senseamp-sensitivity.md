@@ -46,6 +46,22 @@ The latch NMOS pair now moves the offset by 1.5 mV per mV at both corners, and t
 
 To judge a sizing change, multiply each sensitivity by its pair's threshold sigma, sqrt(2) times 3.9 mV um (NMOS) or 2.2 mV um (PMOS) over the square root of one side's area, and add the shares in quadrature. For the new cell at ff that gives about 4.2 mV (input), 6.9 mV (latch NMOS) and 5.8 mV (latch PMOS), about 10 mV together before mobility mismatch, against the 8 mV row.
 
+## Cell kept, extracted (commit a01da25)
+
+The sizer's candidate 25, drawn and extracted. The tt column comes from the sign-off run's sa_sensitivity bench (it runs for the column_offset row), and the ss and ff columns from `make sensitivity` in the same clean-clone CI run of commit a01da25.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| offset_col0_mv to offset_col3_mv | 7.97, 6.09, 6.09, 4.22 | 5.16, 4.22, 4.22, 3.28 | 2.34, 0.47, 0.47, -1.41 |
+| sens_input | 1.031 | 0.938 | 0.938 |
+| sens_latch_n | 1.031 | 0.938 | 0.844 |
+| sens_latch_p | -0.094 | 0 | -0.094 |
+| sens_reset | 0.094 | 0 | 0 |
+| sens_mid_load | 0 | -0.094 | 0 |
+| sens_stage | 0 | 0 | -0.094 |
+
+The latch NMOS pair still reaches the input about one to one. The latch PMOS pair now reads at most one bisection step, against -0.47 at ff for the cell of commit 9859561. The columns sit within 2 mV of each other at every corner, but all four share a systematic offset of up to 6 mV on the inner columns at tt.
+
 ## How the bench works
 
 The deck uses the offset deck's front end and bisection. Each of the four columns has its own pair of level sources, and all four bisect in the same transient, two end checks at -60 and +60 mV and then seven steps of 0.94 mV. Pass 0 is nominal and prints every column's offset. Passes 1 to 3 shift one pair in column 1 and another in column 2, while columns 0 and 3 bisect again at their nominal input, so every column has neighbours near their trip point in every pass. Each sensitivity is taken against the same column's nominal offset.
