@@ -144,7 +144,7 @@ Each histogram holds the 30 fixed-seed samples of the sense amplifier on column 
 
 ![Decision time](decision_time.png)
 
-The decision time rises as the input falls, and at ss and fs a 50 mV input takes longer than the 400 ps of the specification. This sweep is made by `make datasheet` on the same cells, at 10, 20, 50, 100 and 200 mV.
+The decision time rises as the input falls, and at ss a 50 mV input takes longer than the 400 ps of the specification. This sweep is made by `make datasheet` on the same cells, at 10, 20, 50, 100 and 200 mV.
 
 ![Read energy by block](read_energy.png)
 
@@ -168,7 +168,7 @@ iricol does not meet every limit of its specification yet. The rows below are me
 | Sense amplifier decision, 50 mV input | 400 ps | 417.3 ps | ss |
 | Read energy per access | 2 pJ | 4.80 pJ | tt |
 
-With these figures you should expect the following. The bitlines split by about 400 mV at tt by the time SAE fires (the bitline development plot), which is about 30 offset sigmas, so reads work at every corner in simulation. The margin at ss is smaller, because the routed controller's clock tree delays the wordline to 1.76 ns after E0 and leaves it up for only about 1.4 ns before SAE. The decision time adds to the access time, which still meets its 5 ns. The read energy is over its limit mainly in the controller and the sense amplifiers (see the read energy plot).
+With these figures you should expect the following. The bitlines split by about 400 mV at tt by the time SAE fires (the bitline development plot), which is about 38 offset sigmas after the systematic offset below, so reads work at every corner in simulation. The margin at ss is smaller, because the routed controller's clock tree delays the wordline to 1.76 ns after E0 and leaves it up for only about 1.4 ns before SAE. The decision time adds to the access time, which still meets its 5 ns. The read energy is over its limit mainly in the controller and the sense amplifiers (see the read energy plot).
 
 Two findings are open as well. With no mismatch every column of the drawn slice reads a systematic offset, 6.1 mV on the inner columns and 8.0 and 4.2 mV on the outer ones at tt, which the sigma above does not include; the VSS rails at the column boundaries keep the columns within 2 mV of each other, so the array's outer columns need no dummy neighbour. The highest bitline rises up to 117 mV above VDD at fs after sense enable.
 
