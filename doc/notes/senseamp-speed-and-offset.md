@@ -50,6 +50,10 @@ Each line below is one copy of the project at commit 49db967 with the stated siz
 | as above, input pair L 0.8 um | 428.9 | 129.0 | 15.1 |
 | as above with L 1.13 um, tail 2 x 1.5 um | 458.2 | 133.7 | 7.9 |
 | candidate 25, tail 2 x 2.0 um, MID load at minimum, input pair W 1.2 um | 458.2 | 135.5 | 11.4 |
+| candidate 25 without the SR set PMOS, 0.4 um keeper PMOS | 478.4 | 156.1 | 7.6 |
+| as above, tail 2 x 2.0 um, MID load at minimum | 479.1 | 142.3 | 11.6 |
+| as above, tail 2 x 1.5 um, output stage 1.0, set NMOS 0.8 um | 502.0 | 131.6 | 12.1 |
+| as above, tail 2 x 2.0 um, set NMOS 1.2, keeper PMOS 0.6 um | 463.5 | 142.0 | 9.1 |
 
 The MID load made no difference to the decision (417.6 ps with and without), and the sensitivity bench gives it no share of the offset, so it went back to the minimum. A 16-seed sigma carries about 18 % standard error.
 
