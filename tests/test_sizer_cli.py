@@ -8,6 +8,20 @@ from sizer.evaluate import judge
 from test_sizer_common import CELLS, LIVE_CELLS, PROJECT, passing_figures
 
 
+def _run_on_live_cells(monkeypatch, tmp_path, fake_evaluate):
+    """A run of 6 and 3 candidates on the stand-in project with the live cells copied in, so the
+    search's level tables find their devices."""
+    root = tmp_path / "root"
+    shutil.copytree(PROJECT, root)
+    for name in CELLS:
+        shutil.copy(LIVE_CELLS / f"{name}.spice", root / "cells")
+    monkeypatch.setattr(cli, "evaluate", fake_evaluate)
+    table = tmp_path / "sizing"
+    assert cli.main(["--block", "senseamp", "--run-dir", str(tmp_path / "run"), "--root", str(root),
+                     "--table-dir", str(table), "--initial", "6", "--guided", "3"]) == 0
+    return root, table
+
+
 def test_run_writes_table(monkeypatch, tmp_path):
     print("checking: a short run on the stand-in project with the live cells writes every candidate, "
           "one chosen, and its budget")
@@ -22,17 +36,7 @@ def test_run_writes_table(monkeypatch, tmp_path):
             outcome.error, outcome.figures, outcome.broken = "sa_decide_ss: missing t_flip_ps", {}, []
         return outcome
 
-    # Copy the live cells in, so the search's level tables find their devices
-    root = tmp_path / "root"
-    shutil.copytree(PROJECT, root)
-    for name in CELLS:
-        shutil.copy(LIVE_CELLS / f"{name}.spice", root / "cells")
-
-    monkeypatch.setattr(cli, "evaluate", fake_evaluate)
-    table = tmp_path / "sizing"
-    code = cli.main(["--block", "senseamp", "--run-dir", str(tmp_path / "run"), "--root", str(root),
-                     "--table-dir", str(table), "--initial", "6", "--guided", "3"])
-    assert code == 0
+    _, table = _run_on_live_cells(monkeypatch, tmp_path, fake_evaluate)
 
     rows = list(csv.DictReader(open(table / "sizing.csv")))
     assert len(rows) == 9
@@ -67,15 +71,7 @@ def _short_run(monkeypatch, tmp_path):
             outcome.error, outcome.figures, outcome.broken = "sa_decide_ss: missing t_flip_ps", {}, []
         return outcome
 
-    root = tmp_path / "root"
-    shutil.copytree(PROJECT, root)
-    for name in CELLS:
-        shutil.copy(LIVE_CELLS / f"{name}.spice", root / "cells")
-    monkeypatch.setattr(cli, "evaluate", fake_evaluate)
-    table = tmp_path / "sizing"
-    assert cli.main(["--block", "senseamp", "--run-dir", str(tmp_path / "run"), "--root", str(root),
-                     "--table-dir", str(table), "--initial", "6", "--guided", "3"]) == 0
-    return root, table
+    return _run_on_live_cells(monkeypatch, tmp_path, fake_evaluate)
 
 
 def test_summary_rewritten_from_table(monkeypatch, tmp_path):
