@@ -102,7 +102,13 @@ def apply(space, table, candidate):
     except KeyError as error:
         print(f"sizer: {table} has no column {error}, so it was sized over another space", flush=True)
         return 1
+    # The bounds follow the cells' present sizes, so a size outside them is refused, never clipped.
     unit = [variable.unit(value) for variable, value in zip(space.variables, values)]
+    for variable, value, point in zip(space.variables, values, unit):
+        if abs(variable.value(point) - value) > 0.006:
+            print(f"sizer: {variable.name} = {value:.2f} um lies outside this space "
+                  f"({variable.low_um:.2f} to {variable.high_um:.2f} um)", flush=True)
+            return 1
     sizes = space.sizes(unit)
     for name, subckt in space.subckts.items():
         subckt.path.write_text(rewrite(subckt, sizes[name]))

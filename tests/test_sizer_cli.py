@@ -105,3 +105,19 @@ def test_apply_writes_the_candidate_into_the_cells(monkeypatch, tmp_path):
     assert all(line in after.splitlines() for line in held)
     assert cli.main(["--run-dir", str(tmp_path / "run"), "--root", str(root), "--table-dir", str(table),
                      "--apply", "99"]) == 1
+
+
+def test_apply_refuses_a_size_outside_the_space(monkeypatch, tmp_path):
+    print("checking: --apply refuses a table size outside the present cells' bounds instead of clipping it")
+    root, table = _short_run(monkeypatch, tmp_path)
+    rows = list(csv.DictReader(open(table / "sizing.csv")))
+    column = "w_um:senseamp.XTAIL1/XTAIL2.w"
+    rows[2][column] = "40.00"
+    with open(table / "sizing.csv", "w", newline="") as stream:
+        writer = csv.DictWriter(stream, fieldnames=list(rows[0]))
+        writer.writeheader()
+        writer.writerows(rows)
+    before = (root / "cells" / "senseamp.spice").read_text()
+    assert cli.main(["--run-dir", str(tmp_path / "run"), "--root", str(root), "--table-dir", str(table),
+                     "--apply", rows[2]["candidate"]]) == 1
+    assert (root / "cells" / "senseamp.spice").read_text() == before
