@@ -69,6 +69,10 @@ The cells keep the sizer's candidate 25, with the precharge restore pair at 0.3 
 
 `scripts/gen_sizing_wire.py` types each node's wire out of an extraction into `sizer/senseamp_wire.spice`, counting every coupling capacitor in full to ground. For candidate 25 on the first redraw (commit af80c49) the sizer's decks decided in 472.7 ps at ss against 445.2 ps extracted (6.2 % over), and on the final slice (commit a01da25) in 462.2 ps against 417.9 ps (10.6 % over), just outside the 10 % that the sizing decks are meant to hold. Counting coupling to ground overstates nodes that move together, such as OUT_BL and OUT_BLB before they split. The estimates the sizer's full run carried (OUT 3.3 fF) were lighter than the final slice (6.0 and 6.2 fF), so its 410.7 ps for candidate 25 was optimistic by a few ps against the extracted 417.9 ps.
 
+## Failure: the rails slowed the bitline restore
+
+With the VSS rails at the column boundaries each bitline carried about 6 fF more, and the sa_decide deck's read bitline was still 29.0 mV below VDD 1.5 ns after PRE_N fell at ss (`signoff sim signoff/slice4.toml sa_decide --corner ss,fs`, slice of commit 77e02da), over the precharge's 20 mV budget. The restore pair went from 0.2 to 0.3 um, which gives 7.1 mV at ss and 7.3 mV at fs with the decision unchanged (445.7 ps) and 0.9 fJ more a column. The whole circuit still leaves a bitline more than 20 mV low at E3 after some access at ss and fs (sram bench, CI run of commit a01da25), which is listed in `signoff/pending`.
+
 ## What is left
 
 The decision row misses by about 18 ps at ss on the extracted slice, and the offset row by about 6 mV. On the schematic without wire the kept cell decides in 330.5 ps at ss, so the wire costs about 90 ps, most of it on OUT (about 6 fF a side against 3.3 fF on the compact core of commit 9859561): with the OUT wire taken out of the extracted deck by hand, an earlier draw of the same cell decided in 323 ps. The layout script places one device a row, and the cross-coupled pairs would need a hand-drawn core with both sides in one row to bring OUT back near 3 fF (slice4 layout note).
