@@ -284,3 +284,9 @@ listed in ``signoff/pending`` and the table says so.
        output stage and SR set devices.
      - The sizer's full run of 20 initial and 40 guided candidates, whose table is in
        ``doc/sizing``; ``tests/test_sizer_*.py`` hold the constraints and the level search.
+   * - 26
+     - The datasheet named no Q load, input activity or read history for its access, energy and
+       model rows, and gave the worst decision at ss.
+     - Misleads users
+     - Conditions stated; worst decision at slow devices, 1.08 V, 125 C.
+     - The datasheet's tables.

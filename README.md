@@ -42,7 +42,7 @@ Every block exists as transistors and the whole circuit writes and reads its pat
 | WE | in | 1 writes, 0 reads |
 | A[3:0] | in | word address |
 | D[15:0] | in | write data |
-| Q[15:0] | out | read data, held by the SR latches until the next read |
+| Q[15:0] | out | read data, held by the SR latches until the next read; the timing holds with each Q driving one buf_2 input and 5 fF, so buffer Q next to the macro (iricol datasheet, Pins) |
 | READY | out | high in the precharge phase, when a new access may start |
 | VDD, VSS | supply | 1.08 to 1.32 V, -40 to 125 C |
 
@@ -60,7 +60,7 @@ The figures come from the clean-clone CI run of commit a01da25 (`.ci/run` with a
 | write_flip | at most 2 ns | 1.01 ns (1.01) | fs | extracted slice4 and bitcell, routed controller | met |
 | read_energy | at most 2 pJ at tt | 4.80 pJ (4.24) | tt | extracted slice4 and bitcell, routed controller | open |
 | sa_offset_sigma | at most 8 mV, 30 samples | 10.46 mV (13.72) | fs | extracted slice4 | open |
-| sa_decision | at most 400 ps | 417.3 ps (488.1) | ss | extracted slice4 | open |
+| sa_decision | at most 400 ps at every corner | 486.3 ps (`signoff sim signoff/outside-ci/crossings.toml sa_decide`, commit 4f25974); 417.3 ps (488.1) at ss | slow devices, 1.08 V, 125 C | extracted slice4 | open |
 | model_agreement | at most 10 % at tt | 2.78 % (3.85) | tt | model against the extracted column | met |
 | ctrl_bench | no failure | 0 failures | | RTL in Icarus | met |
 | ctrl_slack_slow | at least 0 | 0.238 ns | slow Liberty | routed controller | met |
@@ -70,7 +70,7 @@ The figures come from the clean-clone CI run of commit a01da25 (`.ci/run` with a
 | sa_offset_sigma_stretch (stretch) | at most 5 mV | 10.46 mV | fs | extracted slice4 | missed |
 | wordline_unselected (own row) | at most 0.3 V | 0.009 V | ff | extracted slice4 and bitcell, routed controller | met |
 | column_offset (own row) | at most 2 mV at tt | 7.97 mV | tt | extracted slice4, no mismatch | open |
-| slice4_decision (own row, slice4's configuration) | at most 400 ps | SLICE4DEC ps (489.8) | ss | extracted slice4 | open |
+| slice4_decision (own row, slice4's configuration) | at most 400 ps | 417.6 ps (489.8), `signoff sim signoff/slice4.toml sa_decide --corner ss`, commit efc3d31 | ss | extracted slice4 | open |
 | bitcell_flip (own row, the bitcell's configuration) | at most 2 ns | 0.89 ns | ff | extracted bitcell | met |
 | slice4_lu_b, bitcell_lu_b (own rows) | margin at least 0 | 10.40 um, 16.54 um | | drawn GDS | met |
 | slice4_m1_e (own row) | margin at least 0 | 0.025 um | | drawn GDS | met |
@@ -101,7 +101,7 @@ The first cut's README marked the offset row met at 6.29 mV. That figure came fr
 
 ## Model
 
-`make model` runs the model bench at one corner (`CORNER=typical` by default). It fits the bitline development of a read, dV(t) from the integral of I_cell(V_WL, V_BL) from wordline rise and the charge that the rising wordline couples onto each bitline, both bitlines floating, from block simulations of the same run: a DC sweep and a wordline ramp of the bitcell, charge measurements of BL and BLB of the column, which also give how far a floating BLB follows BL, the decoder's wordline edge, eight fixed seeds of the four sense amplifiers, and `.noise` across the inputs at the trip point. The noise figure is an estimate, because ngspice has no periodic noise analysis. The read-failure probability of one bit is Phi(-dV(t) / sqrt(sigma_os^2 + sigma_n^2)) against sense-enable delay, and that of the array 1 - (1 - p)^256. The bench compares the model with a transient of the column 100 ps after the wordline crosses VDD/2 and prints `bl_dv_error_pct`, which model_agreement holds to 10 % at tt. It writes its curves to `model_curves.csv` in its run folder, and the model note gives its terms and how it was brought within the limit.
+`make model` runs the model bench at one corner (`CORNER=typical` by default). It fits the bitline development of a read, dV(t) from the integral of I_cell(V_WL, V_BL) from wordline rise and the charge that the rising wordline couples onto each bitline, both bitlines floating, from block simulations of the same run: a DC sweep and a wordline ramp of the bitcell, charge measurements of BL and BLB of the column, which also give how far a floating BLB follows BL, the decoder's wordline edge, eight fixed seeds of the four sense amplifiers, and `.noise` across the inputs at the trip point. The noise figure is an estimate, because ngspice has no periodic noise analysis. The read-failure probability of one bit is Phi(-dV(t) / sqrt(sigma_os^2 + sigma_n^2)) against sense-enable delay, and that of the array 1 - (1 - p)^256. The bench compares the model with a transient of the column's first read after precharge (column 1, row 1) 100 ps after the wordline crosses VDD/2 and prints `bl_dv_error_pct`, which model_agreement holds to 10 % at tt. It writes its curves to `model_curves.csv` in its run folder, and the model note gives its terms and how it was brought within the limit.
 
 ## Controller
 

@@ -40,7 +40,7 @@ The memory is a 16 by 16 array of the project's own 6T cell. A NAND-NOR decoder 
 | WE | in | 1 writes, 0 reads |
 | A[3:0] | in | word address |
 | D[15:0] | in | write data |
-| Q[15:0] | out | read data, held by the SR latches until the next read |
+| Q[15:0] | out | read data, held by the SR latches until the next read; each Q is the latch's minimum inverter (0.15/0.30 um), timed driving one buf_2 input and 5 fF of wire |
 | READY | out | high in the precharge phase, when a new access may start |
 | VDD, VSS | supply | 1.08 to 1.32 V |
 
@@ -63,6 +63,8 @@ The controller's flow times the inputs as the whole-circuit testbench drives the
 | CS, WE, A, D and RST_N release stable before the rising edge | 0.8 | ns |
 | the same held after the rising edge | 1.0 | ns |
 | READY valid after the rising edge | 1.6 | ns |
+
+The read access figures are for each Q driving one kit buf_2 input and 5 fF of wire, the load of the whole-circuit testbench. Q comes straight from the SR latch's minimum inverter, so a heavier load slows the read: at slow devices, 1.08 V and 125 C the read access is 3.88 ns with that load and 5.57 ns with 100 fF on each Q, over the 5 ns of the specification, though every bit still reads back (`signoff sim signoff/outside-ci/crossings.toml sram --corner ss_1p08_125` with the cells of commit b429cb1, the second run on a copy with each Q's 5 fF set to 100 fF). Buffer each Q next to the macro to drive a longer route.
 
 ```
 edge           E0          E1          E2          E3
@@ -101,9 +103,9 @@ Unless a row says otherwise, the figures come from the clean-clone CI run of com
 | Supply voltage | | 1.08 | 1.20 | 1.32 | V | |
 | Temperature | | -40 | 27 | 125 | C | |
 | Clock frequency | | | 500 | | MHz | |
-| Read access time | E0 to the last Q valid, 16 outputs toggling | 2.87 | 3.14 | 3.78 | ns | whole circuit, extracted |
+| Read access time | E0 to the last Q valid, 16 outputs toggling, each Q driving a buf_2 input and 5 fF | 2.87 | 3.14 | 3.78 | ns | whole circuit, extracted |
 | Write flip time | wordline at 50 % to the cell's nodes crossing | 0.70 | 0.71 | 1.01 | ns | whole circuit, extracted |
-| Read energy per access | charge from the supply over a read's three periods | 3.62 | 4.80 | 6.62 | pJ | whole circuit, extracted |
+| Read energy per access | charge from the IP's supplies from E0 to E3, mean of the whole-circuit testbench's 20 reads; each read toggles all 16 Q, each Q drives a buf_2 input and 5 fF, and each input changes at most once per access, 1.0 ns after E2, to the next access's value | 3.62 | 4.80 | 6.62 | pJ | whole circuit, extracted |
 | Standby current | clock stopped, ff, 1.32 V, 125 C | | | 10.59 | uA | whole circuit, extracted |
 | E0 to wordline at 50 % | | 0.82 | 1.10 | 1.76 | ns | whole circuit, extracted |
 | E1 to SAE at 50 % | farthest column | 0.56 | 0.77 | 1.21 | ns | whole circuit, extracted |
@@ -112,7 +114,7 @@ Unless a row says otherwise, the figures come from the clean-clone CI run of com
 | Highest bitline above VDD | every access | 51 | 62 | 117 | mV | whole circuit, extracted |
 | Sense amplifier input offset, sigma | 30 fixed seeds, column 1 | 9.58 | 10.25 | 10.46 | mV | sense amplifier deck, extracted |
 | Sense amplifier decision | 50 mV input, SAE to SR output | 232.3 | 275.4 | 417.3 | ps | sense amplifier deck, extracted |
-| Bitline differential 100 ps after the wordline | model against transistors | | -4.92 against -4.79 | | mV | model and column transient, extracted |
+| Bitline differential 100 ps after the wordline | model against transistors, first read of a precharged column (column 1, row 1) | | -4.92 against -4.79 | | mV | model and column transient, extracted |
 | Model agreement at that instant | | | 2.78 | | % | model |
 | Bitline capacitance C_BL | column with 16 cells | | 38.1 | | fF | model's charge measurement, extracted |
 | Cell read current | V_WL = V_BL = VDD | | 10.15 | | uA | model's DC sweep, extracted bitcell |
@@ -132,7 +134,7 @@ The curves below come from the same run, plotted by `scripts/plot_datasheet.py` 
 
 ![Bitline development](bitline_development.png)
 
-The bitline differential develops as the model predicts. The first 100 ps are dominated by the charge that the rising wordline couples onto the bitlines, which the model takes from a wordline ramp of the bitcell with both bitlines held. After that the cell current discharges the low bitline at about 0.28 mV/ps at tt.
+On the first read of a precharged column (column 1, row 1, with no read before it) the bitline differential develops as the model predicts. The first 100 ps are dominated by the charge that the rising wordline couples onto the bitlines, which the model takes from a wordline ramp of the bitcell with both bitlines held. After that the cell current discharges the low bitline at about 0.28 mV/ps at tt. A read that follows another read starts with its bitlines above VDD (43 to 53 mV at the wordline's 50 % at tt) and develops a smaller early differential, 2.1 to 2.4 mV 100 ps after the wordline (mean of the 16 columns, against 4.3 to 5.1 mV on reads that follow a write), which the model does not describe (read from the waveforms of `signoff sim signoff/iricol.toml sram --corner tt`, commit b429cb1).
 
 ![Read-failure probability](read_failure.png)
 
@@ -160,12 +162,12 @@ The drawn cells are 5.00 um wide, the column pitch. The bitcell is 5.00 by 3.645
 
 ## Limits not met
 
-iricol does not meet every limit of its specification yet. The rows below are measured and missed, each after at least three recorded attempts, and `signoff/pending` gives the best figure and the attempts of each.
+iricol does not meet every limit of its specification yet. The rows below are measured and missed, each after at least three recorded attempts, and `signoff/pending` gives the best figure and the attempts of each. The figures at slow devices, 1.08 V and 125 C come from the corner crossings run outside CI (`signoff sim signoff/outside-ci/crossings.toml sa_decide`, and `sa_offset --samples 30`, commit 4f25974), the others from the CI run of commit a01da25.
 
 | Row | Limit | Figure | Corner |
 |---|---|---|---|
-| Sense amplifier input offset sigma | 8 mV | 10.46 mV | fs |
-| Sense amplifier decision, 50 mV input | 400 ps | 417.3 ps | ss |
+| Sense amplifier input offset sigma | 8 mV | 10.46 mV | fs; at slow devices, 1.08 V, 125 C, 2 of 30 samples gave no decision at the -60 mV end of the offset bracket, which this figure does not cover |
+| Sense amplifier decision, 50 mV input | 400 ps | 486.3 ps | slow devices, 1.08 V, 125 C (417.3 ps at ss) |
 | Read energy per access | 2 pJ | 4.80 pJ | tt |
 
 With these figures you should expect the following. The bitlines split by about 400 mV at tt by the time SAE fires (the bitline development plot), which is about 38 offset sigmas after the systematic offset below, so reads work at every corner in simulation. The margin at ss is smaller, because the routed controller's clock tree delays the wordline to 1.76 ns after E0 and leaves it up for only about 1.4 ns before SAE. The decision time adds to the access time, which still meets its 5 ns. The read energy is over its limit mainly in the controller and the sense amplifiers (see the read energy plot).

@@ -49,3 +49,20 @@ The crossings were run again with slice4 and the bitcell extracted (`signoff/out
 | ff_wcs | 0.893 | 240.9 | 13.9 |
 
 The write flip stays within 2 ns everywhere. The decision misses at both slow crossings, as it does at the signed-off ss and fs corners, and the offset sigma misses at all five, as before drawing. Both stay listed in `signoff/pending`.
+
+## Read access at slow devices, 1.08 V and 125 C
+
+The whole circuit was run at the ss_1p08_125 crossing to find the load that Q may drive, with slice4 and the bitcell extracted and the routed controller, on 2026-12-27 with the cells of commit b429cb1 (the sram bench is in `signoff/outside-ci/crossings.toml` for this; it needs `make ctrl` and `make layout` first):
+
+```
+signoff sim signoff/outside-ci/crossings.toml sram --corner ss_1p08_125
+```
+
+The second run was the same command on a copy of the project in which each Q's wire in `benches/iricol_harness.inc` was set from `c=5f` to `c=100f` (`sed -i 's/^\(Xwire_q[0-9]* q[0-9]* 0 cparasitic\) c=5f$/\1 c=100f/'`).
+
+| Load on each Q | Bits | Access (ns) | Flip (ns) | Read energy (pJ) | Bitline above VDD (mV) | Restore |
+|---|---|---|---|---|---|---|
+| buf_2 input and 5 fF | 320 | 3.88 | 1.22 | 3.78 | 127 | 999 (missed) |
+| buf_2 input and 100 fF | 320 | 5.57 | 1.22 | 4.65 | 127 | 999 (missed) |
+
+With the testbench's load the read access meets its 5 ns at this crossing. With 100 fF it misses, because each Q comes from the SR latch's minimum inverter. The datasheet states the load under the pin timing. The bitline above VDD and the restore are over their own figures here as at fs, and stay in `signoff/pending`.
