@@ -50,7 +50,7 @@ An access takes three rising edges. The first registers the address and data, re
 
 ## Results
 
-The figures come from the clean-clone CI run of commit a01da25 (`.ci/run` with an empty HOME, 2026-12-26), which ended SIGNOFF PASS for the bitcell and SIGNOFF OPEN for iricol and slice4. slice4 and the bitcell are simulated as extracted from their layouts (capacitance only) in every bench, and the controller as its routed netlist from the stock flow with its extracted wire. The decoder is still a schematic with estimated wire loads, and the array's bitline and wordline wire stays an estimate, because the array itself is not drawn. The figures of the run before this sense amplifier (commit 58e75b5) are given beside the new ones where they changed.
+The figures come from the clean-clone CI run of commit a01da25 (`.ci/run` with an empty HOME, 2026-12-26), which ended SIGNOFF PASS for the bitcell and SIGNOFF OPEN for iricol and slice4. slice4 and the bitcell are simulated as extracted from their layouts (capacitance only) in every bench, and the controller as its routed netlist from the stock flow with its extracted wire. The decoder is still a schematic with estimated wire loads, and the array's bitline and wordline wire stays an estimate, because the array itself is not drawn. The figures of the run before this sense amplifier (commit 58e75b5) are given beside the new ones where they changed. The clean-clone CI run of commit 492b898, on the same cells, printed the same figure for every row and planted fault below.
 
 | Row | Limit | Figure | Worst corner | Netlist | Status |
 |---|---|---|---|---|---|
@@ -70,7 +70,7 @@ The figures come from the clean-clone CI run of commit a01da25 (`.ci/run` with a
 | sa_offset_sigma_stretch (stretch) | at most 5 mV | 10.46 mV | fs | extracted slice4 | missed |
 | wordline_unselected (own row) | at most 0.3 V | 0.009 V | ff | extracted slice4 and bitcell, routed controller | met |
 | column_offset (own row) | at most 2 mV at tt | 7.97 mV | tt | extracted slice4, no mismatch | open |
-| slice4_decision (own row, slice4's configuration) | at most 400 ps | 417.6 ps (489.8), `signoff sim signoff/slice4.toml sa_decide --corner ss`, commit efc3d31 | ss | extracted slice4 | open |
+| slice4_decision (own row, slice4's configuration) | at most 400 ps | 417.9 ps (489.8) | ss | extracted slice4 | open |
 | bitcell_flip (own row, the bitcell's configuration) | at most 2 ns | 0.89 ns | ff | extracted bitcell | met |
 | slice4_lu_b, bitcell_lu_b (own rows) | margin at least 0 | 10.40 um, 16.54 um | | drawn GDS | met |
 | slice4_m1_e (own row) | margin at least 0 | 0.025 um | | drawn GDS | met |
@@ -111,21 +111,21 @@ The first cut's README marked the offset row met at 6.29 mV. That figure came fr
 
 ## Run time
 
-CI runs every bench at every corner, and each ngspice run uses one thread. The table gives the simulation time of each bench in the clean-clone CI run of commit a01da25 on 8 cores. The decks' times are taken from each run's deck and log by `python3 scripts/bench_times.py build/signoff/CONFIG`, and the model's from the ngspice time that it prints. During that run's offset samples other simulations shared the machine, so those figures read high.
+CI runs every bench at every corner, and each ngspice run uses one thread. The table gives the simulation time of each bench in the clean-clone CI run of commit 492b898 on 8 cores, with nothing else running on the machine. The decks' times are taken from each run's deck and log by `python3 scripts/bench_times.py build/signoff/CONFIG`, and the model's from the ngspice time that it prints.
 
 | Configuration | Bench | Runs | Longest run (min) | Core-minutes |
 |---|---|---|---|---|
-| iricol | sa_decide | 5 | 0.9 | 4.5 |
-| iricol | sa_offset | 150 | 0.7 | 80.8 |
-| iricol | sa_sensitivity | 1 | 2.1 | 2.1 |
-| iricol | sram | 5 | 30.9 | 142.9 |
-| iricol | standby | 1 | 2.3 | 2.3 |
-| iricol | model, with the equalizer fault's run | 2 | 5.9 | 10.7 |
-| slice4 | sa_decide, with the tail fault's runs | 10 | 0.8 | 7.5 |
+| iricol | sa_decide | 5 | 0.7 | 2.9 |
+| iricol | sa_offset | 150 | 0.6 | 59.2 |
+| iricol | sa_sensitivity | 1 | 1.6 | 1.6 |
+| iricol | sram | 5 | 28.3 | 132.0 |
+| iricol | standby | 1 | 1.9 | 1.9 |
+| iricol | model, with the equalizer fault's run | 2 | 5.3 | 9.2 |
+| slice4 | sa_decide, with the tail fault's runs | 10 | 0.7 | 6.5 |
 | bitcell | bitcell_write | 5 | 0.0 | 0.1 |
-| all | | 179 | | 250.9 |
+| all | | 179 | | 213.5 |
 
-The whole `make test` took 250.9 core-minutes of simulation against a budget of 180, and the whole `.ci/run` about 58 minutes on 8 cores. The redrawn slice4 is 64.67 um tall against 46.03 um and carries more extracted wire, and each sram corner now takes 28 to 31 minutes against 19 to 22 in the run of commit 2de50e5 (163.0 core-minutes in all). A 2-core machine would need about 125 minutes for the simulations alone, over the 120 minutes that CI allows, so the budget is listed in `signoff/pending` as not met. The controller's testbench takes seconds, its flow about 2 minutes of wall time on two cores, once in `make ctrl` and once in its bench, and the layout scripts, DRC, the layout match and extraction under a minute.
+The whole `make test` took 213.5 core-minutes of simulation against a budget of 180, and the whole `.ci/run` 47 minutes on 8 cores. Each sram corner takes 24 to 28 minutes, against 19 to 22 in the run of commit 2de50e5 (163.0 core-minutes in all), because the redrawn slice4 is 64.67 um tall against 46.03 um and carries more extracted wire. A 2-core machine would need about 107 minutes for the simulations alone, which leaves about 13 of the 120 minutes that CI allows for the rest, so the budget is listed in `signoff/pending` as not met. The controller's testbench takes seconds, its flow about 2 minutes of wall time on two cores, once in `make ctrl` and once in its bench, and the layout scripts, DRC, the layout match and extraction under a minute.
 
 ## Getting started
 
