@@ -150,7 +150,7 @@ make sim              # write and read pattern at typical (make sim CORNER=slow 
 make test             # generated files, pytest, then signoff run on every configuration in signoff/
 ```
 
-`make sim` accepts `CORNER=typical`, `slow`, `fast`, `sf` or `fs`. `make test` is what CI runs (`.ci/run`). It fails on SIGNOFF FAIL or SIGNOFF ERROR. A SIGNOFF OPEN verdict means that everything that failed is listed in `signoff/pending`, which CI prints first, so read that list together with the verdict. A whole run holds five whole-circuit transients of about 14 minutes each and 150 offset samples (see Run time).
+`make sim` accepts `CORNER=typical`, `slow`, `fast`, `sf` or `fs`. `make test` is what CI runs (`.ci/run`). It fails on SIGNOFF FAIL or SIGNOFF ERROR. A SIGNOFF OPEN verdict means that everything that failed is listed in `signoff/pending`, which CI prints first, so read that list together with the verdict. A whole run holds five whole-circuit transients of 24 to 28 minutes each and 150 offset samples (see Run time).
 
 Other targets:
 

@@ -64,7 +64,7 @@ The controller's flow times the inputs as the whole-circuit testbench drives the
 | the same held after the rising edge | 1.0 | ns |
 | READY valid after the rising edge | 1.6 | ns |
 
-The read access figures are for each Q driving one kit buf_2 input and 5 fF of wire, the load of the whole-circuit testbench. Q comes straight from the SR latch's minimum inverter, so a heavier load slows the read: at slow devices, 1.08 V and 125 C the read access is 3.88 ns with that load and 5.57 ns with 100 fF on each Q, over the 5 ns of the specification, though every bit still reads back (`signoff sim signoff/outside-ci/crossings.toml sram --corner ss_1p08_125` with the cells of commit b429cb1, the second run on a copy with each Q's 5 fF set to 100 fF). Buffer each Q next to the macro to drive a longer route.
+The read access figures are for each Q driving one kit buf_2 input and 5 fF of wire, the load of the whole-circuit testbench. Q comes straight from the SR latch's minimum inverter, so a heavier load slows the read: at slow devices, 1.08 V and 125 C the read access is 3.88 ns with that load and 5.57 ns with 100 fF on each Q, over the 5 ns of the specification, though every bit still reads back (the corner crossings run of the cells of commit b429cb1, outside CI, as the corner crossings note gives it). Buffer each Q next to the macro to drive a longer route.
 
 ```
 edge           E0          E1          E2          E3
@@ -134,7 +134,7 @@ The curves below come from the same run, plotted by `scripts/plot_datasheet.py` 
 
 ![Bitline development](bitline_development.png)
 
-On the first read of a precharged column (column 1, row 1, with no read before it) the bitline differential develops as the model predicts. The first 100 ps are dominated by the charge that the rising wordline couples onto the bitlines, which the model takes from a wordline ramp of the bitcell with both bitlines held. After that the cell current discharges the low bitline at about 0.28 mV/ps at tt. A read that follows another read starts with its bitlines above VDD (43 to 53 mV at the wordline's 50 % at tt) and develops a smaller early differential, 2.1 to 2.4 mV 100 ps after the wordline (mean of the 16 columns, against 4.3 to 5.1 mV on reads that follow a write), which the model does not describe (read from the waveforms of `signoff sim signoff/iricol.toml sram --corner tt`, commit b429cb1).
+On the first read of a precharged column (column 1, row 1, with no read before it) the bitline differential develops as the model predicts. The first 100 ps are dominated by the charge that the rising wordline couples onto the bitlines, which the model takes from a wordline ramp of the bitcell with both bitlines held. After that the cell current discharges the low bitline at about 0.28 mV/ps at tt. A read that follows another read starts with its bitlines further above VDD (43 to 53 mV at the wordline's 50 % at tt, against about 20 mV after a write) and develops a smaller early differential, -2.1 to -2.4 mV 100 ps after the wordline in the sign of the table's row (mean of the 16 columns, against -4.3 to -5.1 mV on reads that follow a write), which the model does not describe (the whole-circuit testbench at tt, `signoff sim signoff/iricol.toml sram --corner tt` on commit b429cb1, read as the bitline model note describes).
 
 ![Read-failure probability](read_failure.png)
 

@@ -58,11 +58,11 @@ The whole circuit was run at the ss_1p08_125 crossing to find the load that Q ma
 signoff sim signoff/outside-ci/crossings.toml sram --corner ss_1p08_125
 ```
 
-The second run was the same command on a copy of the project in which each Q's wire in `benches/iricol_harness.inc` was set from `c=5f` to `c=100f` (`sed -i 's/^\(Xwire_q[0-9]* q[0-9]* 0 cparasitic\) c=5f$/\1 c=100f/'`).
+The second run was the same command on a copy of the project in which each Q's wire in `benches/iricol_harness.inc` was set from `c=5f` to `c=100f` (`sed -i 's/^\(Xwire_q[0-9]* q[0-9]* 0 cparasitic\) c=5f$/\1 c=100f/' benches/iricol_harness.inc`).
 
 | Load on each Q | Bits | Access (ns) | Flip (ns) | Read energy (pJ) | Bitline above VDD (mV) | Restore |
 |---|---|---|---|---|---|---|
 | buf_2 input and 5 fF | 320 | 3.88 | 1.22 | 3.78 | 127 | 999 (missed) |
 | buf_2 input and 100 fF | 320 | 5.57 | 1.22 | 4.65 | 127 | 999 (missed) |
 
-With the testbench's load the read access meets its 5 ns at this crossing. With 100 fF it misses, because each Q comes from the SR latch's minimum inverter. The datasheet states the load under the pin timing. The bitline above VDD and the restore are over their own figures here as at fs, and stay in `signoff/pending`.
+With the testbench's load the read access meets its 5 ns at this crossing. With 100 fF it misses, because each Q comes from the SR latch's minimum inverter. The datasheet states the load under the pin timing. The bitline above VDD (as at the fs corner) and the restore (as at ss and fs) miss their own figures here too, and stay in `signoff/pending`.

@@ -106,6 +106,10 @@ A second `.option seed=N` after the header's is ignored by ngspice, so seeds 1 a
 
 With no mismatch, columns 0 and 3 of the extracted slice4 read -16.4 and +12.7 mV of offset at tt, and columns 1 and 2 read -1.4 and -0.5 mV. The sa_offset row measures column 1 only, so the outer columns' systematic offset is not in its figure. The model's 32 samples pool all four columns and include it. In the extraction of slice4, each column's OUT_BL is coupled to the OUT_BLB of the column on its left (0.20 fF) and its BLB to the BL of the column on its right (1.45 fF). An inner column has both neighbours, so the two sides balance, while an edge column has one. Each slice4 of the benches is extracted alone, so columns 0 and 3 of every slice show this offset in simulation, while in the array only its two outer columns would, and they need a dummy neighbour that is not drawn yet.
 
+## Reads that follow a read
+
+The model and its comparison describe the first read of a precharged column (column 1, row 1 of the column transient). The datasheet's figures for reads in the whole circuit were read from the waveforms of `signoff sim signoff/iricol.toml sram --corner tt` on commit b429cb1, for every read of the access list: each bitline's height above VDD where PRE_N rises and where the read's wordline crosses VDD/2, and BLB - BL 100 ps after that crossing, with the sign turned so that a differential toward the read is positive, as in the model's `bl_dv` figures, and averaged over the 16 columns. At 100 ps the wordline's coupling still outweighs the cell current, so every figure is negative, on the transient as in the model. A read that follows a read starts with its bitlines higher above VDD, for a cause not traced yet, and the model, whose terms start from a precharged column, does not describe it. The script that read them was not kept in the project.
+
 ## Planted fault
 
 With the equalizer's gate moved from PRE_N to SAE, the equalizer conducts while the bitlines develop. On the schematic at tt (`--schematic`) the row went from 3.38 % to 178.9 % (missed). The transient's differential at the instant fell to +3.16 mV, while the model gave -2.49 mV, and 27 of the 32 offset samples could not resolve the bracket's 60 mV, so no failure probability was printed. The charge run also read 74.6 fF, because the bitline's source then drives BLB through the equalizer.
